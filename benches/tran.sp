@@ -1,0 +1,159 @@
+* fia_comparator transient testbench
+* ----------------------------------------------------------------------------
+* tran.sp
+* Decision, delay, energy, kickback and FIA gain
+* ----------------------------------------------------------------------------
+
+* signoff appends .param vdd for each corner, and the last .param wins
+.param vdd  = 1.2
+.param vcm  = 0.6
+.param dvin = 1m
+.param rin  = 1m
+
+* ---------------------------------------------------------------- sources
+VDD  VDD   0 {vdd}
+VSS  VSS   0 0
+VCLK CLK   0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
+VP   inp_s 0 {vcm+dvin/2}
+VN   inn_s 0 {vcm-dvin/2}
+RP   inp_s INP {rin}
+RN   inn_s INN {rin}
+
+* ---------------------------------------------------------------- device
+xdut INP INN CLK OUTP OUTN VDD VSS fia_comparator
+CLP  OUTP  0 10f
+CLN  OUTN  0 10f
+
+.control
+set num_threads=1
+option klu
+
+* Three clock periods with rising edges at 10, 30 and 50 ns. The last one is
+* measured, the energy is averaged over the last two.
+
+* ---------------------------------------------------------------- +1 mV at 0.6 V
+tran 5p 70n
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+let vdiff = v(outp)-v(outn)
+meas tran tclk_p when v(clk)=$&half rise=3
+meas tran tdec_p when vdiff=$&half rise=last
+meas tran outp_p find v(outp) at=59n
+meas tran outn_p find v(outn) at=59n
+meas tran charge_p integ i(VDD) from=30n to=70n
+meas tran tlat_060 when v(xdut.latb)=$&half fall=3
+let vx = v(xdut.xp)-v(xdut.xn)
+meas tran vx_060 find vx at=$&tlat_060
+meas tran rtop_min_060 min v(xdut.rtop) from=50n to=70n
+meas tran rtop_max_060 max v(xdut.rtop) from=50n to=70n
+meas tran rbot_min_060 min v(xdut.rbot) from=50n to=70n
+meas tran rbot_max_060 max v(xdut.rbot) from=50n to=70n
+meas tran stop_min_060 min v(xdut.stop) from=50n to=70n
+meas tran stop_max_060 max v(xdut.stop) from=50n to=70n
+meas tran sbot_min_060 min v(xdut.sbot) from=50n to=70n
+meas tran sbot_max_060 max v(xdut.sbot) from=50n to=70n
+let delay_p = (tdec_p-tclk_p)*1e9
+let wins_p = (outp_p gt half)*(outn_p lt half)
+let gain_int_060 = vx_060/1m
+let energy_p = -charge_p*half*2*1e12/2
+print gain_int_060
+set delay_p = $&delay_p
+set wins_p = $&wins_p
+set energy_p = $&energy_p
+
+* ---------------------------------------------------------------- -1 mV at 0.6 V
+alterparam dvin=-1m
+reset
+tran 5p 70n
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+let vdiff = v(outn)-v(outp)
+meas tran tclk_n when v(clk)=$&half rise=3
+meas tran tdec_n when vdiff=$&half rise=last
+meas tran outp_n find v(outp) at=59n
+meas tran outn_n find v(outn) at=59n
+meas tran charge_n integ i(VDD) from=30n to=70n
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+let delay_n = (tdec_n-tclk_n)*1e9
+let wins_n = (outn_n gt half)*(outp_n lt half)
+let energy_n = -charge_n*half*2*1e12/2
+set delay_n = $&delay_n
+set wins_n = $&wins_n
+set energy_n = $&energy_n
+
+* ---------------------------------------------------------------- +1 mV at 0.3 V
+alterparam dvin=1m
+alterparam vcm=0.3
+reset
+tran 5p 70n
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran tlat_030 when v(xdut.latb)=$&half fall=3
+let vx = v(xdut.xp)-v(xdut.xn)
+meas tran vx_030 find vx at=$&tlat_030
+meas tran rtop_min_030 min v(xdut.rtop) from=50n to=70n
+meas tran rtop_max_030 max v(xdut.rtop) from=50n to=70n
+meas tran rbot_min_030 min v(xdut.rbot) from=50n to=70n
+meas tran rbot_max_030 max v(xdut.rbot) from=50n to=70n
+meas tran stop_min_030 min v(xdut.stop) from=50n to=70n
+meas tran stop_max_030 max v(xdut.stop) from=50n to=70n
+meas tran sbot_min_030 min v(xdut.sbot) from=50n to=70n
+meas tran sbot_max_030 max v(xdut.sbot) from=50n to=70n
+let gain_int_030 = vx_030/1m
+print gain_int_030
+
+* ---------------------------------------------------------------- +1 mV at 0.9 V
+alterparam vcm=0.9
+reset
+tran 5p 70n
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran tlat_090 when v(xdut.latb)=$&half fall=3
+let vx = v(xdut.xp)-v(xdut.xn)
+meas tran vx_090 find vx at=$&tlat_090
+meas tran rtop_min_090 min v(xdut.rtop) from=50n to=70n
+meas tran rtop_max_090 max v(xdut.rtop) from=50n to=70n
+meas tran rbot_min_090 min v(xdut.rbot) from=50n to=70n
+meas tran rbot_max_090 max v(xdut.rbot) from=50n to=70n
+meas tran stop_min_090 min v(xdut.stop) from=50n to=70n
+meas tran stop_max_090 max v(xdut.stop) from=50n to=70n
+meas tran sbot_min_090 min v(xdut.sbot) from=50n to=70n
+meas tran sbot_max_090 max v(xdut.sbot) from=50n to=70n
+let gain_int_090 = vx_090/1m
+print gain_int_090
+
+* ---------------------------------------------------------------- kickback through 10 kOhm
+alterparam vcm=0.6
+alterparam rin=10k
+reset
+tran 5p 70n
+meas tran inp_dc find v(inp_s) at=50n
+meas tran inn_dc find v(inn_s) at=50n
+meas tran inp_hi max v(inp) from=50n to=70n
+meas tran inp_lo min v(inp) from=50n to=70n
+meas tran inn_hi max v(inn) from=50n to=70n
+meas tran inn_lo min v(inn) from=50n to=70n
+let kick_p = abs(inp_hi-inp_dc)
+let kick_p = kick_p + (abs(inp_lo-inp_dc)-kick_p)*(abs(inp_lo-inp_dc) gt kick_p)
+let kick_n = abs(inn_hi-inn_dc)
+let kick_n = kick_n + (abs(inn_lo-inn_dc)-kick_n)*(abs(inn_lo-inn_dc) gt kick_n)
+let kickback_mv = 1e3*(kick_p + (kick_n-kick_p)*(kick_n gt kick_p))
+print kickback_mv
+
+* ---------------------------------------------------------------- figures
+* A decision that never crossed in the last period leaves its crossing in an
+* earlier one, so a delay shorter than zero is reported as no decision.
+let delay_p = $delay_p
+let delay_n = $delay_n
+if delay_p lt 0
+  echo "error: OUTP-OUTN never rose through VDD/2 after the last clock edge"
+  let delay_p = no_decision_p
+end
+if delay_n lt 0
+  echo "error: OUTN-OUTP never rose through VDD/2 after the last clock edge"
+  let delay_n = no_decision_n
+end
+let sense = $wins_p*$wins_n
+let delay_ns = delay_p + (delay_n-delay_p)*(delay_n gt delay_p)
+let energy_pj = ($energy_p+$energy_n)/2
+print sense delay_ns energy_pj
+print delay_p delay_n
+.endc
+
+.end
