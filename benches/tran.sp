@@ -139,6 +139,10 @@ print kickback_mv
 * ---------------------------------------------------------------- figures
 * A decision that never crossed in the last period leaves its crossing in an
 * earlier one, so a delay shorter than zero is reported as no decision.
+let sense = $wins_p*$wins_n
+print sense
+let energy_pj = ($energy_p+$energy_n)/2
+print energy_pj
 let delay_p = $delay_p
 let delay_n = $delay_n
 if delay_p lt 0
@@ -149,10 +153,8 @@ if delay_n lt 0
   echo "error: OUTN-OUTP never rose through VDD/2 after the last clock edge"
   let delay_n = no_decision_n
 end
-let sense = $wins_p*$wins_n
 let delay_ns = delay_p + (delay_n-delay_p)*(delay_n gt delay_p)
-let energy_pj = ($energy_p+$energy_n)/2
-print sense delay_ns energy_pj
+print delay_ns
 print delay_p delay_n
 .endc
 

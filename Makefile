@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# Makefile
+# Builds every netlist and layout from the sizing
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+ODELA    := $(PYTHON) -m odela
+
+SIZING   := design/fia_comparator.toml
+TEMPLATE := odela/templates/fia_comparator.spice.j2
+NETLIST  := odela/netlist.py
+LAYOUT   := $(wildcard odela/layout/*.py)
+FIA      := build/fia
+
+.PHONY: all fia test signoff clean
+
+all: fia
+
+# ---------------------------------------------------------------- comparator
+
+fia: $(FIA)/fia_comparator.spice $(FIA)/fia_comparator.gds
+
+$(FIA)/fia_comparator.spice: $(SIZING) $(TEMPLATE) $(NETLIST)
+	$(ODELA) netlist --sizing $(SIZING) --out $(FIA)
+
+# The layout reads the same sizing, and a template change reaches it
+# through the netlist.
+$(FIA)/fia_comparator.gds $(FIA)/fia_comparator.mag $(FIA)/fia_comparator.lef &: \
+		$(SIZING) $(FIA)/fia_comparator.spice $(LAYOUT)
+	$(ODELA) layout $(FIA) --sizing $(SIZING)
+
+# The committed copy that signoff compares with the build. It is regenerated
+# only on request, never by all.
+design/fia_comparator.spice: $(SIZING) $(TEMPLATE) $(NETLIST)
+	$(ODELA) netlist --sizing $(SIZING) --out design
+
+# ---------------------------------------------------------------- checks
+
+test:
+	pytest -q
+
+signoff:
+	signoff run signoff/comparator.toml
+
+clean:
+	rm -rf build

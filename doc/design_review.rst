@@ -1,0 +1,186 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst
+   Review findings of the comparator and their cover
+   ----------------------------------------------------------------------------
+
+==========================================
+FIA comparator design review
+==========================================
+
+1 Scope
+=======
+
+The plan of the comparator was reviewed before design, and the findings
+below were then worked through the first cut of fia_comparator. Rows R1 to
+R10 come from that review. Rows S1 to S3 are cases from a second reading of
+the plan, and rows D1 to D4 were found while the first cut was simulated.
+Every figure names the run that gave it.
+
+2 Findings
+==========
+
+The table below gives each finding with its severity, the fix (or the reason
+for none), what covers it and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 17 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+     - State
+   * - R1
+     - high
+     - XP and XN reset to VSS put the FIA NMOS in triode at every i-Vcm above
+       its threshold, so the gain fell to about 1 at 0.6 V and 0.04 at 0.9 V.
+     - XP and XN are reset to VSS, and a capacitor from each (CSP, CSN) to a
+       clock-driven plate (ckb) lifts both to VDD·Cs/(Cs+Cx+Cpar) when CLK
+       rises. The level is set by a capacitor ratio. The plan's switched
+       share capacitors settled too slowly (D1).
+     - tran bench gain_int_030, gain_int_060, gain_int_090 at every corner
+     - fixed; the gain is still below 5 (D3)
+   * - R2
+     - medium
+     - The floating domain passes the rails at the ends of the input range,
+       and an off lvt charge switch with rbot below VSS conducts.
+     - MRN is nfet_01v8 (standard threshold). MRP is pfet_01v8_lvt with
+       L = 1 um, because a standard-threshold PMOS could not recharge Cres
+       at 1.2 V (D2). The tran bench prints the extremes of rtop, rbot, stop
+       and sbot at i-Vcm 0.3, 0.6 and 0.9 V. The junction current at the
+       fast and hot crossing is not measured yet.
+     - tran bench rtop_min_*, rbot_min_*, stop_max_*, sbot_min_* at every
+       corner
+     - partly open (odela:measure)
+   * - R3
+     - medium
+     - With OUTP on the branch of MI1 the block decides inverted, and no row
+       sees it.
+     - OUTP is taken from the latch branch of MI2 (gate XN). The sense row
+       holds it at every corner.
+     - spec row sense; tests/test_tran_bench.py (swapped stand-in gives 0)
+     - fixed
+   * - R4
+     - high
+     - 2 um² FIA devices give 6.1 mV of offset from the FIA alone.
+     - Each FIA device is 7 um² (PMOS, 2 x 10 um x 0.35 um) and 3.5 um²
+       (NMOS, 2 x 5 um x 0.35 um), which the hand model puts at 3.8 mV
+       with the latch share.
+     - tests/test_model.py (4.2 mV at 5 and 2.5 um²); spec row offset_sigma
+     - open until the offset bench exists
+   * - R5
+     - high
+     - A noise bench with sources at the FIA only misses the latch, which
+       sets the noise.
+     - Rule for the noise bench: a drain-source source on every conducting
+       latch device, each sized from its own static case.
+     - spec row noise
+     - not built
+   * - R6
+     - high
+     - trnoise does not repeat, so a noise figure near the limit flips
+       between landings.
+     - Rule for the noise bench: seeded trrandom sources in signoff, trnoise
+       in odela measure, checked against each other at tt.
+     - spec row noise
+     - not built
+   * - R7
+     - high
+     - A breakpoint at every trnoise step multiplies the time points by 40.
+     - Rule for the noise bench: the step is chosen from the bandwidth, and
+       one noisy decision on the extracted netlist is timed first.
+     - CI time in runs/
+     - not built
+   * - R8
+     - medium
+     - The half-width fault moves the noise by only about 12%, so it survives
+       a design with margin.
+     - The prediction goes into the fault entry. A surviving fault stays as a
+       listed miss.
+     - fault half_width
+     - not built
+   * - R9
+     - medium
+     - A fixed ±15 mV ramp clips samples near the offset limit.
+     - Rule for the offset bench: widen a bracket up to 100 mV, then search.
+     - offset bench test with a planted 20 mV offset
+     - not built
+   * - R10
+     - medium
+     - The sizing could reach schematic and layout by different routes, and a
+       stale extraction could be reported as current.
+     - One make target builds schematic and layout from
+       design/fia_comparator.toml. [[rebuilt]] compares the committed
+       netlist. odela layout refuses another sizing without --force.
+     - signoff rebuilt; tests/test_cli.py
+     - fixed for the build; the stale-netlist refusal waits for odela signoff
+   * - S1
+     - high
+     - Both latch outputs can pass VDD/2 together before the latch decides,
+       and a delay taken at the winner's crossing then reads early.
+     - The delay is taken at the last rise of (winner − loser) through VDD/2
+       in the measured period. A run in which it never rises has no delay
+       figure and fails.
+     - tests/test_tran_bench.py (stand-in with a 2 ns delay, and one that
+       never decides)
+     - fixed
+   * - S2
+     - medium
+     - The latch nodes drove the pins, so a load on one output only shifted
+       the offset.
+     - Both latch nodes drive identical two-inverter buffers, which are
+       counted in area, energy and delay. With 10 fF on one output only, the
+       trip point at tt moved by less than 1 uV
+       (runs/one_load_offset.txt).
+     - runs/one_load_offset.txt; the one-load offset run of the offset bench
+     - fixed; the bench run is listed as odela:offset_one_load
+   * - S3
+     - medium
+     - Mismatch rows run only at tt, although offset must hold at every
+       corner, and the gain that divides the latch offset is lowest at ss
+       and 1.08 V.
+     - Rule for odela signoff: the offset samples run at every corner of the
+       specification on the extracted netlist, and a miss exits non-zero.
+     - odela:offset_all_corners
+     - not built
+   * - D1
+     - medium
+     - The plan's share switches (0.42 um transmission gates) settled XP
+       and XN near VDD/2 only after more than 1 ns, while the FIA already
+       integrated with its NMOS in triode (exploration runs at tt, not kept).
+     - Capacitive kick from the buffered clock ckb through CSP and CSN,
+       which is driven by a 4 um clock inverter and needs no switch.
+     - tran bench gain_int_*
+     - fixed
+   * - D2
+     - medium
+     - A 1 um pfet_01v8 charge switch left rtop well short of VDD at the
+       end of reset, because its threshold is close to 1.2 V, so later
+       decisions had less gain than the first (exploration runs at tt, not
+       kept).
+     - MRP is pfet_01v8_lvt, 2 um x 1 um. The bench measures the third
+       period only.
+     - tran bench gain_int_060
+     - fixed
+   * - D3
+     - medium
+     - The common mode of XP and XN moves with i-Vcm by about ±0.1 V,
+       because the floating domain must shift to balance the inverter
+       currents and charges its parasitics (the FIA gate capacitance most)
+       from the outputs. A smaller Cx speeds the gain but widens that shift,
+       so the gain at the latch enable edge stays below 5.
+     - None yet. The sizer will trade Cx, the FIA width and the latch
+       timing against the delay at ss and 1.08 V.
+     - tran bench gain_int_*; odela:gain_int
+     - open
+   * - D4
+     - low
+     - The kit's sf library gives the faster NMOS and the slower PMOS (nfet
+       lvt threshold 0.50 V against 0.54 V at tt in tests/cases/fia_vth.txt),
+       the reverse of its header.
+     - None. The corners keep the kit's names, and reports say so.
+     - tests/cases/fia_vth.txt
+     - noted

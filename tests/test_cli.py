@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# test_cli.py
+# Tests of the command line
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from conftest import one_line_error
+
+
+# ---------------------------------------------------------------- bad input
+
+@pytest.mark.parametrize("arguments", [
+    [],
+    ["bogus"],
+    ["netlist", "--sizing", "absent.toml"],
+    ["netlist", "--kit", "nokit"],
+    ["netlist", "--jobs", "0"],
+    ["netlist", "--seed", "seven"],
+    ["model", "--corner", "xx"],
+    ["model", "--vdd", "abc"],
+    ["model", "--vdd", "0"],
+    ["layout"],
+])
+def test_bad_input_gives_one_line(odela, arguments):
+    assert one_line_error(odela(*arguments))
+
+
+def test_garbled_sizing_gives_one_line(odela, tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[device]\nMXP = { w = \n")
+    for command in ("netlist", "model"):
+        result = odela(command, "--sizing", garbled)
+        assert one_line_error(result)
+        assert "garbled.toml" in result.stderr
+
+
+# ---------------------------------------------------------------- commands
+
+def test_netlist_takes_jobs_and_seed(odela, tmp_path):
+    result = odela("netlist", "--out", tmp_path, "--jobs", "2", "--seed", "7")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "fia_comparator.spice").is_file()
+
+
+def test_model_prints_a_table(odela):
+    result = odela("model", "--corner", "ss", "--vdd", "1.08", "--jobs", "1", "--seed", "3")
+    assert result.returncode == 0, result.stderr
+    rows = {line.split("  ")[1].strip(): line for line in result.stdout.splitlines()[1:]}
+    for name in ("gain A_V", "noise total", "offset sigma total", "energy", "delay", "area"):
+        assert name in rows
+
+
+def test_layout_refuses_another_sizing(odela, tmp_path, write_sizing):
+    changed = write_sizing(lambda sizing: sizing["capacitor"]["CRES"].update(w=5.0, l=5.0))
+    build = tmp_path / "build"
+    result = odela("layout", build, "--sizing", changed)
+    assert one_line_error(result)
+    assert "--force" in result.stderr
+    assert not build.exists()
+
+
+# ---------------------------------------------------------------- nothing lost
+
+def test_error_keeps_what_was_written(odela, tmp_path, write_sizing):
+    out = tmp_path / "fia"
+    assert odela("netlist", "--out", out).returncode == 0
+    good = (out / "fia_comparator.spice").read_text()
+
+    bad = write_sizing(lambda sizing: sizing["device"]["MH"].update(l=0.2))
+    result = odela("netlist", "--sizing", bad, "--out", out)
+    assert one_line_error(result)
+    assert (out / "fia_comparator.spice").read_text() == good
+    assert [path.name for path in out.iterdir()] == ["fia_comparator.spice"]

@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# test_tran_bench.py
+# Transient bench against hand-calculated stand-ins
+# ----------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "tran.sp"
+CASES = ROOT / "tests" / "cases"
+
+
+def run_bench(standin, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    body = BENCH.read_text().split("\n", 1)[1]
+    deck = f"* tran bench on {standin}\n.include {CASES / standin}\n{body}"
+    (folder / "bench.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    return figures, done.stdout + done.stderr
+
+
+# ---------------------------------------------------------------- known answers
+def test_delay_energy_and_gain_match_hand_calculation(tmp_path):
+    figures, log = run_bench("tran_standin.spice", tmp_path)
+
+    # 2 ns line delay, both edges measured at VDD/2
+    assert figures["delay_ns"] == pytest.approx(2.0, abs=0.01), log
+
+    # 1.2 V squared over 144 kOhm for one 20 ns period
+    assert figures["energy_pj"] == pytest.approx(0.2, rel=0.01), log
+
+    assert figures["sense"] == 1
+    for level in ("030", "060", "090"):
+        assert figures[f"gain_int_{level}"] == pytest.approx(5.0, rel=0.01), log
+
+
+def test_swapped_outputs_give_sense_zero(tmp_path):
+    figures, log = run_bench("tran_standin_inverted.spice", tmp_path)
+    assert figures["sense"] == 0, log
+
+
+def test_no_decision_leaves_no_delay(tmp_path):
+    figures, log = run_bench("tran_standin_stuck.spice", tmp_path)
+    assert "delay_ns" not in figures, log
+    assert "energy_pj" in figures or "Error" in log

@@ -1,0 +1,49 @@
+# ODELA
+
+## 1 Description
+
+ODELA sizes, lays out and characterises a low-noise dynamic comparator in SKY130 low-threshold devices at a 1.2 V supply. The comparator is a floating inverter amplifier (FIA) preamp, fed from a switched reservoir capacitor, driving a clocked latch. The sizing is committed as design/fia_comparator.toml, and the schematic netlist and the Magic layout are both generated from it into build/fia. A hand model of gain, noise, offset, energy, delay and area gives the sizer its starting point and is checked against simulation.
+
+## 2 Set-up
+
+The first command builds every netlist and layout from the committed sizing. The second passes the tests.
+
+```
+python3 -m venv .venv && . .venv/bin/activate && pip install -e . && make
+pip install -e '.[test]' && pytest -q
+```
+
+## 3 Required tools
+
+The tools below must be installed on the machine. PDK_ROOT must point at the folder that holds sky130A.
+
+| Tool | Version | Use |
+|---|---|---|
+| ngspice | 45 | simulation, batch mode |
+| Magic | 8.3 | layout, DRC, extraction |
+| netgen | 1.5 | LVS |
+| KLayout | 0.30 | DRC |
+| sky130A PDK | under PDK_ROOT | models, magicrc, device generators |
+| signoff | as installed (`signoff help`) | sign-off of the built design |
+
+Every Python package named in the requirements (numpy, scipy, optuna, pymoo, spicelib, jinja2, matplotlib, pytest) is served by PyPI under its own name, so none was replaced.
+
+## 4 Commands
+
+The commands that exist so far are listed below. Every command takes `--jobs` (default: every core) and `--seed`. A bad input is reported in one line on stderr and exits with status 2.
+
+| Command | Writes |
+|---|---|
+| `odela netlist [--sizing FILE] [--out DIR]` | DIR/fia_comparator.spice (default build/fia) |
+| `odela layout BUILD_DIR [--sizing FILE] [--force]` | BUILD_DIR/fia_comparator.gds, .mag, .lef |
+| `odela model [--sizing FILE] [--corner tt] [--vdd 1.2]` | the hand model's figures, on stdout |
+
+`odela layout` refuses a sizing other than design/fia_comparator.toml unless `--force` is given. The committed netlist design/fia_comparator.spice must equal the built one and is regenerated with `make design/fia_comparator.spice`.
+
+## 5 Sign-off
+
+A design is signed off only when the last line of `signoff run signoff/comparator.toml` (or `make signoff`) is `SIGNOFF PASS`. The file signoff/pending lists every row that is still open, with its reason.
+
+## 6 Results
+
+The runs under runs/ hold the recorded figures.
