@@ -2,9 +2,9 @@
 # one_load_offset.py
 # Trip point with one or both outputs loaded
 # ----------------------------------------------------------------------------
-# Usage: python3 runs/one_load_offset.py OUTP_LOAD OUTN_LOAD  (e.g. 10f 1a)
-# Runs from the project root on build/fia/fia_comparator.spice at tt, 1.2 V
-# and i-Vcm 0.6 V, and prints the noiseless trip point found by bisection.
+# Usage: python3 runs/one_load_offset.py OUTP_LOAD OUTN_LOAD [NETLIST]  (e.g. 10f 1a)
+# Runs on NETLIST (default build/fia/fia_comparator.spice) at tt, 1.2 V and
+# i-Vcm 0.6 V, and prints the noiseless trip point found by bisection.
 
 import re
 import subprocess
@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 PDK_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "/opt/pdk/sky130A/libs.tech/combined/spinit"
+NETLIST = ROOT / "build/fia/fia_comparator.spice"
 
 DECK = """* trip point with loads {outp_load} and {outn_load}
 .lib {lib} tt
@@ -38,7 +39,7 @@ meas tran outn_end find v(outn) at=39n
 
 
 def decides_high(dvin, outp_load, outn_load, folder):
-    deck = DECK.format(lib=PDK_LIB, netlist=ROOT / "build/fia/fia_comparator.spice",
+    deck = DECK.format(lib=PDK_LIB, netlist=NETLIST,
                        dvin=dvin, outp_load=outp_load, outn_load=outn_load)
     (folder / "trip.sp").write_text(deck)
     log = subprocess.run(["ngspice", "-b", "trip.sp"], cwd=folder, capture_output=True, text=True).stdout
@@ -69,4 +70,6 @@ def trip_point(outp_load, outn_load):
 
 if __name__ == "__main__":
     outp_load, outn_load = sys.argv[1], sys.argv[2]
+    if len(sys.argv) > 3:
+        NETLIST = Path(sys.argv[3]).resolve()
     print(outp_load, outn_load, "trip_mV=%.4f" % (trip_point(outp_load, outn_load) * 1e3))
