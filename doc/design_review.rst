@@ -14,7 +14,8 @@ FIA comparator design review
 The plan of the comparator was reviewed before design, and the findings
 below were then worked through the first cut of fia_comparator. Rows R1 to
 R10 come from that review. Rows S1 to S3 are cases from a second reading of
-the plan, and rows D1 to D4 were found while the first cut was simulated.
+the plan, and rows D1 to D6 were found while the first cut was simulated and
+extracted.
 Every figure names the run that gave it.
 
 2 Findings
@@ -184,3 +185,27 @@ for none), what covers it and its state.
      - None. The corners keep the kit's names, and reports say so.
      - tests/cases/fia_vth.txt
      - noted
+   * - D5
+     - high
+     - The first layout put unequal wiring on the two halves of the latch and
+       the FIA outputs (node A 4.5 fF against B 3.7 fF, lp 8.4 fF against ln
+       10.1 fF), which gave a trip point of -6.0 mV at tt on the extracted
+       netlist (runs/first_layout.txt), so the sense row failed at ±1 mV.
+       1 fF on node A alone moves the trip point by -3.4 mV and 1 fF on lp
+       by +2.5 mV with the current sizing (runs/offset_sensitivity.txt).
+     - The latch, the output buffers and the XP and XN nets are drawn as
+       mirror images about one axis, and the latch devices were made larger
+       (MH 10 um, MI1 and MI2 8 um), which halved the sensitivity.
+     - spec row sense; runs/offset_sensitivity.txt
+     - see runs/first_cut.md
+   * - D6
+     - high
+     - Extraction delayed the latch enable by about 1 ns at tt and 1.8 ns at
+       ss and 1.08 V, because latb and clkd carry wiring, and slowed the
+       latch regeneration, so the delay at ss and 1.08 V reached 7.9 ns
+       (runs/first_layout.txt).
+     - MCK2 is shortened to L = 0.6 um and MCK3 doubled, the latch head and
+       input pair are widened, and Cx is cut to 2 um x 2 um because the
+       wiring on XP and XN adds about 25 fF.
+     - spec row delay at ss_1v08
+     - see runs/first_cut.md

@@ -8,10 +8,14 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, SIZING
+from odela.layout import circuit as circuit_module
+from odela.layout import geometry
+from odela.layout.cell import MIRROR_DEVICES, MIRROR_NETS, Layout
 
 PORTS = ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
 
@@ -125,3 +129,68 @@ def test_sizes_come_from_the_sizing(tmp_path, write_sizing):
     script = (folder / "fia_comparator.tcl").read_text()
     assert "sky130_fd_pr__pfet_01v8_lvt w 3.0 l 0.35 nf 1 " in script
     assert "sky130_fd_pr__cap_mim_m3_1 w 9.0 l 9.0" in script
+
+
+# ---------------------------------------------------------------- symmetry
+
+@pytest.fixture(scope="module")
+def drawn():
+    circuit = circuit_module.load(SIZING)
+    layout = Layout(circuit)
+    fets = layout.floorplan_fets()
+    with tempfile.TemporaryDirectory(prefix="odela_test_") as work:
+        layout.shapes = geometry.probe(fets, circuit.mims.values(), work)
+    return layout.build()
+
+
+def test_mirrored_devices_sit_at_mirrored_places(drawn):
+    places = {device.fet.name: device for row in drawn.rows for device in row.devices}
+    for left, right in MIRROR_DEVICES:
+        if left in places:
+            a, b = places[left], places[right]
+            assert a.x + b.x == 2 * drawn.axis and a.y == b.y
+            assert {a.gate, b.gate} == {"left", "right"}
+        else:
+            (_, (xa, ya), flipped_a), (_, (xb, yb), flipped_b) = drawn.caps[left], drawn.caps[right]
+            assert xa + xb == 2 * drawn.axis and ya == yb and flipped_b and not flipped_a
+
+
+def test_mirrored_pins_carry_mirrored_nets(drawn):
+    places = {device.fet.name: device for row in drawn.rows for device in row.devices}
+    swap = dict(MIRROR_NETS + [(b, a) for a, b in MIRROR_NETS])
+    for left, right in MIRROR_DEVICES:
+        if left not in places:
+            continue
+        image = {(2 * drawn.axis - x, swap.get(net, net)) for x, net, _ in places[left].pins()}
+        assert image == {(x, net) for x, net, _ in places[right].pins()}
+
+
+def test_differential_tracks_are_mirror_images(drawn):
+    # The crossover at the axis differs by design, so only the far ends count.
+    def far_ends(segments, mirrored):
+        ends = set()
+        for index, x0, x1 in segments:
+            end = x0 if abs(x0 - drawn.axis) > abs(x1 - drawn.axis) else x1
+            ends.add((index, 2 * drawn.axis - end if mirrored else end))
+        return ends
+
+    for row in drawn.rows:
+        for first, second in MIRROR_NETS:
+            if first not in row.tracks:
+                assert second not in row.tracks
+                continue
+            assert far_ends(row.tracks[first], True) == far_ends(row.tracks[second], False)
+
+
+def test_trunks_are_mirrored(drawn):
+    swap = dict(MIRROR_NETS + [(b, a) for a, b in MIRROR_NETS])
+    trunks = set(drawn.trunks)
+    assert {(swap.get(net, net), 2 * drawn.axis - x) for net, x in trunks} == trunks
+
+
+def test_unequal_mirror_devices_fail(tmp_path, write_sizing):
+    def change(sizing):
+        sizing["device"]["MI2"]["w"] = sizing["device"]["MI1"]["w"] + 1.0
+    result = layout(tmp_path / "fia", "--sizing", write_sizing(change))
+    assert one_line_error(result)
+    assert "MI1" in result.stderr and "MI2" in result.stderr

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # cell.py
-# Placement and routing of the comparator cell
+# Mirror-symmetric placement and routing of the comparator
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
@@ -9,43 +9,94 @@ from .circuit import Fet
 from .errors import LayoutError
 from .geometry import UNIT, fet_key, fet_parameters, mim_parameters, um
 
-# ---------------------------------------------------------------- floorplan
-# Each pair is a lower row with its gates on top and an upper row with its
-# gates below, so that the two face each other. The entries are columns, the
-# lower device first. Where a column holds two devices whose pins line up
-# on the same net, the two are joined by a straight metal1 link. A ring entry
-# is an ABBA pair, which gets a dummy at each end and a closed tap ring.
-PAIRS = [
-    ("n", "p", [
-        ("MXN",   None),
-        (("ring", ["MN1A", "MN2A", "MN2B", "MN1B"]), ("ring", ["MP1A", "MP2A", "MP2B", "MP1B"])),
-        ("MXP",   None),
-        ("MSN",   "MSP"),
-        ("MRN",   "MRP"),
-        ("MCK1N", "MCK1P"),
-    ]),
-    ("p", "n", [
-        ("MCK2P", "MCK2N"),
-        ("MCK3P", "MCK3N"),
-        ("MCK4P", "MCK4N"),
-        ("MH",    "MRLP"),
-        (None,    "MRLN"),
-        ("MI1",   "MRA"),
-        ("MI2",   "MRB"),
-        ("MLPP",  "MLNP"),
-        ("MLPN",  "MLNN"),
-        ("MB1PP", "MB1PN"),
-        ("MB2PP", "MB2PN"),
-        ("MB1NP", "MB1NN"),
-        ("MB2NP", "MB2NN"),
-    ]),
+# ---------------------------------------------------------------- symmetry
+# The differential half left of the axis carries XP, A, ln, lnb and OUTN.
+# The right half is drawn as its mirror image with the nets swapped, and
+# every shared net is kept on the axis or drawn on both sides.
+MIRROR_NETS = [("XP", "XN"), ("INP", "INN"), ("A", "B"), ("lp", "ln"), ("lpb", "lnb"), ("OUTP", "OUTN")]
+MIRROR_DEVICES = [
+    ("MXP",   "MXN"),
+    ("MI1",   "MI2"),
+    ("MRA",   "MRB"),
+    ("MLPN",  "MLPP"),
+    ("MLNN",  "MLNP"),
+    ("MRLN",  "MRLP"),
+    ("MB1NP", "MB1PP"),
+    ("MB1NN", "MB1PN"),
+    ("MB2NP", "MB2PP"),
+    ("MB2NN", "MB2PN"),
+    ("CXP",   "CXN"),
+    ("CSP",   "CSN"),
 ]
 
-# Capacitor rows left of the trunks, from the bottom up. The capacitors of
-# one row abut, so they share the bottom plate net. The column right of the
-# trunks is stacked from the bottom up as well.
-CAP_ROWS  = [["CXN", "CXP"], ["CRES"]]
-CAP_RIGHT = ["CSP", "CSN"]
+MIRROR = {}
+for _left, _right in MIRROR_NETS + MIRROR_DEVICES:
+    MIRROR[_left], MIRROR[_right] = _right, _left
+
+
+def mirror_net(net):
+    return MIRROR.get(net, net)
+
+
+# ---------------------------------------------------------------- floorplan
+# Each pair is a lower row with its gates on top and an upper row with its
+# gates below. Columns list the lower device first. The half columns run
+# from the outside in and are mirrored right of the centre columns. The
+# end columns hold shared devices away from the differential parts. A ring
+# entry is an ABBA pair with a dummy at each end and a closed tap ring.
+PAIRS = [
+    {"kinds":     ("n", "p"),
+     "left_end":  [("MCK1N", "MCK1P"), ("MSN", None)],
+     "half":      [("MXP", None)],
+     "centre":    [(("ring", ["MN1A", "MN2A", "MN2B", "MN1B"]), ("ring", ["MP1A", "MP2A", "MP2B", "MP1B"]))],
+     "right_end": [(None, "MRP"), ("MRN", "MSP")]},
+    {"kinds":     ("p", "n"),
+     "left_end":  [],
+     "half":      [("MB2NP", "MB2NN"), ("MB1NP", "MB1NN"), ("MLPN", "MLNN"), ("MI1", "MRA"), (None, "MRLN")],
+     "centre":    [("MCK2P", "MCK2N"), ("MCK3P", "MCK3N"), ("MH", None), ("MCK4P", "MCK4N")],
+     "right_end": []},
+]
+
+# MRLN turns its VSS column towards the centre, so ln sits one column away
+# from the clock devices there. MCK4 puts its gates outside with VSS and VDD
+# next to them, as MCK2 does on the left, so the centre columns end alike.
+REVERSED   = {"MRLN", "MCK4N"}
+GATE_RIGHT = {"MCK4P", "MCK4N"}
+
+# Row 0 lies under CRES, where metal3 is not allowed, so its differential
+# tracks stay on their own side and the ring links carry them to row 1.
+FLAT_ROWS = {0}
+
+# Row 1 keeps its tracks next to the rail, where the trunks land above CRES.
+TRACKS_AT_RAIL = {1}
+
+# lp and ln cross in rows 2 and 3, and each bridges on metal3 in one of them.
+BRIDGE_SECOND = {(3, "lp")}
+
+# Tracks that claim the first indices of a row, in this order.
+TRACK_PRIORITY = {1: [("XP", "XN"), ("INP", "INN")]}
+
+# Latch enable nets keep their own length, because their delay sets the
+# latch timing. One that stays on one side of the axis is kept off the
+# indices next to differential tracks instead.
+SHORT_NETS = ("clkd", "latb")
+
+# Trunks left of the axis from the inside out, mirrored on the right side.
+# They clear the clock columns at the centre, which differ left and right.
+TRUNKS = [("ckb", 820), ("VSS", 964), ("XP", 1108)]
+TRUNK_ROWS = {"XP": (1, 2), "XN": (1, 2), "ckb": (2,), "VSS": ()}
+TRUNK_RAILS = {"VSS": 3}
+
+# clkb climbs from row 1 to row 2 on a metal2 jumper across the shared rail
+# at its first pin in row 1, where both rows give it the track next to the
+# rail. Its other row 1 pins are linked to row 0, so the row 1 track is a
+# stub at the left end, clear of the crossovers.
+JUMPERS = {"clkb": (1, 2)}
+
+# Capacitors over the upper rows, left stack from the top down. The right
+# stack is its mirror. CRES is centred on the axis over the FIA rows.
+CAP_STACK = ["CXP", "CSP"]
+CAP_CENTRE = "CRES"
 
 RAIL_NET = {"n": "VSS", "p": "VDD"}
 TAP      = {"n": ("psubdiff", "psubdiffcont"), "p": ("nsubdiff", "nsubdiffcont")}
@@ -58,7 +109,7 @@ GAP_GATE       = 110    # gate column to a neighbour's column
 GAP_GATES      = 100    # gate column to gate column
 GAP_VT         = 80     # extra space where the threshold implant changes
 RING_CLEAR     = 130    # ring side centre to the nearest device column
-EDGE           = 100    # cell edge to the first device column
+EDGE           = 170    # cell edge to the first device column
 TAP_HALF       = 41
 CONTACT_HALF   = 17
 STRIP_HALF     = 23
@@ -68,31 +119,36 @@ TRACK_PITCH    = 96
 TRACK_HALF     = 26
 TRACK_FIRST    = 40
 TRACK_END      = 46
+TRACK_GAP      = 30     # end to end of two tracks on one index
 VIA1_HALF      = 26
 VIA2_HALF      = 28
 VIA3_HALF      = 32
 TRUNK_HALF     = 38
-TRUNK_PITCH    = 144
-TRUNK_CLEAR    = 160    # vertical clearance of two trunks in one column
 RING_FROM_PADS = 80
 ROW_GAP_WELL   = 110
 WELL_MARGIN    = 40
 WIRE4_HALF     = 34
 WIRE4_SPACE    = 60
-METAL3_SPACE   = 90     # wide metal3 needs 0.4 um
-PLATE_SPACE    = 250    # bottom plates 1.2 um apart, capm 1.34 um from other metal3
-RIGHT_GAP      = 240    # last trunk to the plates right of it
 WIRE4_PITCH    = 128
+METAL3_SPACE   = 90     # wide metal3 needs 0.4 um
+PLATE_SPACE    = 250    # bottom plates 1.2 um apart
+CAPM_CLEAR     = 228    # bottom plate edge to other metal3, capm 1.34 um away
+CROSS_STEP     = 90     # crossover via from the axis
+BRIDGE_HALF    = 33
+STRAP_X        = 70     # VSS straps from each cell edge
+STRAP_HALF     = 26
+STACK_HALF     = 60     # metal3 of a via stack, wide enough for the minimum area
 
 
 @dataclass
 class Placed:
-    fet:     Fet
-    flipped: bool
-    gate:    str            # side of the gate column, "left" or "right"
-    shape:   object = None
-    x:       int = 0        # origin of the generated cell
-    y:       int = 0
+    fet:      object
+    flipped:  bool
+    gate:     str            # side of the gate column, "left" or "right"
+    reversed: bool = False   # drain in the leftmost column
+    shape:    object = None
+    x:        int = 0        # origin of the generated cell
+    y:        int = 0
 
     @property
     def key(self):
@@ -106,8 +162,8 @@ class Placed:
         return columns[0] - GATE_OFFSET if self.gate == "left" else columns[-1] + GATE_OFFSET
 
     def pins(self):
-        pins = [(x, self.fet.source if i % 2 == 0 else self.fet.drain, "column")
-                for i, x in enumerate(self.columns())]
+        order = (self.fet.drain, self.fet.source) if self.reversed else (self.fet.source, self.fet.drain)
+        pins = [(x, order[i % 2], "column") for i, x in enumerate(self.columns())]
         return pins + [(self.gate_x(), self.fet.gate, "gate")]
 
     def anchors(self):
@@ -126,28 +182,31 @@ class Placed:
 
 @dataclass
 class Row:
+    index:    int
     kind:     str
     flipped:  bool
     devices:  list = field(default_factory=list)
     rings:    list = field(default_factory=list)     # (left, right) side centres
     cursor:   tuple = None
-    tracks:   dict = field(default_factory=dict)     # net -> (index, x0, x1)
+    tracks:   dict = field(default_factory=dict)     # net -> [(index, x0, x1)]
+    crossings: list = field(default_factory=list)    # (first net, second net, index, style)
     count:    int = 1
     height:   int = 0
     rail:     int = 0
     band:     tuple = (0, 0)
-    pads:     int = 0       # reach of gate contacts past the band
-    ring:     int = 0       # centre of the ring side that faces the pair
+    pads:     int = 0
+    ring:     int = 0
 
     @property
     def rail_net(self):
         return RAIL_NET[self.kind]
 
     def track_y(self, index):
+        if self.index in TRACKS_AT_RAIL:
+            return self.band[1] - TRACK_FIRST - index * TRACK_PITCH
         return self.band[0] + TRACK_FIRST + index * TRACK_PITCH
 
     def inner(self):
-        """Edge of the row on the side that faces its pair."""
         if self.flipped:
             return self.ring - TAP_HALF if self.rings else self.band[0] - self.pads
         return self.ring + TAP_HALF if self.rings else self.band[1] + self.pads
@@ -155,30 +214,43 @@ class Row:
     def outer(self):
         return self.rail + TAP_HALF if self.flipped else self.rail - TAP_HALF
 
+    def shift(self, dx):
+        for device in self.devices:
+            device.x += dx
+        self.rings = [(left + dx, right + dx) for left, right in self.rings]
+        if self.cursor:
+            self.cursor = (self.cursor[0], self.cursor[1] + dx)
+
 
 class Layout:
     def __init__(self, circuit):
         self.circuit = circuit
         self.shapes = {}
         self.paint = []          # (layer, x0, y0, x1, y1)
-        self.instances = []      # (name, key, x, y)
+        self.instances = []      # (name, key, x, y, sideways)
         self.labels = []         # (net, layer, x0, y0, x1, y1)
         self.rows = []
         self.pairs = []
         self.caps = {}
-        self.trunks = {}
+        self.trunks = []         # (net, x)
+        self.axis = 0
         self.width = 0
         self.height = 0
 
     # ------------------------------------------------------------ devices
     def floorplan_fets(self):
         """Every transistor to be drawn with its orientation, dummies included."""
+        self.check_mirror()
         self.dummies = {}
         self.orientation = {}
         fets = []
-        for lower_kind, upper_kind, columns in PAIRS:
+        for pair in PAIRS:
+            columns = pair["left_end"] + pair["half"] + pair["centre"] + pair["right_end"]
+            columns += [tuple(None if name is None else MIRROR[name] for name in column)
+                        for column in pair["half"]]
             for column in columns:
-                for item, kind, flipped in ((column[0], lower_kind, False), (column[1], upper_kind, True)):
+                for item, kind, flipped in ((column[0], pair["kinds"][0], False),
+                                            (column[1], pair["kinds"][1], True)):
                     if item is None:
                         continue
                     names = item[1] if isinstance(item, tuple) else [item]
@@ -206,6 +278,21 @@ class Layout:
         if fet.polarity != kind:
             raise LayoutError(f"{name} is a {fet.type} in a row of the other polarity")
         return fet
+
+    def check_mirror(self):
+        """Mirrored devices must match in size and in swapped nets."""
+        for left, right in MIRROR_DEVICES:
+            if left in self.circuit.fets:
+                a, b = self.circuit.fets.get(left), self.circuit.fets.get(right)
+                same = b is not None and (a.type, a.w, a.l, a.nf) == (b.type, b.w, b.l, b.nf)
+                nets = b is not None and [mirror_net(n) for n in (a.drain, a.gate, a.source)] \
+                    == [b.drain, b.gate, b.source]
+            else:
+                a, b = self.circuit.mims.get(left), self.circuit.mims.get(right)
+                same = a is not None and b is not None and (a.w, a.l) == (b.w, b.l)
+                nets = same and [mirror_net(a.top), mirror_net(a.bottom)] == [b.top, b.bottom]
+            if not (same and nets):
+                raise LayoutError(f"{left} and {right} are not mirror images in size and nets")
 
     # ------------------------------------------------------------ placement
     def target(self, row, device):
@@ -238,28 +325,31 @@ class Layout:
             raise LayoutError(f"no generated shape for {device.fet.name}")
         return device
 
-    def column(self, items, sides=("left", "left")):
-        """Place one device in each row of the pair, gate columns aligned."""
-        devices = [None if fet is None else self.prepare(Placed(fet, row.flipped, side))
-                   for fet, row, side in zip(items, self.pair, sides)]
-        x = max(self.target(row, device) for row, device in zip(self.pair, devices) if device)
-        for row, device in zip(self.pair, devices):
+    def column(self, names, rows):
+        """Place one device in each row of the pair, left anchors aligned."""
+        devices = []
+        for name, row in zip(names, rows):
+            if name is None:
+                devices.append(None)
+                continue
+            fet = self.circuit.fets[name]
+            side = "right" if name in GATE_RIGHT else "left"
+            devices.append(self.prepare(Placed(fet, row.flipped, side, name in REVERSED)))
+        if all(device.gate == "right" for device in devices if device):
+            # right anchors aligned
+            widths = {id(d): d.anchors()[1][1] - d.anchors()[0][1] for d in devices if d}
+            right = max(self.target(row, d) + widths[id(d)] for row, d in zip(rows, devices) if d)
+            for row, device in zip(rows, devices):
+                if device:
+                    self.put(row, device, right - widths[id(device)])
+            return devices
+        x = max(self.target(row, device) for row, device in zip(rows, devices) if device)
+        for row, device in zip(rows, devices):
             if device:
                 self.put(row, device, x)
+        return devices
 
-    def place_rows(self):
-        for lower_kind, upper_kind, columns in PAIRS:
-            self.pair = (Row(lower_kind, False), Row(upper_kind, True))
-            for entry in columns:
-                if isinstance(entry[0], tuple) or isinstance(entry[1], tuple):
-                    self.ring_columns(entry)
-                else:
-                    self.column([None if name is None else self.circuit.fets[name] for name in entry])
-            self.rows += self.pair
-            self.pairs.append(self.pair)
-        self.rows_width = max(row.cursor[1] for row in self.rows) + EDGE
-
-    def ring_columns(self, entry):
+    def ring_columns(self, entry, rows):
         groups = []
         for item in entry:
             if item is None:
@@ -273,19 +363,107 @@ class Layout:
         length = max(len(group) for group in groups if group)
         if any(group and len(group) != length for group in groups):
             raise LayoutError("facing rings must hold the same number of devices")
-        left = max(EDGE if row.cursor is None else row.cursor[1] + RING_CLEAR for row in self.pair)
-        for row, group in zip(self.pair, groups):
+        left = max(EDGE if row.cursor is None else row.cursor[1] + RING_CLEAR for row in rows)
+        for row, group in zip(rows, groups):
             if group:
                 row.cursor = ("ring", left)
+        # Gates alternate sides, so each input gate strip sits between its
+        # partner's gate strip and a source column, the same on both sides.
         middle = length // 2
         for index in range(length):
-            side = "left" if index < middle else "right"
-            self.column([group[index] if group else None for group in groups], (side, side))
-        right = max(row.cursor[1] for row, group in zip(self.pair, groups) if group) + RING_CLEAR
-        for row, group in zip(self.pair, groups):
+            outer = index if index < middle else length - 1 - index
+            side = "left" if outer % 2 == 0 else "right"
+            if index >= middle:
+                side = "right" if side == "left" else "left"
+            devices = [None if not group else self.prepare(Placed(group[index], row.flipped, side))
+                       for row, group in zip(rows, groups)]
+            x = max(self.target(row, device) for row, device in zip(rows, devices) if device)
+            for row, device in zip(rows, devices):
+                if device:
+                    self.put(row, device, x)
+        right = max(row.cursor[1] for row, group in zip(rows, groups) if group) + RING_CLEAR
+        for row, group in zip(rows, groups):
             if group:
                 row.rings.append((left, right))
                 row.cursor = ("ring", right)
+
+    def place_pair(self, pair, first_index):
+        rows = (Row(first_index, pair["kinds"][0], False), Row(first_index + 1, pair["kinds"][1], True))
+        for names in pair["left_end"]:
+            self.column(names, rows)
+        half = [self.column(names, rows) for names in pair["half"]]
+        for entry in pair["centre"]:
+            if isinstance(entry[0], tuple) or isinstance(entry[1], tuple):
+                self.ring_columns(entry, rows)
+            else:
+                self.column(entry, rows)
+
+        # A ring centre sets the axis. Other centre columns are not symmetric
+        # in themselves, and the axis sits where the innermost mirrored device
+        # just clears them.
+        if len(pair["centre"]) == 1 and rows[0].rings:
+            left, right = rows[0].rings[-1]
+            return rows, half, (left + right) // 2
+        axis = 0
+        for side, row in enumerate(rows):
+            inner = [column[side] for column in half if column[side]]
+            if not inner:
+                continue
+            device = inner[-1]
+            image = self.image(device)
+            needed = self.target(row, image)
+            _, (_, right_x) = device.anchors()
+            axis = max(axis, -(-(needed + right_x) // 2))
+        if axis == 0:
+            axis = (rows[0].cursor[1] + EDGE) // 2
+        return rows, half, axis
+
+    def image(self, device):
+        """The mirrored partner of device, not yet placed."""
+        shape = device.shape
+        if shape.columns != [-x for x in reversed(shape.columns)] or shape.pad_x[0] != -shape.pad_x[1]:
+            raise LayoutError(f"the generated cell of {device.fet.name} is not symmetric about its origin")
+        fet = self.circuit.fets[MIRROR[device.fet.name]]
+
+        # With an odd finger count the end columns are a source and a drain,
+        # so the image starts with the other one.
+        swap = len(shape.columns) % 2 == 0
+        return self.prepare(Placed(fet, device.flipped, "right" if device.gate == "left" else "left",
+                                   device.reversed != swap))
+
+    def place_rows(self):
+        placed = []
+        for number, pair in enumerate(PAIRS):
+            placed.append(self.place_pair(pair, 2 * number))
+        self.axis = max(axis for _, _, axis in placed)
+
+        for pair, (rows, half, axis) in zip(PAIRS, placed):
+            for row in rows:
+                row.shift(self.axis - axis)
+            for column in reversed(half):
+                for row, device in zip(rows, column):
+                    if device is None:
+                        continue
+                    image = self.image(device)
+                    image.x = 2 * self.axis - device.x
+                    row.devices.append(image)
+            for row in rows:
+                edges = [device.anchors()[1] for device in row.devices]
+                edges += [("ring", right) for _, right in row.rings]
+                row.cursor = max(edges, key=lambda anchor: anchor[1])
+            for names in pair["right_end"]:
+                self.column(names, rows)
+            self.rows += rows
+            self.pairs.append(rows)
+
+        # The capacitor stacks and trunks need room on both sides of the axis.
+        stack = max(self.mim_shape(name).metal3[2] - self.mim_shape(name).metal3[0] for name in CAP_STACK)
+        reach = TRUNKS[-1][1] + TRUNK_HALF + METAL3_SPACE + stack
+        if self.axis < reach:
+            for row in self.rows:
+                row.shift(reach - self.axis)
+            self.axis = reach
+        self.width = max(max(row.cursor[1] for row in self.rows) + EDGE, self.axis + reach)
 
     # ------------------------------------------------------------ nets
     def row_pins(self, row):
@@ -298,6 +476,7 @@ class Layout:
 
     def find_links(self):
         self.links = []          # (net, x, lower device, its kind, upper device, its kind)
+        self.linked = set()      # (row index, x, net)
         for lower, upper in self.pairs:
             upper_pins = {}
             for net, pins in self.row_pins(upper).items():
@@ -308,84 +487,220 @@ class Layout:
                     if (net, x) in upper_pins:
                         upper_kind, upper_device = upper_pins[(net, x)]
                         self.links.append((net, x, device, kind, upper_device, upper_kind))
+                        self.linked.add((lower.index, x, net))
+                        self.linked.add((upper.index, x, net))
 
-    def plan_nets(self):
-        """Decide which nets need a metal3 trunk and which rows need a track."""
-        for index, row in enumerate(self.rows):
-            for device in row.devices:
-                for _, net, _ in device.pins():
-                    if net in RAIL_NET.values() and net != row.rail_net:
-                        raise LayoutError(f"{device.fet.name} ties {net} in a row whose rail is {row.rail_net}")
-        row_of = {id(device): index for index, row in enumerate(self.rows) for device in row.devices}
-        groups = {}
-        for index, row in enumerate(self.rows):
-            for net, pins in self.row_pins(row).items():
-                groups.setdefault(net, {})[index] = len(pins)
+    def place_trunks(self):
+        self.trunks = []
+        for net, offset in TRUNKS:
+            self.trunks.append((net, self.axis - offset))
+            self.trunks.append((mirror_net(net), self.axis + offset))
+        rail_net_of = {row.index: row.rail_net for row in self.rows}
+        for net, index in TRUNK_RAILS.items():
+            if rail_net_of[index] != net:
+                raise LayoutError(f"trunk {net} lands on the rail of row {index}, which carries another net")
+
+        # CRES leaves its plates through stacks on the rtop and rbot tracks.
+        shape = self.mim_shape(CAP_CENTRE)
+        clear = shape.metal3[2] + CAPM_CLEAR + STACK_HALF
+        mim = self.circuit.mims[CAP_CENTRE]
+        self.stacks = {mim.top: (1, self.axis - clear), mim.bottom: (0, self.axis + clear)}
+
+        rows = {row.index: row for row in self.rows}
+        self.jumpers = {}
+        for net, (low, high) in JUMPERS.items():
+            pins = self.row_pins(rows[low]).get(net)
+            if not pins:
+                raise LayoutError(f"jumper net {net} has no pin in row {low}")
+            self.jumpers[net] = (low, high, min(x for x, _, _ in pins))
+
+    def row_points(self, row):
+        """Track nets of row with the x of every point a track must reach."""
+        pins = self.row_pins(row)
+        points = {}
+        for net, entries in pins.items():
+            xs = [x for x, _, _ in entries]
+            if row.index in FLAT_ROWS and mirror_net(net) != net:
+                loose = [x for x in xs if (row.index, x, net) not in self.linked]
+                if not loose:
+                    continue
+                home = 1 if sum(x - self.axis for x in loose) > 0 else -1
+                if any((x - self.axis) * home < 0 for x in loose):
+                    raise LayoutError(f"net {net} has unlinked pins on both sides of row {row.index}")
+                xs = [x for x in xs if (x - self.axis) * home > 0]
+            points[net] = xs
+        for net, x in self.trunks:
+            if row.index in TRUNK_ROWS.get(net, ()):
+                points.setdefault(net, []).append(x)
+        for net, (index, x) in self.stacks.items():
+            if index == row.index:
+                points.setdefault(net, []).append(x)
+        for net, (low, high, x) in self.jumpers.items():
+            if row.index == low:
+                if any(at != x and (low, at, net) not in self.linked for at in points.get(net, [])):
+                    raise LayoutError(f"jumper net {net} has unlinked pins in row {low}")
+                points[net] = [x]
+            if row.index == high:
+                points.setdefault(net, []).append(x)
+        landing = {net for net, _ in self.trunks if row.index in TRUNK_ROWS.get(net, ())}
+        landing |= {net for net, (index, _) in self.stacks.items() if index == row.index}
+        landing |= {net for net, (low, high, _) in self.jumpers.items() if row.index in (low, high)}
+        return {net: xs for net, xs in points.items() if len(xs) >= 2 or net in landing}
+
+    def check_joins(self):
+        """Every net must be joined across rows by a link, trunk or rail."""
         parent = {}
 
         def find(node):
             while parent.get(node, node) != node:
                 node = parent[node]
             return node
-        for net, _, lower, _, upper, _ in self.links:
-            parent[find((net, row_of[id(upper)]))] = find((net, row_of[id(lower)]))
 
-        cap_nets = {net for mim in self.circuit.mims.values() for net in (mim.top, mim.bottom)}
-        self.trunk_nets = set()
-        for net, rows in groups.items():
-            components = {find((net, index)) for index in rows}
-            if len(components) > 1 or net in cap_nets:
-                self.trunk_nets.add(net)
-        for net in RAIL_NET.values():
-            rails = {self.rail_key(row) for row in self.rows if row.rail_net == net}
-            if len(rails) > 1 or net in cap_nets:
-                self.trunk_nets.add(net)
+        for net, x, lower, _, upper, _ in self.links:
+            parent[find((net, self.row_of(upper)))] = find((net, self.row_of(lower)))
+        for net, _ in self.trunks:
+            rows = list(TRUNK_ROWS.get(net, ()))
+            for index in rows[1:]:
+                parent[find((net, index))] = find((net, rows[0]))
+        for net, (low, high, _) in self.jumpers.items():
+            parent[find((net, high))] = find((net, low))
+        for row in self.rows:
+            for device in row.devices:
+                for _, net, _ in device.pins():
+                    if net in RAIL_NET.values() and net != row.rail_net:
+                        raise LayoutError(f"{device.fet.name} ties {net} in a row whose rail is {row.rail_net}")
+        groups = {}
+        for row in self.rows:
+            for net in self.row_pins(row):
+                groups.setdefault(net, set()).add(find((net, row.index)))
+        for net, roots in groups.items():
+            if len(roots) > 1:
+                raise LayoutError(f"net {net} spans rows that no link or trunk joins")
 
-        self.track_nets = []
-        for index, row in enumerate(self.rows):
-            nets = []
-            for net, count in groups.items():
-                if index not in count:
-                    continue
-                if count[index] >= 2 or net in self.trunk_nets:
-                    nets.append(net)
-                elif not any(link[0] == net for link in self.links):
-                    raise LayoutError(f"net {net} has a single pin and nothing else joins it")
-            self.track_nets.append(nets)
-
-    def rail_key(self, row):
-        """Index of the row that owns the rail, which a lower row shares with
-        the upper row below it when both have the same polarity."""
-        index = self.rows.index(row)
-        if not row.flipped and index > 0 and self.rows[index - 1].kind == row.kind:
-            return index - 1
-        return index
+    def row_of(self, device):
+        for row in self.rows:
+            if device in row.devices:
+                return row.index
+        raise LayoutError(f"{device.fet.name} is in no row")
 
     # ------------------------------------------------------------ tracks
     def assign_tracks(self):
-        for row, nets in zip(self.rows, self.track_nets):
-            pins = self.row_pins(row)
-            intervals = []
-            for net in nets:
-                xs = [x for x, _, _ in pins[net]]
-                if net in self.trunks:
-                    xs.append(self.trunks[net])
-                intervals.append((min(xs) - TRACK_END, max(xs) + TRACK_END, net))
-            intervals.sort()
-            ends = []
-            row.tracks = {}
-            for x0, x1, net in intervals:
-                for index, end in enumerate(ends):
-                    if end + 30 < x0:
-                        ends[index] = x1
-                        break
-                else:
-                    index = len(ends)
-                    ends.append(x1)
-                row.tracks[net] = (index, x0, x1)
-            row.count = max(len(ends), 1)
+        low, high = STRAP_X + STRAP_HALF + 28, self.width - STRAP_X - STRAP_HALF - 28
+        for row in self.rows:
+            points = self.row_points(row)
+            spans = {net: (min(xs) - TRACK_END, max(xs) + TRACK_END) for net, xs in points.items()}
+            for net, (x0, x1) in spans.items():
+                if x0 < low or x1 > high:
+                    raise LayoutError(f"track {net} of row {row.index} runs into the VSS strap")
 
-    def place_heights(self):
+            groups = []
+            done = set()
+            for net in sorted(spans):
+                if net in done:
+                    continue
+                other = mirror_net(net)
+                if other == net:
+                    x0, x1 = spans[net]
+                    jumper = net in self.jumpers and self.jumpers[net][0] == row.index
+                    if not jumper and net not in SHORT_NETS:
+                        x0, x1 = min(x0, 2 * self.axis - x1), max(x1, 2 * self.axis - x0)
+                    spans[net] = (max(x0, low), min(x1, high))
+                    groups.append((net,))
+                    done.add(net)
+                    continue
+                if other not in spans:
+                    raise LayoutError(f"net {net} needs a track in row {row.index} but {other} does not")
+                first, second = (net, other) if [net, other] in [list(p) for p in MIRROR_NETS] else (other, net)
+                a0, a1 = spans[first]
+                b0, b1 = spans[second]
+                x0, x1 = min(a0, 2 * self.axis - b1), max(a1, 2 * self.axis - b0)
+                spans[first] = (x0, x1)
+                spans[second] = (2 * self.axis - x1, 2 * self.axis - x0)
+                groups.append((first, second))
+                done |= {first, second}
+
+            priority = [(net,) for net in self.jumpers] + TRACK_PRIORITY.get(row.index, [])
+
+            def order(group):
+                rank = priority.index(group) if group in priority else len(priority)
+                if group[0] in SHORT_NETS:
+                    rank += 1
+                return rank, min(spans[net][0] for net in group), group
+            groups.sort(key=order)
+
+            # A short net that stays on one side must not run next to a
+            # differential track, or it would couple to one net of the pair.
+            lopsided = {net for net in SHORT_NETS
+                        if net in spans and abs(sum(spans[net]) - 2 * self.axis) > TRACK_GAP}
+            occupied = []
+            differential = {}        # index -> intervals of differential tracks
+            row.tracks = {}
+            row.crossings = []
+            for group in groups:
+                crossing = len(group) == 2 and spans[group[0]][0] < self.axis < spans[group[0]][1]
+                if crossing and row.index in FLAT_ROWS:
+                    raise LayoutError(f"{group[0]} and {group[1]} would cross under CRES in row {row.index}")
+                if crossing:
+                    first, second = group
+                    a0, a1 = spans[first]
+                    need = [[(a0, 2 * self.axis - a0)], [(2 * self.axis - a1, a1)]]
+                else:
+                    need = [[spans[net] for net in group]]
+                index = 0
+                while not all(self.free(occupied, index + step, intervals) for step, intervals in enumerate(need)) \
+                        or (group[0] in lopsided and not all(
+                            self.free([differential.get(near, [])], 0, need[0]) for near in (index - 1, index + 1))):
+                    index += 1
+                for step, intervals in enumerate(need):
+                    while len(occupied) <= index + step:
+                        occupied.append([])
+                    occupied[index + step] += intervals
+                    if len(group) == 2:
+                        differential.setdefault(index + step, []).extend(intervals)
+                if crossing:
+                    first, second = group
+                    a0, a1 = spans[first]
+                    axis = self.axis
+                    step = (CROSS_STEP, 0) if (row.index, first) not in BRIDGE_SECOND else (0, CROSS_STEP)
+                    row.tracks[first] = [(index, a0, axis - step[0]), (index + 1, axis + step[0], a1)]
+                    row.tracks[second] = [(index + 1, 2 * axis - a1, axis - step[1]),
+                                          (index, axis + step[1], 2 * axis - a0)]
+                    row.crossings.append((first, second, index))
+                else:
+                    for net in group:
+                        row.tracks[net] = [(index,) + spans[net]]
+            row.count = max(len(occupied), 1)
+
+            # Neighbouring crossovers alternate their bridges, which keeps two
+            # of them apart on adjacent tracks but not three.
+            styles = {}
+            for number, (_, _, index) in enumerate(sorted(row.crossings, key=lambda c: c[2])):
+                styles[index] = number % 2
+            for index in styles:
+                if index + 2 in styles and index + 4 in styles:
+                    raise LayoutError(f"three crossovers meet in row {row.index}")
+            row.crossings = [(first, second, index, styles[index]) for first, second, index in row.crossings]
+            for first, second, index, _ in row.crossings:
+                for net in (first, second):
+                    for x, _, _ in self.row_pins(row)[net]:
+                        if abs(x - self.axis) < CROSS_STEP + 60:
+                            raise LayoutError(f"pin of {net} sits on the crossover of row {row.index}")
+
+    @staticmethod
+    def free(occupied, index, intervals):
+        if index >= len(occupied):
+            return True
+        return all(x1 + TRACK_GAP < y0 or y1 + TRACK_GAP < x0
+                   for x0, x1 in intervals for y0, y1 in occupied[index])
+
+    def segment_at(self, row, net, x):
+        for segment in row.tracks.get(net, []):
+            if segment[1] <= x <= segment[2]:
+                return segment
+        return None
+
+    # ------------------------------------------------------------ heights
+    def place_heights(self, base):
         previous = None
         for lower, upper in self.pairs:
             for row in (lower, upper):
@@ -397,7 +712,7 @@ class Layout:
                     row.pads = max(d.shape.top - d.shape.diff_y[1] for d in row.devices)
 
             if previous is None:
-                lower.rail = TAP_HALF + WELL_MARGIN + 20
+                lower.rail = base + TAP_HALF + WELL_MARGIN + 20
             elif previous.kind == lower.kind:
                 lower.rail = previous.rail
             else:
@@ -421,114 +736,92 @@ class Layout:
                         device.y = row.band[1] - device.shape.diff_y[1]
             previous = upper
 
+    def rows_top(self):
+        return max(row.outer() for row in self.rows) + WELL_MARGIN
+
+    def lowest_metal3(self):
+        """Bottom of the metal3 that CRES must clear in the FIA rows."""
+        lowest = []
+        for row in self.rows:
+            if row.index not in (0, 1):
+                continue
+            for net, x in self.trunks:
+                if row.index in TRUNK_ROWS.get(net, ()):
+                    lowest.append(row.track_y(self.segment_at(row, net, x)[0]) - 40)
+            for first, second, index, _ in row.crossings:
+                lowest.append(min(row.track_y(index), row.track_y(index + 1)) - 38)
+        return min(lowest)
+
     # ------------------------------------------------------------ capacitors
-    def place_caps(self):
-        names = [name for row in CAP_ROWS for name in row] + CAP_RIGHT
-        if sorted(names) != sorted(self.circuit.mims):
-            raise LayoutError("the capacitor floorplan does not match the capacitors of the netlist")
-        y = 0
-        self.lanes = {}
-        previous = []
-        for names in CAP_ROWS:
-            bottoms = {self.circuit.mims[name].bottom for name in names}
-            if len(bottoms) != 1:
-                raise LayoutError(f"capacitors {', '.join(names)} share a row but not a bottom plate net")
-            below = y
-            y += WIRE4_SPACE if previous else 0
-            for name in names:
-                self.lanes[name] = y + WIRE4_HALF
-                y += WIRE4_PITCH
-            if previous:
-                y = max(y, below + PLATE_SPACE)
-            x = 0
-            top = y
-            for name in names:
-                shape = self.mim_shape(name)
-                origin = (x - shape.metal3[0], y - shape.metal3[1])
-                self.caps[name] = (shape, origin)
-                x = origin[0] + shape.metal3[2]
-                top = max(top, origin[1] + shape.metal3[3])
-            y = top
-            previous = names
-        self.cap_width = max(origin[0] + shape.metal3[2] for shape, origin in self.caps.values())
-        self.cap_height = y
-
-        # wires that leave the left column, for the right column to avoid
-        self.left_wires = list(self.lanes.values())
-        for names in CAP_ROWS:
-            shape, (_, y) = self.caps[names[-1]]
-            self.left_wires.append(y + (shape.strip[1] + shape.strip[3]) // 2)
-
     def mim_shape(self, name):
         mim = self.circuit.mims[name]
         return self.shapes[("mim", mim.w, mim.l)]
 
-    def place_right_caps(self, ceiling):
-        """Stack the right column clear of the wires of the left column.
+    def place_caps(self):
+        names = set(CAP_STACK) | {MIRROR[name] for name in CAP_STACK} | {CAP_CENTRE}
+        if names != set(self.circuit.mims):
+            raise LayoutError("the capacitor floorplan does not match the capacitors of the netlist")
 
-        Each capacitor there has its lane below it for the bottom plate."""
-        shapes = [self.mim_shape(name) for name in CAP_RIGHT]
-        offsets = []
-        wires = []
-        y = WIRE4_PITCH
-        for shape in shapes:
-            offset = y - shape.metal3[1]
-            offsets.append(offset)
-            wires += [offset + (shape.plate[1] + shape.plate[3]) // 2, y - WIRE4_PITCH + WIRE4_HALF]
-            y += shape.metal3[3] - shape.metal3[1] + PLATE_SPACE
-        height = y - PLATE_SPACE
-        # The column may rise above the rows, which only makes the cell taller.
-        highest = max(ceiling - height, 0) + max(self.left_wires) + WIRE4_PITCH
-        for base in range(0, highest + 1, 10):
-            if all(abs(base + wire - left) >= WIRE4_PITCH for wire in wires for left in self.left_wires):
-                break
-        x = self.right_x
-        self.right_lanes = {}
-        for name, shape, offset in zip(CAP_RIGHT, shapes, offsets):
-            self.caps[name] = (shape, (x - shape.metal3[0], base + offset))
-            self.right_lanes[name] = base + offset + shape.metal3[1] - WIRE4_PITCH + WIRE4_HALF
-        self.right_top = base + height
+        shape = self.mim_shape(CAP_CENTRE)
+        top = self.lowest_metal3() - CAPM_CLEAR
+        self.caps[CAP_CENTRE] = (shape, (self.axis, top - shape.metal3[3]), False)
+
+        # left stack from the top down, each with its top plate lane below it
+        self.lanes = {}
+        edge = self.axis - TRUNKS[-1][1] - TRUNK_HALF - METAL3_SPACE
+        y = self.rows_top()
+        for name in CAP_STACK:
+            shape = self.mim_shape(name)
+            origin = (edge - shape.metal3[2], y - shape.metal3[3])
+            self.caps[name] = (shape, origin, False)
+            bottom = origin[1] + shape.metal3[1]
+            self.lanes[name] = bottom - WIRE4_SPACE - WIRE4_HALF
+            y = bottom - PLATE_SPACE
+        self.stack_bottom = min(self.lanes.values()) - WIRE4_HALF
+        for name in CAP_STACK:
+            shape, (x, y), _ = self.caps[name]
+            self.caps[MIRROR[name]] = (shape, (2 * self.axis - x, y), True)
+
+        cres, (_, y), _ = self.caps[CAP_CENTRE]
+        if self.stack_bottom - (y + cres.metal3[3]) < PLATE_SPACE:
+            raise LayoutError("the capacitor stacks come too close to CRES")
+
+    def cap_wires(self):
+        """Lane and strip heights that each trunk must reach, by side."""
+        reach = []
+        for name in CAP_STACK:
+            shape, (x, y), _ = self.caps[name]
+            mim = self.circuit.mims[name]
+            strip = y + (shape.strip[1] + shape.strip[3]) // 2
+            for net, height in ((mim.top, self.lanes[name]), (mim.bottom, strip)):
+                reach.append((net, -1, height))
+                reach.append((mirror_net(net), 1, height))
+        return reach
 
     # ------------------------------------------------------------ trunks
     def trunk_ranges(self):
-        ranges = {}
-        for row in self.rows:
-            for net, (index, _, _) in row.tracks.items():
-                if net in self.trunk_nets:
-                    ranges.setdefault(net, []).append(row.track_y(index))
-            if row.rail_net in self.trunk_nets:
-                ranges.setdefault(row.rail_net, []).append(row.rail)
-        for name, (shape, (x, y)) in self.caps.items():
-            mim = self.circuit.mims[name]
-            if name in self.lanes:
-                ranges.setdefault(mim.top, []).append(self.lanes[name])
-                ranges.setdefault(mim.bottom, []).append(y + (shape.strip[1] + shape.strip[3]) // 2)
-            else:
-                ranges.setdefault(mim.top, []).append(y + (shape.plate[1] + shape.plate[3]) // 2)
-                ranges.setdefault(mim.bottom, []).append(self.right_lanes[name])
-        return {net: (min(ys), max(ys)) for net, ys in ranges.items()}
-
-    def place_trunks(self, ranges):
-        start = self.cap_width + METAL3_SPACE + 42
-        columns = []
-        self.trunks = {}
-        for net in sorted(self.trunk_nets, key=lambda n: (ranges.get(n, (0, 0))[0], n)):
-            low, high = ranges.get(net, (0, 10 ** 9))
-            for index, end in enumerate(columns):
-                if end + TRUNK_CLEAR < low:
-                    columns[index] = high
-                    break
-            else:
-                index = len(columns)
-                columns.append(high)
-            self.trunks[net] = start + index * TRUNK_PITCH
-        self.right_x = start + (len(columns) - 1) * TRUNK_PITCH + 42 + RIGHT_GAP
-        width = max(shape.metal3[2] - shape.metal3[0] for shape in map(self.mim_shape, CAP_RIGHT))
-        self.trunk_width = self.right_x + width
+        rows = {row.index: row for row in self.rows}
+        wires = self.cap_wires()
+        ranges = []
+        for net, x in self.trunks:
+            side = -1 if x < self.axis else 1
+            ys = [height for wire, wire_side, height in wires if wire == net and wire_side == side]
+            for index in TRUNK_ROWS.get(net, ()):
+                row = rows[index]
+                ys.append(row.track_y(self.segment_at(row, net, x)[0]))
+            if net in TRUNK_RAILS:
+                ys.append(rows[TRUNK_RAILS[net]].rail)
+            ranges.append((net, x, min(ys), max(ys)))
+        return ranges
 
     # ------------------------------------------------------------ drawing
     def box(self, layer, x0, y0, x1, y1):
         self.paint.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def side_box(self, mirrored, layer, x0, y0, x1, y1):
+        if mirrored:
+            x0, x1 = 2 * self.axis - x0, 2 * self.axis - x1
+        self.box(layer, x0, y0, x1, y1)
 
     def tap(self, kind, x0, y0, x1, y1):
         diff, contact = TAP[kind]
@@ -557,13 +850,13 @@ class Layout:
         rail = row.rail_net
         self.tap(row.kind, 40, row.rail - TAP_HALF, self.width - 40, row.rail + TAP_HALF)
         self.box("mcon", 70, row.rail - CONTACT_HALF, self.width - 70, row.rail + CONTACT_HALF)
-        self.box("metal1", 60, row.rail - RAIL_METAL, self.width - 60, row.rail + RAIL_METAL)
+        self.box("metal1", 40, row.rail - RAIL_METAL, self.width - 40, row.rail + RAIL_METAL)
         if row.kind == "p":
             low, high = sorted((row.outer(), row.inner()))
             self.box("nwell", 0, low - WELL_MARGIN, self.width, high + WELL_MARGIN)
 
         for device in row.devices:
-            self.instances.append((device.fet.name, device.key, device.x, device.y))
+            self.instances.append((device.fet.name, device.key, device.x, device.y, False))
             shape = device.shape
             for x, net, kind in device.pins():
                 if net == rail:
@@ -577,14 +870,16 @@ class Layout:
                              max(x + CONTACT_HALF, device.x + shape.pad_x[1]), pad1)
                     self.box("mcon", x - CONTACT_HALF, pad0, x + CONTACT_HALF, pad1)
                 self.box("metal1", x - STRIP_HALF, near, x + STRIP_HALF, far)
-                if net in row.tracks:
-                    self.via1(x, row.track_y(row.tracks[net][0]))
+                segment = self.segment_at(row, net, x)
+                if segment is not None:
+                    self.via1(x, row.track_y(segment[0]))
 
-        for net, (index, x0, x1) in row.tracks.items():
-            y = row.track_y(index)
-            self.box("metal2", x0, y - TRACK_HALF, x1, y + TRACK_HALF)
-            if net in self.trunks:
-                self.via2(self.trunks[net], y)
+        for net, segments in row.tracks.items():
+            for index, x0, x1 in segments:
+                y = row.track_y(index)
+                self.box("metal2", x0, y - TRACK_HALF, x1, y + TRACK_HALF)
+        for first, second, index, style in row.crossings:
+            self.draw_crossing(row, first, index, style)
 
         for left, right in row.rings:
             low, high = sorted((row.rail, row.ring))
@@ -592,70 +887,126 @@ class Layout:
                 self.tap(row.kind, side - TAP_HALF, low - TAP_HALF, side + TAP_HALF, high + TAP_HALF)
             self.tap(row.kind, left - TAP_HALF, row.ring - TAP_HALF, right + TAP_HALF, row.ring + TAP_HALF)
 
-        if rail in self.trunks:
-            x = self.trunks[rail]
-            self.via1(x, row.rail)
-            self.via2(x, row.rail)
-            self.box("metal2", x - 38, row.rail - 38, x + 38, row.rail + 38)
+    def draw_crossing(self, row, first, index, style):
+        """One net bridges on metal3, the other jogs on metal2 at the axis."""
+        axis = self.axis
+        upper, lower = row.track_y(index), row.track_y(index + 1)
+        if (row.index, first) in BRIDGE_SECOND:
+            upper, lower = lower, upper
+        left, right = axis - CROSS_STEP, axis + CROSS_STEP
+        self.via2(left, upper)
+        self.via2(right, lower)
+        level = upper if style == 0 else lower
+        turn = right if style == 0 else left
+        self.box("metal3", left - 38, level - BRIDGE_HALF, right + 38, level + BRIDGE_HALF)
+        self.box("metal3", turn - 38, min(upper, lower) - BRIDGE_HALF, turn + 38, max(upper, lower) + BRIDGE_HALF)
+        self.box("metal2", axis - TRACK_HALF, min(upper, lower) - TRACK_HALF,
+                 axis + TRACK_HALF, max(upper, lower) + TRACK_HALF)
 
     def draw_links(self):
         for net, x, lower, lower_kind, upper, upper_kind in self.links:
             self.box("metal1", x - STRIP_HALF, lower.pin_end(lower_kind),
                      x + STRIP_HALF, upper.pin_end(upper_kind))
 
-    def draw_caps(self):
-        for name, (shape, (x, y)) in self.caps.items():
-            mim = self.circuit.mims[name]
-            self.instances.append((name, ("mim", mim.w, mim.l), x, y))
-            top = self.trunks[mim.top]
-            if name in self.lanes:
-                # top plate drops to its lane below the row
-                lane = self.lanes[name]
-                exit_x = x + (shape.plate[0] + shape.plate[2]) // 2
-                self.box("metal4", exit_x - WIRE4_HALF, lane - WIRE4_HALF,
-                         exit_x + WIRE4_HALF, y + shape.plate[1] + 20)
-                self.box("metal4", exit_x - WIRE4_HALF, lane - WIRE4_HALF, top + 33, lane + WIRE4_HALF)
-                self.via3(top, lane)
-            else:
-                # top plate leaves to the left, bottom plate strip drops to the lane below
-                middle = y + (shape.plate[1] + shape.plate[3]) // 2
-                self.box("metal4", top - 33, middle - WIRE4_HALF, x + shape.plate[0] + 20, middle + WIRE4_HALF)
-                self.via3(top, middle)
-                lane = self.right_lanes[name]
-                bottom = self.trunks[mim.bottom]
-                self.box("metal4", x + shape.strip[0] - 16, lane - WIRE4_HALF,
-                         x + shape.strip[2] + 16, y + shape.strip[1])
-                self.box("metal4", bottom - 33, lane - WIRE4_HALF, x + shape.strip[2] + 16, lane + WIRE4_HALF)
-                self.via3(bottom, lane)
+    def draw_straps(self):
+        """VSS of the bottom rail joins the top rail along both cell edges."""
+        rails = [row.rail for row in self.rows if row.rail_net == "VSS"]
+        low, high = min(rails), max(rails)
+        for x in (STRAP_X, self.width - STRAP_X):
+            self.box("metal2", x - STRAP_HALF, low - 38, x + STRAP_HALF, high + 38)
+            for y in (low, high):
+                self.via1(x, y)
 
-        # shared bottom plate of a left row leaves from the strip of its last capacitor
-        for names in CAP_ROWS:
-            mim = self.circuit.mims[names[-1]]
-            shape, (x, y) = self.caps[names[-1]]
-            middle = y + (shape.strip[1] + shape.strip[3]) // 2
-            trunk = self.trunks[mim.bottom]
-            self.box("metal4", x + shape.strip[0] - 16, middle - WIRE4_HALF, trunk + 33, middle + WIRE4_HALF)
-            self.via3(trunk, middle)
+    def draw_jumpers(self):
+        rows = {row.index: row for row in self.rows}
+        for net, (low, high, x) in self.jumpers.items():
+            ys = [rows[index].track_y(self.segment_at(rows[index], net, x)[0]) for index in (low, high)]
+            for index in (low, high):
+                if self.segment_at(rows[index], net, x)[0] != 0:
+                    raise LayoutError(f"jumper {net} needs the track next to the rail in row {index}")
+            self.box("metal2", x - TRACK_HALF, min(ys) - TRACK_HALF, x + TRACK_HALF, max(ys) + TRACK_HALF)
 
     def draw_trunks(self, ranges):
-        for net, x in self.trunks.items():
-            low, high = ranges[net]
+        rows = {row.index: row for row in self.rows}
+        for net, x, low, high in ranges:
             self.box("metal3", x - TRUNK_HALF, low - 40, x + TRUNK_HALF, high + 40)
+            for index in TRUNK_ROWS.get(net, ()):
+                row = rows[index]
+                self.via2(x, row.track_y(self.segment_at(row, net, x)[0]))
+            if net in TRUNK_RAILS:
+                y = rows[TRUNK_RAILS[net]].rail
+                self.via1(x, y)
+                self.via2(x, y)
+                self.box("metal2", x - 38, y - 38, x + 38, y + 38)
+
+    def draw_caps(self):
+        trunk = {(net, x < self.axis): x for net, x in self.trunks}
+        for name in CAP_STACK:
+            mim = self.circuit.mims[name]
+            shape, (x, y), _ = self.caps[name]
+            lane = self.lanes[name]
+            for mirrored in (False, True):
+                top = trunk[(mirror_net(mim.top) if mirrored else mim.top, not mirrored)]
+                bottom = trunk[(mim.bottom, not mirrored)]
+                if mirrored:
+                    top, bottom = 2 * self.axis - top, 2 * self.axis - bottom
+
+                # top plate drops to its lane below the capacitor
+                exit_x = x + (shape.plate[0] + shape.plate[2]) // 2
+                self.side_box(mirrored, "metal4", exit_x - WIRE4_HALF, lane - WIRE4_HALF,
+                              exit_x + WIRE4_HALF, y + shape.plate[1] + 20)
+                self.side_box(mirrored, "metal4", exit_x - WIRE4_HALF, lane - WIRE4_HALF,
+                              top + 33, lane + WIRE4_HALF)
+                self.side_via3(mirrored, top, lane)
+
+                # bottom plate leaves its contact strip towards the axis
+                middle = y + (shape.strip[1] + shape.strip[3]) // 2
+                self.side_box(mirrored, "metal4", x + shape.strip[0] - 16, middle - WIRE4_HALF,
+                              bottom + 33, middle + WIRE4_HALF)
+                self.side_via3(mirrored, bottom, middle)
+
+        for name, (shape, (x, y), mirrored) in self.caps.items():
+            mim = self.circuit.mims[name]
+            self.instances.append((name, ("mim", mim.w, mim.l), x, y, mirrored))
+        self.draw_centre_cap()
+
+    def side_via3(self, mirrored, x, y):
+        self.via3(2 * self.axis - x if mirrored else x, y)
+
+    def draw_centre_cap(self):
+        """CRES reaches its rtop and rbot tracks through stacks beside it."""
+        shape, (x, y), _ = self.caps[CAP_CENTRE]
+        mim = self.circuit.mims[CAP_CENTRE]
+        rows = {row.index: row for row in self.rows}
+        for net, (index, stack_x) in self.stacks.items():
+            row = rows[index]
+            track = row.track_y(self.segment_at(row, net, stack_x)[0])
+            self.via2(stack_x, track)
+            self.via3(stack_x, track)
+            self.box("metal3", stack_x - STACK_HALF, track - 45, stack_x + STACK_HALF, track + 45)
+            if net == mim.top:
+                middle = y + (shape.plate[1] + shape.plate[3]) // 2
+                self.box("metal4", stack_x - 33, track + 33, stack_x + 33, middle - WIRE4_HALF)
+                self.box("metal4", stack_x - 33, middle - WIRE4_HALF, x + shape.plate[0] + 20, middle + WIRE4_HALF)
+            else:
+                if not y + shape.strip[1] + WIRE4_HALF <= track <= y + shape.strip[3] - WIRE4_HALF:
+                    raise LayoutError(f"the {net} track misses the contact strip of {CAP_CENTRE}")
+                self.box("metal4", x + shape.strip[0] - 16, track - WIRE4_HALF, stack_x + 33, track + WIRE4_HALF)
 
     def place_labels(self, ranges):
         for port in self.circuit.ports:
-            if port in self.trunks:
-                x = self.trunks[port]
-                low, high = ranges[port]
+            trunks = [entry for entry in ranges if entry[0] == port]
+            if trunks:
+                _, x, low, high = trunks[0]
                 middle = (low + high) // 2
                 self.labels.append((port, "metal3", x - TRUNK_HALF, middle - 40, x + TRUNK_HALF, middle + 40))
                 continue
             rails = [row for row in self.rows if row.rail_net == port]
             if rails:
                 rail = rails[0].rail
-                self.labels.append((port, "metal1", 60, rail - RAIL_METAL, 260, rail + RAIL_METAL))
+                self.labels.append((port, "metal1", 260, rail - RAIL_METAL, 460, rail + RAIL_METAL))
                 continue
-            tracks = [(row, row.tracks[port]) for row in self.rows if port in row.tracks]
+            tracks = [(row, row.tracks[port][0]) for row in self.rows if port in row.tracks]
             links = [link for link in self.links if link[0] == port]
             if not tracks and links:
                 _, x, lower, lower_kind, upper, upper_kind = links[0]
@@ -672,42 +1023,32 @@ class Layout:
     def build(self):
         self.place_rows()
         self.find_links()
-        self.plan_nets()
+        self.place_trunks()
+        self.check_joins()
+        self.assign_tracks()
+
+        # CRES hangs below the FIA rows by as much as the trunks above it
+        # need, so the rows are placed once, then raised to make room.
+        self.place_heights(0)
         self.place_caps()
+        shape, (_, y), _ = self.caps[CAP_CENTRE]
+        bottom = y + shape.metal3[1]
+        if bottom < 0:
+            self.place_heights(-bottom)
+            self.caps = {}
+            self.place_caps()
 
-        # Trunks share a column where their heights do not overlap, and the
-        # heights follow from the tracks, so the plan is repeated until the
-        # ranges it was made with still hold.
-        ranges = {}
-        for _ in range(4):
-            self.place_trunks(ranges)
-            self.assign_tracks()
-            self.place_heights()
-            self.place_right_caps(self.rows_top())
-            new = self.trunk_ranges()
-            if new == ranges:
-                break
-            ranges = new
-        else:
-            ranges = {}
-            self.place_trunks(ranges)
-            self.assign_tracks()
-            self.place_heights()
-            self.place_right_caps(self.rows_top())
-            ranges = self.trunk_ranges()
-
-        self.width = max(self.rows_width, self.trunk_width)
-        self.height = max(self.rows_top(), self.cap_height, self.right_top)
+        ranges = self.trunk_ranges()
+        self.height = self.rows_top()
         for row in self.rows:
             self.draw_row(row)
         self.draw_links()
+        self.draw_straps()
+        self.draw_jumpers()
         self.draw_caps()
         self.draw_trunks(ranges)
         self.place_labels(ranges)
         return self
-
-    def rows_top(self):
-        return max(row.outer() for row in self.rows) + WELL_MARGIN
 
     def area_um2(self):
         return self.width * self.height * UNIT * UNIT
@@ -728,7 +1069,7 @@ class Layout:
         cells = {}
         devices = {d.key: d for row in self.rows for d in row.devices}
         lines.append("# device cells")
-        for instance, key, _, _ in self.instances:
+        for instance, key, _, _, _ in self.instances:
             if key in cells:
                 continue
             variable = f"cell{len(cells)}"
@@ -743,8 +1084,12 @@ class Layout:
                              f"sky130::sky130_fd_pr__cap_mim_m3_1 {mim_parameters(mim)}]")
 
         lines += ["", f"load {name}", "box values 0 0 0 0", "", "# placement"]
-        for instance, key, x, y in self.instances:
+        for instance, key, x, y, mirrored in self.instances:
             lines.append(f"getcell ${cells[key]} child 0 0 parent {um(x)} {um(y)}")
+            if mirrored:
+                # The capacitor cell is symmetric about its origin in
+                # outline, so the flip keeps it in place.
+                lines.append("sideways")
             lines.append(f"identify {instance}")
 
         lines += ["", "# wiring"]
