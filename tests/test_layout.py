@@ -182,6 +182,23 @@ def test_differential_tracks_are_mirror_images(drawn):
             assert far_ends(row.tracks[first], True) == far_ends(row.tracks[second], False)
 
 
+def test_rail_shields_are_mirrored(drawn):
+    for row in drawn.rows:
+        shields = set(row.shields)
+        assert {(index, 2 * drawn.axis - x1, 2 * drawn.axis - x0) for index, x0, x1 in shields} == shields
+
+
+def test_latch_nets_keep_a_shield_between_them(drawn):
+    for row in drawn.rows:
+        if "lp" not in row.tracks:
+            continue
+        lp = {index for index, _, _ in row.tracks["lp"]}
+        ln = {index for index, _, _ in row.tracks["ln"]}
+        shielded = {index for index, _, _ in row.shields}
+        assert lp == ln and all(abs(a - b) > 1 for a in lp for b in lp if a != b)
+        assert all(index in shielded for index in range(min(lp) + 1, max(lp)))
+
+
 def test_trunks_are_mirrored(drawn):
     swap = dict(MIRROR_NETS + [(b, a) for a, b in MIRROR_NETS])
     trunks = set(drawn.trunks)

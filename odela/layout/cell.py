@@ -70,11 +70,27 @@ FLAT_ROWS = {0}
 # Row 1 keeps its tracks next to the rail, where the trunks land above CRES.
 TRACKS_AT_RAIL = {1}
 
-# lp and ln cross in rows 2 and 3, and each bridges on metal3 in one of them.
+# Nets whose pins in a row are all linked to the neighbouring row, which
+# carries their track. lp and ln run in row 3 alone, so they cross once.
+LINKED_ONLY = {2: ("lp", "ln"), 3: ("clkb", "clkd")}
+
+# lp and ln cross two indices apart, and the index between them carries a
+# VSS shield, which keeps their coupling low along the whole latch.
+CROSS_GAP = {3: 2}
+
+# Nets that may not take an index next to lp or ln.
+NOISY_NETS = ("latb", "ckb", "clkb", "clkd")
+QUIET_NETS = ("lp", "ln")
+
+# Latch nets and the shield are drawn narrow, with full pads at their vias.
+NARROW_NETS = ("lp", "ln", "lpb", "lnb", "A", "B", "tail", "latb")
+
+# ln bridges in row 3, and lp gets a via2 stub there to even out the two.
 BRIDGE_SECOND = {(3, "lp")}
+BALANCED_ROWS = {3}
 
 # Tracks that claim the first indices of a row, in this order.
-TRACK_PRIORITY = {1: [("XP", "XN"), ("INP", "INN")]}
+TRACK_PRIORITY = {1: [("XP", "XN"), ("INP", "INN")], 3: [("lp", "ln")]}
 
 # Latch enable nets keep their own length, because their delay sets the
 # latch timing. One that stays on one side of the axis is kept off the
@@ -117,6 +133,7 @@ RAIL_METAL     = 33
 BAND_FROM_RAIL = 100
 TRACK_PITCH    = 96
 TRACK_HALF     = 26
+NARROW_HALF    = 15     # latch tracks, narrow to widen the gaps
 TRACK_FIRST    = 40
 TRACK_END      = 46
 TRACK_GAP      = 30     # end to end of two tracks on one index
@@ -134,7 +151,9 @@ METAL3_SPACE   = 90     # wide metal3 needs 0.4 um
 PLATE_SPACE    = 250    # bottom plates 1.2 um apart
 CAPM_CLEAR     = 228    # bottom plate edge to other metal3, capm 1.34 um away
 CROSS_STEP     = 90     # crossover via from the axis
+SHIELD_CLEAR   = 60     # rail shield end from the axis
 BRIDGE_HALF    = 33
+STUB_HALF      = 66     # stub metal3 tall enough for the minimum area
 STRAP_X        = 70     # VSS straps from each cell edge
 STRAP_HALF     = 26
 STACK_HALF     = 60     # metal3 of a via stack, wide enough for the minimum area
@@ -189,7 +208,8 @@ class Row:
     rings:    list = field(default_factory=list)     # (left, right) side centres
     cursor:   tuple = None
     tracks:   dict = field(default_factory=dict)     # net -> [(index, x0, x1)]
-    crossings: list = field(default_factory=list)    # (first net, second net, index, style)
+    crossings: list = field(default_factory=list)    # (first net, second net, index, gap, style)
+    shields:  list = field(default_factory=list)     # (index, x0, x1) on the rail net
     count:    int = 1
     height:   int = 0
     rail:     int = 0
@@ -520,6 +540,10 @@ class Layout:
         points = {}
         for net, entries in pins.items():
             xs = [x for x, _, _ in entries]
+            if net in LINKED_ONLY.get(row.index, ()):
+                if any((row.index, x, net) not in self.linked for x in xs):
+                    raise LayoutError(f"net {net} has a pin in row {row.index} that no link carries")
+                continue
             if row.index in FLAT_ROWS and mirror_net(net) != net:
                 loose = [x for x in xs if (row.index, x, net) not in self.linked]
                 if not loose:
@@ -634,8 +658,11 @@ class Layout:
                         if net in spans and abs(sum(spans[net]) - 2 * self.axis) > TRACK_GAP}
             occupied = []
             differential = {}        # index -> intervals of differential tracks
+            quiet = {}               # index -> intervals of lp and ln
+            gap = CROSS_GAP.get(row.index, 1)
             row.tracks = {}
             row.crossings = []
+            row.shields = []
             for group in groups:
                 crossing = len(group) == 2 and spans[group[0]][0] < self.axis < spans[group[0]][1]
                 if crossing and row.index in FLAT_ROWS:
@@ -643,29 +670,49 @@ class Layout:
                 if crossing:
                     first, second = group
                     a0, a1 = spans[first]
-                    need = [[(a0, 2 * self.axis - a0)], [(2 * self.axis - a1, a1)]]
+                    outer = (min(a0, 2 * self.axis - a1), max(a1, 2 * self.axis - a0))
+                    need = {step: [outer] for step in range(1, gap)}
+                    need[0] = [(a0, 2 * self.axis - a0)]
+                    need[gap] = [(2 * self.axis - a1, a1)]
                 else:
-                    need = [[spans[net] for net in group]]
+                    need = {0: [spans[net] for net in group]}
+
+                def blocked(index):
+                    if not all(self.free(occupied, index + step, intervals) for step, intervals in need.items()):
+                        return True
+                    near = (index - 1, index + 1)
+                    if group[0] in lopsided and not all(
+                            self.free([differential.get(at, [])], 0, need[0]) for at in near):
+                        return True
+                    return group[0] in NOISY_NETS and not all(
+                        self.free([quiet.get(at, [])], 0, need[0]) for at in near)
+
                 index = 0
-                while not all(self.free(occupied, index + step, intervals) for step, intervals in enumerate(need)) \
-                        or (group[0] in lopsided and not all(
-                            self.free([differential.get(near, [])], 0, need[0]) for near in (index - 1, index + 1))):
+                while blocked(index):
                     index += 1
-                for step, intervals in enumerate(need):
+                for step, intervals in need.items():
                     while len(occupied) <= index + step:
                         occupied.append([])
                     occupied[index + step] += intervals
                     if len(group) == 2:
                         differential.setdefault(index + step, []).extend(intervals)
+                    if group[0] in QUIET_NETS and step in (0, gap):
+                        quiet.setdefault(index + step, []).extend(intervals)
                 if crossing:
                     first, second = group
                     a0, a1 = spans[first]
                     axis = self.axis
                     step = (CROSS_STEP, 0) if (row.index, first) not in BRIDGE_SECOND else (0, CROSS_STEP)
-                    row.tracks[first] = [(index, a0, axis - step[0]), (index + 1, axis + step[0], a1)]
-                    row.tracks[second] = [(index + 1, 2 * axis - a1, axis - step[1]),
+                    row.tracks[first] = [(index, a0, axis - step[0]), (index + gap, axis + step[0], a1)]
+                    row.tracks[second] = [(index + gap, 2 * axis - a1, axis - step[1]),
                                           (index, axis + step[1], 2 * axis - a0)]
-                    row.crossings.append((first, second, index))
+                    row.crossings.append((first, second, index, gap))
+
+                    # The indices between the two nets carry the rail, split
+                    # at the axis where the jog passes.
+                    for step in range(1, gap):
+                        row.shields.append((index + step, outer[0], axis - SHIELD_CLEAR))
+                        row.shields.append((index + step, axis + SHIELD_CLEAR, outer[1]))
                 else:
                     for net in group:
                         row.tracks[net] = [(index,) + spans[net]]
@@ -674,13 +721,14 @@ class Layout:
             # Neighbouring crossovers alternate their bridges, which keeps two
             # of them apart on adjacent tracks but not three.
             styles = {}
-            for number, (_, _, index) in enumerate(sorted(row.crossings, key=lambda c: c[2])):
+            for number, (_, _, index, _) in enumerate(sorted(row.crossings, key=lambda c: c[2])):
                 styles[index] = number % 2
             for index in styles:
                 if index + 2 in styles and index + 4 in styles:
                     raise LayoutError(f"three crossovers meet in row {row.index}")
-            row.crossings = [(first, second, index, styles[index]) for first, second, index in row.crossings]
-            for first, second, index, _ in row.crossings:
+            row.crossings = [(first, second, index, gap, styles[index])
+                             for first, second, index, gap in row.crossings]
+            for first, second, index, _, _ in row.crossings:
                 for net in (first, second):
                     for x, _, _ in self.row_pins(row)[net]:
                         if abs(x - self.axis) < CROSS_STEP + 60:
@@ -748,8 +796,8 @@ class Layout:
             for net, x in self.trunks:
                 if row.index in TRUNK_ROWS.get(net, ()):
                     lowest.append(row.track_y(self.segment_at(row, net, x)[0]) - 40)
-            for first, second, index, _ in row.crossings:
-                lowest.append(min(row.track_y(index), row.track_y(index + 1)) - 38)
+            for first, second, index, gap, _ in row.crossings:
+                lowest.append(min(row.track_y(index), row.track_y(index + gap)) - 38)
         return min(lowest)
 
     # ------------------------------------------------------------ capacitors
@@ -835,6 +883,7 @@ class Layout:
     def via1(self, x, y):
         self.box("via1", x - VIA1_HALF, y - VIA1_HALF, x + VIA1_HALF, y + VIA1_HALF)
         self.box("metal1", x - VIA1_HALF, y - VIA1_HALF - 6, x + VIA1_HALF, y + VIA1_HALF + 6)
+        self.box("metal2", x - VIA1_HALF - 6, y - VIA1_HALF, x + VIA1_HALF + 6, y + VIA1_HALF)
 
     def via2(self, x, y):
         self.box("via2", x - VIA2_HALF, y - VIA2_HALF, x + VIA2_HALF, y + VIA2_HALF)
@@ -859,27 +908,46 @@ class Layout:
             self.instances.append((device.fet.name, device.key, device.x, device.y, False))
             shape = device.shape
             for x, net, kind in device.pins():
+                # A strip ends at its own track, or at the contact where the
+                # pin has no track in this row, to keep signal metal short.
+                segment = self.segment_at(row, net, x)
+                near = device.pin_end(kind)
                 if net == rail:
                     far = row.rail + (RAIL_METAL if row.flipped else -RAIL_METAL)
+                elif segment is not None:
+                    far = row.track_y(segment[0])
                 else:
-                    far = row.band[1] if row.flipped else row.band[0]
-                near = device.pin_end(kind)
+                    far = near
                 if kind == "gate":
                     pad0, pad1 = device.y + shape.pad_y[0], device.y + shape.pad_y[1]
                     self.box("locali", min(x - CONTACT_HALF, device.x + shape.pad_x[0]), pad0,
                              max(x + CONTACT_HALF, device.x + shape.pad_x[1]), pad1)
                     self.box("mcon", x - CONTACT_HALF, pad0, x + CONTACT_HALF, pad1)
-                self.box("metal1", x - STRIP_HALF, near, x + STRIP_HALF, far)
-                segment = self.segment_at(row, net, x)
+                    self.box("metal1", x - STRIP_HALF, pad0 - 12, x + STRIP_HALF, pad1 + 12)
+                if far != near:
+                    self.box("metal1", x - STRIP_HALF, near, x + STRIP_HALF, far)
                 if segment is not None:
                     self.via1(x, row.track_y(segment[0]))
 
         for net, segments in row.tracks.items():
+            half = NARROW_HALF if net in NARROW_NETS else TRACK_HALF
             for index, x0, x1 in segments:
                 y = row.track_y(index)
-                self.box("metal2", x0, y - TRACK_HALF, x1, y + TRACK_HALF)
-        for first, second, index, style in row.crossings:
-            self.draw_crossing(row, first, index, style)
+                self.box("metal2", x0, y - half, x1, y + half)
+        for first, second, index, gap, style in row.crossings:
+            self.draw_crossing(row, first, index, gap, style)
+
+        # rail shields
+        rail_columns = [x for device in row.devices for x, net, kind in device.pins()
+                        if net == rail and kind == "column"]
+        for index, x0, x1 in row.shields:
+            y = row.track_y(index)
+            self.box("metal2", x0, y - NARROW_HALF, x1, y + NARROW_HALF)
+            vias = [x for x in rail_columns if x0 + VIA1_HALF <= x <= x1 - VIA1_HALF]
+            if not vias:
+                raise LayoutError(f"the shield of row {row.index} meets no {rail} column")
+            for x in vias:
+                self.via1(x, y)
 
         for left, right in row.rings:
             low, high = sorted((row.rail, row.ring))
@@ -887,10 +955,10 @@ class Layout:
                 self.tap(row.kind, side - TAP_HALF, low - TAP_HALF, side + TAP_HALF, high + TAP_HALF)
             self.tap(row.kind, left - TAP_HALF, row.ring - TAP_HALF, right + TAP_HALF, row.ring + TAP_HALF)
 
-    def draw_crossing(self, row, first, index, style):
+    def draw_crossing(self, row, first, index, gap, style):
         """One net bridges on metal3, the other jogs on metal2 at the axis."""
         axis = self.axis
-        upper, lower = row.track_y(index), row.track_y(index + 1)
+        upper, lower = row.track_y(index), row.track_y(index + gap)
         if (row.index, first) in BRIDGE_SECOND:
             upper, lower = lower, upper
         left, right = axis - CROSS_STEP, axis + CROSS_STEP
@@ -902,6 +970,13 @@ class Layout:
         self.box("metal3", turn - 38, min(upper, lower) - BRIDGE_HALF, turn + 38, max(upper, lower) + BRIDGE_HALF)
         self.box("metal2", axis - TRACK_HALF, min(upper, lower) - TRACK_HALF,
                  axis + TRACK_HALF, max(upper, lower) + TRACK_HALF)
+
+        # The jog net takes a via2 in the corner that the bridge leaves free,
+        # which evens out the two nets where this is the only crossover.
+        if row.index in BALANCED_ROWS:
+            x, y = (left, lower) if style == 0 else (right, upper)
+            self.via2(x, y)
+            self.box("metal3", x - 38, y - STUB_HALF, x + 38, y + STUB_HALF)
 
     def draw_links(self):
         for net, x, lower, lower_kind, upper, upper_kind in self.links:
