@@ -14,7 +14,7 @@ FIA comparator design review
 The plan of the comparator was reviewed before design, and the findings
 below were then worked through the first cut of fia_comparator. Rows R1 to
 R10 come from that review. Rows S1 to S3 are cases from a second reading of
-the plan, and rows D1 to D6 were found while the first cut was simulated and
+the plan, and rows D1 to D7 were found while the first cut was simulated and
 extracted.
 Every figure names the run that gave it.
 
@@ -68,8 +68,8 @@ for none), what covers it and its state.
      - high
      - 2 um² FIA devices give 6.1 mV of offset from the FIA alone.
      - Each FIA device is 7 um² (PMOS, 2 x 10 um x 0.35 um) and 3.5 um²
-       (NMOS, 2 x 5 um x 0.35 um), which the hand model puts at 3.8 mV
-       with the latch share.
+       (NMOS, 2 x 5 um x 0.35 um), which the hand model puts at 3.6 mV
+       with the latch share (runs/hand_model_tt.txt).
      - tests/test_model.py (4.2 mV at 5 and 2.5 um²); spec row offset_sigma
      - open until the offset bench exists
    * - R5
@@ -195,9 +195,12 @@ for none), what covers it and its state.
        by +2.5 mV with the current sizing (runs/offset_sensitivity.txt).
      - The latch, the output buffers and the XP and XN nets are drawn as
        mirror images about one axis, and the latch devices were made larger
-       (MH 10 um, MI1 and MI2 8 um), which halved the sensitivity.
-     - spec row sense; runs/offset_sensitivity.txt
-     - see runs/first_cut.md
+       (MH 10 um, MI1 and MI2 8 um), which halved the sensitivity. The trip
+       point at tt is now +0.02 mV on the extracted netlist, and the sense
+       row holds at every corner (runs/first_cut.md).
+     - spec row sense; runs/offset_sensitivity.txt; tests/test_layout.py
+       (mirror placement and tracks)
+     - fixed
    * - D6
      - high
      - Extraction delayed the latch enable by about 1 ns at tt and 1.8 ns at
@@ -205,7 +208,19 @@ for none), what covers it and its state.
        latch regeneration, so the delay at ss and 1.08 V reached 7.9 ns
        (runs/first_layout.txt).
      - MCK2 is shortened to L = 0.6 um and MCK3 doubled, the latch head and
-       input pair are widened, and Cx is cut to 2 um x 2 um because the
-       wiring on XP and XN adds about 25 fF.
+       input pair are widened, Cx is cut to 2 um x 2 um because the wiring on
+       XP and XN adds about 18 fF, and the lp and ln wiring was cut from 17.7
+       to 8.2 fF with a VSS shield between them. The delay at ss and 1.08 V
+       is 5.59 ns (runs/first_cut.md).
      - spec row delay at ss_1v08
-     - see runs/first_cut.md
+     - open (comparator:spec:delay, D7)
+   * - D7
+     - high
+     - The delay row and the FIA gain pull against each other at ss and
+       1.08 V. With MCK2 at L = 0.35 um the latch is enabled early enough
+       for 4.93 ns, but the gain at tt falls from 4.4 to 3.0, and the latch
+       noise, divided by that gain, is the largest noise term.
+     - None yet. The sizer must trade the latch enable time, the latch size
+       and Cx against both rows.
+     - spec rows delay and noise; runs/first_cut.md
+     - open

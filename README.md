@@ -46,4 +46,14 @@ A design is signed off only when the last line of `signoff run signoff/comparato
 
 ## 6 Results
 
-The runs under runs/ hold the recorded figures.
+The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted first cut, from runs/first_cut.md. Rows without a bench yet are listed in signoff/pending.
+
+| Row | Limit | Worst figure | Corner | State |
+|---|---|---|---|---|
+| sense | 1 | 1 | every corner | met |
+| delay | 5 ns | 5.59 ns | ss_1v08 | open |
+| energy | 1 pJ | 0.716 pJ | ff_1v32 | met |
+| area | 600 um² | 590.82 um² | | met |
+| noise | 450 uV | no bench | | open |
+| offset_sigma, offset_shift | 6 mV, 1.5 mV | no bench | | open |
+| kickback (stretch) | 2 mV | 116 mV | ff_1v32 | missed |
