@@ -93,7 +93,7 @@ for none), what covers it and its state.
      - A breakpoint at every trnoise step multiplies the time points by 40.
      - Rule for the noise bench: the step is chosen from the bandwidth, and
        one noisy decision on the extracted netlist is timed first.
-     - CI time in runs/
+     - CI time on 2 cores in runs/first_cut.md (15 min 22 s, without a noise bench yet)
      - not built
    * - R8
      - medium

@@ -57,3 +57,5 @@ The runs under runs/ hold the recorded figures. The table below gives the rows o
 | noise | 450 uV | no bench | | open |
 | offset_sigma, offset_shift | 6 mV, 1.5 mV | no bench | | open |
 | kickback (stretch) | 2 mV | 116 mV | ff_1v32 | missed |
+
+CI (`.ci/run`) passed in 15 min 22 s on 2 cores (runs/first_cut.md).

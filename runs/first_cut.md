@@ -73,3 +73,19 @@ The latch enable time sets both the delay at ss_1v08 and the FIA gain. The table
 | 0.35 um | 4.93 ns | 2.40 ns | 2.96 |
 
 The committed sizing keeps 0.6 um, because the latch noise, which ODELA architecture (section "Budgets") names as the largest noise term, is divided by that gain, and leaves the delay row open.
+
+## 4 Crossings outside the locked corners
+
+The tran bench was run once outside CI at every crossing of process, supply (1.08 and 1.32 V) and MIM corner at 27 °C, the only temperature of the specification, with `python3 runs/crossings.py` on the same extracted netlist (runs/crossings.txt). fia_comparator has no resistor, so the resistor corner does not matter. The sense row holds at every crossing, and the energy is at most 0.784 pJ (fs, 1.32 V, MIM high). The delay misses 5 ns at three crossings, which are listed in signoff/pending:
+
+| Process | VDD | MIM | delay |
+|---|---|---|---|
+| ss | 1.08 V | high | 5.59 ns (the locked corner ss_1v08) |
+| sf | 1.08 V | high | 5.39 ns |
+| ss | 1.08 V | low | 5.03 ns |
+
+The FIA gain at i-Vcm 0.9 V falls to 0.12 at sf, 1.08 V and MIM low, where the output common mode leaves the FIA NMOS in triode.
+
+## 5 CI time
+
+`bash .ci/run` on a fresh clone of commit 3c72f58, with CI=true, an empty HOME and `taskset -c 0,1`, passed in 15 min 22 s. The sign-off run took 879 s of that, the tests 19 s and the venv 20 s.
