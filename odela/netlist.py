@@ -64,16 +64,20 @@ def _table(sizing, key, path):
     return table
 
 
-def _check_fet(name, entry, path):
-    where = f"{path}: device {name}"
+def _check_keys(where, entry, keys):
     if not isinstance(entry, dict):
         raise OdelaError(f"{where} is not a table")
-    missing = FET_KEYS - entry.keys()
+    missing = keys - entry.keys()
     if missing:
         raise OdelaError(f"{where} lacks {', '.join(sorted(missing))}")
-    extra = entry.keys() - FET_KEYS
+    extra = entry.keys() - keys
     if extra:
         raise OdelaError(f"{where} has unknown key {', '.join(sorted(extra))}")
+
+
+def _check_fet(name, entry, path):
+    where = f"{path}: device {name}"
+    _check_keys(where, entry, FET_KEYS)
 
     if not isinstance(entry["type"], str):
         raise OdelaError(f"{where}: type must be a device name")
@@ -101,14 +105,7 @@ def _check_fet(name, entry, path):
 def _check_mim(name, entry, path):
     where = f"{path}: capacitor {name}"
     mim = kit.device(MIM_DEVICE)
-    if not isinstance(entry, dict):
-        raise OdelaError(f"{where} is not a table")
-    missing = MIM_KEYS - entry.keys()
-    if missing:
-        raise OdelaError(f"{where} lacks {', '.join(sorted(missing))}")
-    extra = entry.keys() - MIM_KEYS
-    if extra:
-        raise OdelaError(f"{where} has unknown key {', '.join(sorted(extra))}")
+    _check_keys(where, entry, MIM_KEYS)
 
     for key, minimum in (("w", mim.w_min), ("l", mim.l_min)):
         value = entry[key]
