@@ -150,8 +150,8 @@ for none), what covers it and its state.
    * - D1
      - medium
      - The plan's share switches (0.42 um transmission gates) settled XP
-       and XN near VDD/2 only after more than 1 ns, while the FIA already
-       integrated with its NMOS in triode (exploration runs at tt, not kept).
+       and XN near VDD/2 too slowly, while the FIA already integrated with
+       its NMOS in triode (exploration runs at tt, not kept).
      - Capacitive kick from the buffered clock ckb through CSP and CSN,
        which is driven by a 4 um clock inverter and needs no switch.
      - tran bench gain_int_*
@@ -168,11 +168,12 @@ for none), what covers it and its state.
      - fixed
    * - D3
      - medium
-     - The common mode of XP and XN moves with i-Vcm by about ±0.1 V,
-       because the floating domain must shift to balance the inverter
-       currents and charges its parasitics (the FIA gate capacitance most)
-       from the outputs. A smaller Cx speeds the gain but widens that shift,
-       so the gain at the latch enable edge stays below 5.
+     - The common mode of XP and XN moves with i-Vcm, because the floating
+       domain must shift to balance the inverter currents and charges its
+       parasitics (the FIA gate capacitance most) from the outputs. A smaller
+       Cx speeds the gain but widens that shift, so the gain at the latch
+       enable edge stays below 5 (4.38 at tt and 0.6 V, 1.01 at sf and
+       0.9 V, runs/first_cut.md).
      - None yet. The sizer will trade Cx, the FIA width and the latch
        timing against the delay at ss and 1.08 V.
      - tran bench gain_int_*; odela:gain_int
@@ -189,7 +190,7 @@ for none), what covers it and its state.
      - high
      - The first layout put unequal wiring on the two halves of the latch and
        the FIA outputs (node A 4.5 fF against B 3.7 fF, lp 8.4 fF against ln
-       10.1 fF), which gave a trip point of -6.0 mV at tt on the extracted
+       10.1 fF, runs/net_caps.txt), which gave a trip point of -6.0 mV at tt on the extracted
        netlist (runs/first_layout.txt), so the sense row failed at ±1 mV.
        1 fF on node A alone moves the trip point by -3.4 mV and 1 fF on lp
        by +2.5 mV with the current sizing (runs/offset_sensitivity.txt).
@@ -203,14 +204,14 @@ for none), what covers it and its state.
      - fixed
    * - D6
      - high
-     - Extraction delayed the latch enable by about 1 ns at tt and 1.8 ns at
-       ss and 1.08 V, because latb and clkd carry wiring, and slowed the
-       latch regeneration, so the delay at ss and 1.08 V reached 7.9 ns
+     - After extraction the latch enable came 2.2 ns after CLK at tt and
+       3.8 ns at ss and 1.08 V, because latb and clkd carry wiring, and the
+       latch regeneration slowed, so the delay at ss and 1.08 V reached 7.9 ns
        (runs/first_layout.txt).
      - MCK2 is shortened to L = 0.6 um and MCK3 doubled, the latch head and
        input pair are widened, Cx is cut to 2 um x 2 um because the wiring on
        XP and XN adds about 18 fF, and the lp and ln wiring was cut from 17.7
-       to 8.2 fF with a VSS shield between them. The delay at ss and 1.08 V
+       to 8.2 fF with a VSS shield between them (runs/net_caps.txt). The delay at ss and 1.08 V
        is 5.59 ns (runs/first_cut.md).
      - spec row delay at ss_1v08
      - open (comparator:spec:delay, D7)
