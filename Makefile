@@ -9,10 +9,11 @@ ODELA    := $(PYTHON) -m odela
 SIZING   := design/fia_comparator.toml
 TEMPLATE := odela/templates/fia_comparator.spice.j2
 NETLIST  := odela/netlist.py
-LAYOUT   := $(wildcard odela/layout/*.py)
+LAYOUT   := $(filter-out %/guard_check.py,$(wildcard odela/layout/*.py))
+GUARD    := design/fia_comparator.guard.toml
 FIA      := build/fia
 
-.PHONY: all fia test signoff clean
+.PHONY: all fia test check-guard signoff clean
 
 all: fia
 
@@ -38,6 +39,9 @@ design/fia_comparator.spice: $(SIZING) $(TEMPLATE) $(NETLIST)
 
 test:
 	pytest -q
+
+check-guard: $(FIA)/fia_comparator.gds
+	$(PYTHON) -m odela.layout.guard_check $(FIA)/fia_comparator.gds --rules $(GUARD)
 
 signoff:
 	signoff run signoff/comparator.toml

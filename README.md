@@ -22,11 +22,11 @@ The tools below must be installed on the machine. PDK_ROOT must point at the fol
 | ngspice | 45 | simulation, batch mode |
 | Magic | 8.3 | layout, DRC, extraction |
 | netgen | 1.5 | LVS |
-| KLayout | 0.30 | DRC |
+| KLayout | 0.30 | DRC; its Python module (PyPI package klayout) runs the guard-ring check |
 | sky130A PDK | under PDK_ROOT | models, magicrc, device generators |
 | signoff | as installed (`signoff help`) | sign-off of the built design |
 
-Every Python package named in the requirements (numpy, scipy, optuna, pymoo, spicelib, jinja2, matplotlib, pytest) is served by PyPI under its own name, so none was replaced.
+Every Python package named in the requirements (numpy, scipy, optuna, pymoo, spicelib, jinja2, matplotlib, pytest) is served by PyPI under its own name, so none was replaced. The guard-ring check also imports klayout, which PyPI serves as well.
 
 ## 4 Commands
 
@@ -40,11 +40,22 @@ The commands that exist so far are listed below. Every command takes `--jobs` (d
 
 `odela layout` refuses a sizing other than design/fia_comparator.toml unless `--force` is given. The committed netlist design/fia_comparator.spice must equal the built one and is regenerated with `make design/fia_comparator.spice`.
 
-## 5 Sign-off
+## 5 Guard-ring check
+
+signoff does not judge guard rings, so the project checks them itself. `make check-guard` runs `python -m odela.layout.guard_check` on build/fia/fia_comparator.gds with the rules in design/fia_comparator.guard.toml, and CI runs it after the build. Each rule names a group, and the group is found on the layout itself as every transistor of the given polarity whose gate reaches one of the given nets through the port labels. A ring passes when all of the following hold:
+
+- a closed ring of the given tap type (p+ outside the n-well, n+ inside it) has an inner edge that encloses every diffusion of the group, with no gap in the tap;
+- li1 on that ring is closed around the group as well;
+- the tap contacts under li1 are no more than `contact_pitch_um` (0.5 um) apart along every side, centre to centre, and the corners count as the ends of each side;
+- the ring is on the given net.
+
+The check prints one line for each ring and a summary line. It exits with 1 when a ring fails and with 2 when it cannot run (a missing or unreadable GDS or rules file, or an unknown kit). The planted fault tests/faults/guard_ring_deleted.patch leaves out the ring of the FIA PMOS pair, and signoff requires the check to fail on it. runs/guard_check.md records the check on the built comparator and on that fault.
+
+## 6 Sign-off
 
 A design is signed off only when the last line of `signoff run signoff/comparator.toml` (or `make signoff`) is `SIGNOFF PASS`. The file signoff/pending lists every row that is still open, with its reason.
 
-## 6 Results
+## 7 Results
 
 The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted first cut, from runs/first_cut.md. Rows without a bench yet are listed in signoff/pending.
 

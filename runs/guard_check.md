@@ -1,0 +1,47 @@
+# Guard-ring check of the FIA comparator
+
+Run on 2026-12-25 on the working tree committed with this file, with the
+Python packages of pyproject.toml in a fresh venv.
+
+## The built comparator
+
+`make` and then `make check-guard`, output as printed:
+
+    python3 -m odela.layout.guard_check build/fia/fia_comparator.gds --rules design/fia_comparator.guard.toml
+    PASS fia_nmos: closed p+ tap ring on VSS around 8 gates of INP, INN, widest contact pitch 0.440 um (limit 0.500 um)
+    PASS fia_pmos: closed n+ tap ring on VDD around 8 gates of INP, INN, widest contact pitch 0.440 um (limit 0.500 um)
+    guard check: PASS, 2 rings
+
+The 8 gates of each group are the 4 input devices of the FIA pair
+(MN1A, MN1B, MN2A, MN2B and their PMOS partners), with nf = 2 each. Listing
+the steps side by side (a short script on the check's own functions, not
+committed) gave 0.34 um between most neighbouring contacts, shorter steps
+at the ends of the sides, and the widest step of 0.440 um between two
+contacts just past each end of one horizontal side of each ring, on the
+side of the shared rail.
+
+## The planted fault
+
+tests/faults/guard_ring_deleted.patch applied to a copy, the layout
+rebuilt, and the check run by hand:
+
+    PASS fia_nmos: closed p+ tap ring on VSS around 8 gates of INP, INN, widest contact pitch 0.440 um (limit 0.500 um)
+    FAIL fia_pmos: no closed n+ tap ring around the group (missing)
+    guard check: FAIL, 1 of 2 rings (fia_pmos)
+
+The check exited with 1; make, which runs it in the [[fault]] entry, exits
+with 2 on a failed recipe.
+
+`signoff run signoff/comparator.toml --only faults -v`, as printed:
+
+    PASS  faults       3 of 3 items passed, 14 s
+            pass guard_ring_deleted: the command exited with 2 and printed 'FAIL fia_pmos: no closed n+ tap ring around the group'
+            pass open_tail_strap: caught by lvs:fia_comparator: ...
+            pass cut_metal_spacing: caught by drc:fia_comparator/m2.2: ...
+    SIGNOFF PARTIAL comparator (not signed off): 1 passed; not run: lock, drc, lvs, pex, lef, spec, rebuilt, goals
+
+## The tests
+
+`pytest -q`: 152 passed in 39.6 s, of which tests/test_guard_check.py
+holds the cases of the check on the small layouts that
+tests/cases/guard_layouts.py draws.
