@@ -69,4 +69,4 @@ The runs under runs/ hold the recorded figures. The table below gives the rows o
 | offset_sigma, offset_shift | 6 mV, 1.5 mV | no bench | | open |
 | kickback (stretch) | 2 mV | 116 mV | ff_1v32 | missed |
 
-CI (`.ci/run`) passed in 15 min 22 s on 2 cores (runs/first_cut.md).
+CI (`.ci/run`) passed in 24 min 37 s on 2 cores (runs/guard_check.md); the first cut took 15 min 22 s (runs/first_cut.md).

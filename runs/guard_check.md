@@ -45,3 +45,14 @@ with 2 on a failed recipe.
 `pytest -q`: 152 passed in 39.6 s, of which tests/test_guard_check.py
 holds the cases of the check on the small layouts that
 tests/cases/guard_layouts.py draws.
+
+## CI
+
+`bash .ci/run` on a clean clone of commit 0a33be2, under
+`env -i` with PATH and PDK_ROOT only, `CI=true`, `taskset -c 0,1`
+(2 cores): every step exited 0 and the run ended with `CI passed` after
+1477 s (24 min 37 s). Steps as printed: venv 31 s, build 3 s, guard rings
+0 s, tests 40 s, signoff 1399 s. signoff ended `SIGNOFF OPEN`: lock N/A
+(the clone had no ../shared/lock beside it), rebuilt, lef, lvs, pex, drc
+and faults (3 of 3) passed, and spec left 13 rows open, all of them on
+signoff/pending.
