@@ -169,6 +169,20 @@ def test_two_groups_in_both_orders(tmp_path, order):
     assert result.stdout.splitlines()[-1] == "guard check: FAIL, 1 of 2 rings (right)"
 
 
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_foreign_transistor_in_the_ring_fails(tmp_path, polarity):
+    groups = [Group(rings=[RingDrawing(margin=3000)]), Group(gate_net="CLK", polarity=polarity, x=3500, rings=[])]
+    result = run(tmp_path, *groups)
+    assert result.returncode == 1
+    assert "holds transistors with gates on CLK (not its own ring)" in verdict(result, "left")
+
+
+def test_dummy_on_the_ring_net_passes(tmp_path):
+    groups = [Group(rings=[RingDrawing(margin=3000)]), Group(gate_net="VSS", x=3500, rings=[])]
+    result = run(tmp_path, *groups)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
 def test_group_without_labelled_gates_fails(tmp_path):
     result = run(tmp_path, Group(gate_net="CLK"))
     assert result.returncode == 1

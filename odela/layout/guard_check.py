@@ -162,6 +162,7 @@ class Layout:
                                   else db.Region(self.cell.begin_shapes_rec(index)).merged())
         if all(region.is_empty() for region in self.regions.values()):
             raise GuardError(f"GDS {path} has no shapes on the {KIT} layers in {cell_name}")
+        self.gates = (self.regions["poly"] & self.regions["diff"]).merged()
         self.extract()
 
     def extract(self):
@@ -247,12 +248,11 @@ def enclosing(db, region, group):
     return found
 
 
-def widest_pitch(db, hole, contacts, depth):
-    """Widest step between neighbouring contacts along any side of the hole.
+def side_steps(db, hole, contacts, depth):
+    """(edge, steps) for each side of the hole, the steps between neighbouring contacts.
 
     The corners of the hole count as ends of each side, so a side must have
-    a contact within one pitch of each end. Returns the step and the side."""
-    worst = (-1, None)
+    a contact within one pitch of each end."""
     for edge in hole.each_edge():
         dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
         if dx != 0 and dy != 0:
@@ -270,9 +270,15 @@ def widest_pitch(db, hole, contacts, depth):
             positions = [c.y for c in contacts
                          if low - depth <= c.y <= high + depth and 0 <= (c.x - level) * outward <= depth]
         points = sorted(positions + [low, high])
-        step = max(second - first for first, second in zip(points, points[1:]))
-        if step > worst[0]:
-            worst = (step, edge)
+        yield edge, [second - first for first, second in zip(points, points[1:])]
+
+
+def widest_pitch(db, hole, contacts, depth):
+    """Widest step between neighbouring contacts along any side, and that side."""
+    worst = (-1, None)
+    for edge, steps in side_steps(db, hole, contacts, depth):
+        if max(steps) > worst[0]:
+            worst = (max(steps), edge)
     return worst
 
 
@@ -298,11 +304,10 @@ def find_group(layout, ring):
     """Gate regions of the group's transistors and their diffusion islands."""
     db = layout.db
     regions = layout.regions
-    gates = (regions["poly"] & regions["diff"]).merged()
     implant = regions["nsdm"] if ring.polarity == "n" else regions["psdm"]
     chosen = db.Region()
     count = 0
-    for gate in gates.each():
+    for gate in layout.gates.each():
         single = db.Region(gate)
         if (single & implant).is_empty():
             continue
@@ -321,6 +326,16 @@ def judge_ring(layout, ring, polygon, hole, pitch):
 
     if not enclosing(db, (regions["li"] & body).merged(), db.Region(hole)):
         problems.append("li1 on the ring is open")
+
+    # Dummies tie their gates to the ring's net, so only other gates are foreign.
+    foreign = set()
+    for gate in layout.gates.interacting(db.Region(hole)).each():
+        names = layout.net_names("poly", layout.inside_point(gate))
+        if not names & (set(ring.gates) | {ring.net}):
+            foreign |= names or {"an unlabelled net"}
+    if foreign:
+        problems.append(f"the ring also holds transistors with gates on {', '.join(sorted(foreign))} "
+                        f"(not its own ring)")
 
     # A contact counts only under li1, which carries the ring's current.
     contacts = [box.bbox().center() for box in regions["licon"].inside(body & regions["li"]).each()]

@@ -7,9 +7,11 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-# sky130A GDS layers, as in odela/layout/guard_check.py
-NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
-LI, LI_TEXT, NSDM, PSDM       = (67, 20), (67, 5), (93, 44), (94, 20)
+from odela.layout.guard_check import LAYERS, TEXTS
+
+NWELL, DIFF, TAP, POLY, LICON = (LAYERS[name] for name in ("nwell", "diff", "tap", "poly", "licon"))
+LI, NSDM, PSDM                = (LAYERS[name] for name in ("li", "nsdm", "psdm"))
+LI_TEXT                       = TEXTS["li"][0]
 
 # Every length in nm (database unit 1 nm)
 RING_WIDTH  = 410

@@ -47,6 +47,7 @@ signoff does not judge guard rings, so the project checks them itself. `make che
 - a closed ring of the given tap type (p+ outside the n-well, n+ inside it) has an inner edge that encloses every diffusion of the group, with no gap in the tap;
 - li1 on that ring is closed around the group as well;
 - the tap contacts under li1 are no more than `contact_pitch_um` (0.5 um) apart along every side, centre to centre, and the corners count as the ends of each side;
+- no transistor inside the ring has its gate on a net other than the group's or the ring's own (the dummies tie their gates to the ring's net);
 - the ring is on the given net.
 
 The check prints one line for each ring and a summary line. It exits with 1 when a ring fails and with 2 when it cannot run (a missing or unreadable GDS or rules file, or an unknown kit). The planted fault tests/faults/guard_ring_deleted.patch leaves out the ring of the FIA PMOS pair, and signoff requires the check to fail on it. runs/guard_check.md records the check on the built comparator and on that fault.

@@ -13,17 +13,18 @@ Python packages of pyproject.toml in a fresh venv.
     guard check: PASS, 2 rings
 
 The 8 gates of each group are the 4 input devices of the FIA pair
-(MN1A, MN1B, MN2A, MN2B and their PMOS partners), with nf = 2 each. Listing
-the steps side by side (a short script on the check's own functions, not
-committed) gave 0.34 um between most neighbouring contacts, shorter steps
-at the ends of the sides, and the widest step of 0.440 um between two
-contacts just past each end of one horizontal side of each ring, on the
-side of the shared rail.
+(MN1A, MN1B, MN2A, MN2B and their PMOS partners), with nf = 2 each.
+runs/guard_pitch_steps.txt lists the steps along each side, measured by
+the check's own side_steps. Most neighbouring contacts are 0.34 um apart,
+with shorter steps at the ends of the sides. The widest step of 0.440 um
+is between two contacts just past each end of the bottom side of the NMOS
+ring and of the top side of the PMOS ring.
 
 ## The planted fault
 
 tests/faults/guard_ring_deleted.patch applied to a copy, the layout
-rebuilt, and the check run by hand:
+rebuilt there, and `python3 -m odela.layout.guard_check` run on it outside
+make and signoff:
 
     PASS fia_nmos: closed p+ tap ring on VSS around 8 gates of INP, INN, widest contact pitch 0.440 um (limit 0.500 um)
     FAIL fia_pmos: no closed n+ tap ring around the group (missing)
