@@ -1,7 +1,9 @@
 # Guard-ring check of the FIA comparator
 
-Run on 2026-12-25 on the working tree committed with this file, with the
-Python packages of pyproject.toml in a fresh venv.
+Run on 2026-12-25 with the Python packages of pyproject.toml in a fresh
+venv. The check, the fault and the tests below were run on commit c38ed2b,
+the first with the own-ring clause, and gave the same lines as on 0a33be2.
+The CI run at the end is of 0a33be2.
 
 ## The built comparator
 
@@ -35,7 +37,7 @@ with 2 on a failed recipe.
 
 `signoff run signoff/comparator.toml --only faults -v`, as printed:
 
-    PASS  faults       3 of 3 items passed, 14 s
+    PASS  faults       3 of 3 items passed, 10 s
             pass guard_ring_deleted: the command exited with 2 and printed 'FAIL fia_pmos: no closed n+ tap ring around the group'
             pass open_tail_strap: caught by lvs:fia_comparator: ...
             pass cut_metal_spacing: caught by drc:fia_comparator/m2.2: ...
@@ -43,13 +45,14 @@ with 2 on a failed recipe.
 
 ## The tests
 
-`pytest -q`: 152 passed in 39.6 s, of which tests/test_guard_check.py
+`pytest -q`: 155 passed in 29.4 s, of which tests/test_guard_check.py
 holds the cases of the check on the small layouts that
 tests/cases/guard_layouts.py draws.
 
 ## CI
 
-`bash .ci/run` on a clean clone of commit 0a33be2, under
+`bash .ci/run` on a clean clone of commit 0a33be2, before the own-ring
+clause, under
 `env -i` with PATH and PDK_ROOT only, `CI=true`, `taskset -c 0,1`
 (2 cores): every step exited 0 and the run ended with `CI passed` after
 1477 s (24 min 37 s). Steps as printed: venv 31 s, build 3 s, guard rings
