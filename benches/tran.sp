@@ -26,13 +26,21 @@ CLN  OUTN  0 10f
 
 .control
 set num_threads=1
+
+* reset returns the matrix solver to its default, which made each later
+* transient four times slower, so KLU is chosen again after every reset.
 option klu
 
 * Three clock periods with rising edges at 10, 30 and 50 ns. The last one is
 * measured, the energy is averaged over the last two.
 
+* The largest step is 20 ps, a seventh of the latch time constant (140 ps at
+* ff_1v32) and a ninth of the 10-90% output edge there (175 ps). The clock
+* edges are breakpoints of their source, so they need no smaller step.
+set tstep = 20p
+
 * ---------------------------------------------------------------- +1 mV at 0.6 V
-tran 5p 70n
+tran $tstep 70n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let vdiff = v(outp)-v(outn)
 meas tran tclk_p when v(clk)=$&half rise=3
@@ -51,6 +59,10 @@ meas tran stop_min_060 min v(xdut.stop) from=50n to=70n
 meas tran stop_max_060 max v(xdut.stop) from=50n to=70n
 meas tran sbot_min_060 min v(xdut.sbot) from=50n to=70n
 meas tran sbot_max_060 max v(xdut.sbot) from=50n to=70n
+let vdom = v(xdut.stop)-v(xdut.sbot)
+meas tran dom_060 find vdom at=$&tlat_060
+let vcmx = (v(xdut.xp)+v(xdut.xn))/2
+meas tran xcm_060 find vcmx at=$&tlat_060
 let delay_p = (tdec_p-tclk_p)*1e9
 let wins_p = (outp_p gt half)*(outn_p lt half)
 let gain_int_060 = vx_060/1m
@@ -63,7 +75,8 @@ set energy_p = $&energy_p
 * ---------------------------------------------------------------- -1 mV at 0.6 V
 alterparam dvin=-1m
 reset
-tran 5p 70n
+option klu
+tran $tstep 70n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let vdiff = v(outn)-v(outp)
 meas tran tclk_n when v(clk)=$&half rise=3
@@ -83,7 +96,8 @@ set energy_n = $&energy_n
 alterparam dvin=1m
 alterparam vcm=0.3
 reset
-tran 5p 70n
+option klu
+tran $tstep 70n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran tlat_030 when v(xdut.latb)=$&half fall=3
 let vx = v(xdut.xp)-v(xdut.xn)
@@ -96,13 +110,18 @@ meas tran stop_min_030 min v(xdut.stop) from=50n to=70n
 meas tran stop_max_030 max v(xdut.stop) from=50n to=70n
 meas tran sbot_min_030 min v(xdut.sbot) from=50n to=70n
 meas tran sbot_max_030 max v(xdut.sbot) from=50n to=70n
+let vdom = v(xdut.stop)-v(xdut.sbot)
+meas tran dom_030 find vdom at=$&tlat_030
+let vcmx = (v(xdut.xp)+v(xdut.xn))/2
+meas tran xcm_030 find vcmx at=$&tlat_030
 let gain_int_030 = vx_030/1m
 print gain_int_030
 
 * ---------------------------------------------------------------- +1 mV at 0.9 V
 alterparam vcm=0.9
 reset
-tran 5p 70n
+option klu
+tran $tstep 70n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran tlat_090 when v(xdut.latb)=$&half fall=3
 let vx = v(xdut.xp)-v(xdut.xn)
@@ -115,6 +134,10 @@ meas tran stop_min_090 min v(xdut.stop) from=50n to=70n
 meas tran stop_max_090 max v(xdut.stop) from=50n to=70n
 meas tran sbot_min_090 min v(xdut.sbot) from=50n to=70n
 meas tran sbot_max_090 max v(xdut.sbot) from=50n to=70n
+let vdom = v(xdut.stop)-v(xdut.sbot)
+meas tran dom_090 find vdom at=$&tlat_090
+let vcmx = (v(xdut.xp)+v(xdut.xn))/2
+meas tran xcm_090 find vcmx at=$&tlat_090
 let gain_int_090 = vx_090/1m
 print gain_int_090
 
@@ -122,7 +145,8 @@ print gain_int_090
 alterparam vcm=0.6
 alterparam rin=10k
 reset
-tran 5p 70n
+option klu
+tran $tstep 70n
 meas tran inp_dc find v(inp_s) at=50n
 meas tran inn_dc find v(inn_s) at=50n
 meas tran inp_hi max v(inp) from=50n to=70n

@@ -14,8 +14,9 @@ FIA comparator design review
 The plan of the comparator was reviewed before design, and the findings
 below were then worked through the first cut of fia_comparator. Rows R1 to
 R10 come from that review. Rows S1 to S3 are cases from a second reading of
-the plan, and rows D1 to D7 were found while the first cut was simulated and
-extracted.
+the plan, rows D1 to D7 were found while the first cut was simulated and
+extracted, and rows F1 and F2 come from the review of the first cut and its
+repair.
 Every figure names the run that gave it.
 
 2 Findings
@@ -174,9 +175,14 @@ for none), what covers it and its state.
        Cx speeds the gain but widens that shift, so the gain at the latch
        enable edge stays below 5 (4.38 at tt and 0.6 V, 1.01 at sf and
        0.9 V, runs/first_cut.md).
-     - None yet. The sizer will trade Cx, the FIA width and the latch
-       timing against the delay at ss and 1.08 V.
-     - tran bench gain_int_*; odela:gain_int
+     - None yet. The repair of the first cut (F1) measured the cause. While
+       CLK is low the FIA PMOS presets stop to follow i-Vcm, but sbot is held
+       at VSS and the reservoir plates at VDD and VSS, so the charge for the
+       move comes from XP and XN. At tt the output common mode at the latch
+       enable edge falls from 0.652 V at i-Vcm 0.3 V to 0.306 V at 0.9 V,
+       more than the 0.32 V window in which both FIA devices stay saturated
+       (runs/repair.md).
+     - tran bench gain_int_*, xcm_*; odela:gain_int
      - open
    * - D4
      - low
@@ -212,16 +218,57 @@ for none), what covers it and its state.
        input pair are widened, Cx is cut to 2 um x 2 um because the wiring on
        XP and XN adds about 18 fF, and the lp and ln wiring was cut from 17.7
        to 8.2 fF with a VSS shield between them (runs/net_caps.txt). The delay at ss and 1.08 V
-       is 5.59 ns (runs/first_cut.md).
+       is 5.59 ns (runs/first_cut.md). The repair (F1) doubles the first
+       clock inverter, which drives 18 fF of clkb wiring.
      - spec row delay at ss_1v08
-     - open (comparator:spec:delay, D7)
+     - fixed (4.76 ns at ss_1v08, runs/repair.md)
    * - D7
      - high
      - The delay row and the FIA gain pull against each other at ss and
        1.08 V. With MCK2 at L = 0.35 um the latch is enabled early enough
        for 4.93 ns, but the gain at tt falls from 4.4 to 3.0, and the latch
        noise, divided by that gain, is the largest noise term.
-     - None yet. The sizer must trade the latch enable time, the latch size
-       and Cx against both rows.
-     - spec rows delay and noise; runs/first_cut.md
-     - open
+     - The repair (F1) takes the latch enable at MCK2 L = 0.45 um and a
+       smaller kick (CSP and CSN 3.7 um) for the delay, and wider connect
+       switches for the gain. The delay at ss and 1.08 V is 4.76 ns and the
+       gain at tt 5.10, but the gain at i-Vcm 0.9 V fell at every corner
+       (least 0.573 at sf, runs/repair.md). Larger latch devices fail the
+       area row (runs/repair_sweep.txt).
+     - spec rows delay and noise; runs/repair.md
+     - delay met; the gain trade is open (odela:gain_int)
+   * - F1
+     - high
+     - The first cut ran its FIA from a domain of 0.96 V while the reservoir
+       held 1.14 V, its gain at the latch enable edge was 4.4 at tt against
+       12.5 from the weak-inversion hand model, and the delay missed 5 ns at
+       ss and 1.08 V.
+     - The connect switches are three times wider (their drop at tt fell from
+       0.19 to 0.08 V, runs/fia_probe.txt), the first clock inverter twice
+       as wide, MCK2 at L = 0.45 um, CSP and CSN at 3.7 um and the FIA NMOS
+       halves at 4 um. The delay row is met at every corner (4.76 ns at
+       ss_1v08) and gain_int_060 at tt is 5.10. The gain aim of 8 at tt and
+       5 everywhere is not met (D3, D7). A reset of XP and XN to an ideal
+       0.6 V level gave 8.31 at tt on the schematic (runs/repair_sweep.txt,
+       part 2), but it needs an on-chip reference that follows the corner
+       and changes the topology, so it waits for its own review. The hand
+       model now integrates the gain over the droop with the switch drop and
+       the charge shared at the connect edge. It gives 3.46 against 5.59 on
+       the schematic at tt (runs/hand_model_tt.txt). Its integration node
+       estimate of 91 fF is the first suspect, but no recorded run has
+       measured that node on the schematic.
+     - runs/repair.md; tran bench gain_int_*, dom_*, xcm_* at every corner;
+       tests/test_model_gain.py (listed miss)
+     - delay fixed; gain open (odela:gain_int, odela:gain_agreement)
+   * - F2
+     - medium
+     - The tran bench printed at 5 ps, which is also its largest step, and a
+       70 ns transient of the extracted netlist took 28 s.
+     - The bench prints at 20 ps, a seventh of the latch time constant and a
+       ninth of the output edge at ff_1v32 (runs/latch_tau.txt). Figures move
+       by at most 0.64% from 5 ps at tt on the extracted netlist
+       (runs/step_check.txt). KLU is set again after every reset, because
+       ngspice drops it there and the later transients ran four times slower
+       (runs/klu_reset.txt).
+     - tests/test_tran_step.py (the bench at its step and a quarter of it,
+       within 2%)
+     - fixed

@@ -85,6 +85,7 @@ def run_layout(arguments):
 
 def _rows(figures):
     noise, offset, node = figures["noise"], figures["offset"], figures["cx"]
+    flow = figures["integration"]
     rows = [
         ("Cres",                     figures["cres"] * 1e15,      "fF"),
         ("Cx",                       node["cx"] * 1e15,           "fF"),
@@ -96,6 +97,10 @@ def _rows(figures):
         ("FIA current I0",           figures["i0"] * 1e6,         "uA"),
         ("source droop dVs",         figures["dvs"] * 1e3,        "mV"),
         ("gain A_V",                 figures["gain"],             ""),
+        ("reservoir after sharing",  flow["res_shared"],          "V"),
+        ("domain at T_int",          flow["domain"],              "V"),
+        ("switch drop at T_int",     flow["switch_drop"] * 1e3,   "mV"),
+        ("integrated gain at T_int", flow["gain"],                ""),
         ("noise FIA",                noise["fia"] * 1e6,          "uV"),
         ("noise reset",              noise["reset"] * 1e6,        "uV"),
         ("noise latch",              noise["latch"] * 1e6,        "uV"),

@@ -26,14 +26,20 @@ MIM_EDGE    = 0.15e-6            # m, added to each of w and l
 # epsrox 3.9 and toxe 4.148 nm of the lvt transistor models
 COX         = 8.3e-3             # F/m^2
 
-# Drain junction and overlap capacitance per um of drain width, a round
-# estimate for the integration node until extraction replaces it.
+# Junction and overlap capacitance per um of device width, a round estimate
+# for the integration node and the FIA source nodes until extraction
+# replaces it.
 DRAIN_CAP_PER_WIDTH = 1.0e-9     # F/m
 
 # Area estimate: one contacted source or drain strip per finger edge, and a
 # fraction added for guard rings, wells and spacing.
 DIFFUSION_LENGTH = 0.5e-6        # m
 RING_OVERHEAD    = 0.5
+
+# Integrated gain: midpoint steps over the integration time, and passes that
+# settle each switch resistance on its own source level.
+INTEGRATION_STEPS = 100
+SWITCH_PASSES     = 3
 
 # ---------------------------------------------------------------- operating point record
 # Threshold and drain current of one FIA half (nfet_01v8_lvt w=5 l=0.35 nf=2,
@@ -66,6 +72,7 @@ DEFAULT_CONDITIONS = {
     "vcm":         0.6,          # V, i-Vcm
     "n":           1.3,          # weak-inversion slope factor
     "t_int":       2.0e-9,       # s, integration time before regeneration
+    "t_reset":     10e-9,        # s, clock low time, reservoir recharge
     "tau_latch":   150e-12,      # s, latch regeneration time constant
     "latch_noise": 2.0e-3,       # V rms, latch input-referred noise
     "dvin":        1.0e-3,       # V, differential input for the delay
@@ -198,6 +205,52 @@ def ekv_level(overdrive, n, u_t):
     return math.log1p(math.exp(overdrive / (2 * n * u_t))) ** 2
 
 
+def _softplus(x):
+    return max(x, 0.0) + math.log1p(math.exp(-abs(x)))
+
+
+def _logistic(x):
+    if x >= 0:
+        return 1 / (1 + math.exp(-x))
+    return math.exp(x) / (1 + math.exp(x))
+
+
+def ekv_overdrive(level, n, u_t):
+    """Overdrive that gives an EKV level, the inverse of ekv_level."""
+    root = math.sqrt(_positive(level, "EKV level"))
+    return (2 * _positive(n, "n") * _positive(u_t, "U_T")
+            * (root + math.log(-math.expm1(-root))))
+
+
+def gm_over_id(overdrive, n, u_t):
+    """EKV gm/ID, 1/(n U_T) in weak inversion and 2/overdrive in strong."""
+    n, u_t = _positive(n, "n"), _positive(u_t, "U_T")
+    x = _number(overdrive, "overdrive") / (2 * n * u_t)
+    return _logistic(x) / (_softplus(x) * n * u_t)
+
+
+def triode_resistance(spec, overdrive, n, u_t):
+    """Drain-source resistance at zero VDS for a device of specific current spec."""
+    spec = _positive(spec, "specific current")
+    n, u_t = _positive(n, "n"), _positive(u_t, "U_T")
+    x = _number(overdrive, "overdrive") / (2 * n * u_t)
+    return u_t / (spec * _softplus(x) * _logistic(x))
+
+
+def gate_source_capacitance(device, overdrive, n, u_t):
+    """Intrinsic gate-source capacitance in saturation from the EKV inversion charge.
+
+    q is the inversion charge at the source, normalised so that the level
+    is q^2 + q. The result runs from q W L Cox in weak inversion to
+    2/3 W L Cox in strong inversion.
+    """
+    level  = ekv_level(_number(overdrive, "overdrive"), _positive(n, "n"),
+                       _positive(u_t, "U_T"))
+    charge = (math.sqrt(1 + 4 * level) - 1) / 2
+    return (gate_capacitance(device)
+            * charge * (2 * charge + 3) / (3 * (charge + 1) ** 2))
+
+
 def specific_current(kind, corner, n, u_t):
     """Current per square, fitted to the recorded operating point."""
     vth_n, id_n, vth_p, id_p = OP_RECORD[corner]
@@ -290,6 +343,218 @@ def gain(cres, dvs, n, cx_total, u_t):
                          (cx_total, "Cx total"), (u_t, "U_T")):
         _positive(value, label)
     return 2 * cres * dvs / (n * cx_total * u_t)
+
+
+# ---------------------------------------------------------------- connect edge
+
+def switch_drop(current, r_top, r_bottom):
+    """Drop across MSP and MSN, which carry the whole FIA current in series."""
+    return (_positive(current, "FIA current")
+            * (_positive(r_top, "MSP resistance") + _positive(r_bottom, "MSN resistance")))
+
+
+def reservoir_after_sharing(cres, v_res, c_top, top_rise, c_bottom, bottom_fall):
+    """Reservoir voltage once it has charged the source nodes at the connect edge."""
+    cres     = _positive(cres, "Cres")
+    c_top    = _positive(c_top, "stop capacitance")
+    c_bottom = _positive(c_bottom, "sbot capacitance")
+    charge   = (c_top * _number(top_rise, "stop rise")
+                + c_bottom * _number(bottom_fall, "sbot fall"))
+    return _number(v_res, "reservoir voltage") - charge / cres
+
+
+def stop_at_reset(vcm, vth_p, spec_p, c_stop, t_reset, n, u_t):
+    """stop after the FIA PMOS has discharged it into XP and XN at VSS.
+
+    The discharge is taken from the PMOS threshold, in weak inversion, over
+    the clock low time.
+    """
+    n, u_t = _positive(n, "n"), _positive(u_t, "U_T")
+    spread = (_positive(spec_p, "specific current") * _positive(t_reset, "t_reset")
+              / (_positive(c_stop, "stop capacitance") * n * u_t))
+    return _number(vcm, "vcm") + _number(vth_p, "vth_p") - n * u_t * math.log1p(spread)
+
+
+def source_node_capacitance(devices, overdrive, n, u_t):
+    """Gate-source and junction capacitance of the FIA devices on one source node."""
+    return sum(gate_source_capacitance(device, overdrive, n, u_t)
+               + DRAIN_CAP_PER_WIDTH * device["w"] for device in devices)
+
+
+def _switch(sizing, name, device_type):
+    device = fet(sizing, name)
+    if device["type"] != device_type:
+        raise OdelaError(f"{name} must be a {device_type}, the device of the operating "
+                         f"point record, not a {device['type']}")
+    return device
+
+
+def fia_bias(sizing, given):
+    """Specific currents and thresholds of the FIA devices and connect switches."""
+    given = check_conditions(given)
+    n, corner = given["n"], given["corner"]
+    u_t = thermal_voltage(given["temperature"])
+    vth_n, _, vth_p, _ = OP_RECORD[corner]
+    nmos = fets_named(sizing, "MN1") + fets_named(sizing, "MN2")
+    pmos = fets_named(sizing, "MP1") + fets_named(sizing, "MP2")
+    top    = _switch(sizing, "MSP", "pfet_01v8_lvt")
+    bottom = _switch(sizing, "MSN", "nfet_01v8_lvt")
+    per_square_n = specific_current("nfet", corner, n, u_t)
+    per_square_p = specific_current("pfet", corner, n, u_t)
+    return {
+        "n":           n,
+        "u_t":         u_t,
+        "vdd":         given["vdd"],
+        "vth_n":       vth_n,
+        "vth_p":       vth_p,
+        "nmos":        nmos,
+        "pmos":        pmos,
+        "spec_n":      per_square_n * squares(nmos),
+        "spec_p":      per_square_p * squares(pmos),
+        "spec_top":    per_square_p * squares([top]),
+        "spec_bottom": per_square_n * squares([bottom]),
+        "t_reset":     given["t_reset"],
+    }
+
+
+def _domain_for_current(bias, current, vcm):
+    n, u_t = bias["n"], bias["u_t"]
+    overdrive_n = ekv_overdrive(current / bias["spec_n"], n, u_t)
+    overdrive_p = ekv_overdrive(current / bias["spec_p"], n, u_t)
+    stop = vcm + bias["vth_p"] + overdrive_p
+    sbot = vcm - bias["vth_n"] - overdrive_n
+
+    # MSP has its gate at VSS and source at rtop, MSN its gate at VDD and
+    # source at rbot, so each gate drive includes that switch's own drop.
+    r_top = r_bottom = 0.0
+    for _ in range(SWITCH_PASSES):
+        r_top = triode_resistance(bias["spec_top"], stop + current * r_top - bias["vth_p"],
+                                  n, u_t)
+        r_bottom = triode_resistance(bias["spec_bottom"],
+                                     bias["vdd"] - sbot + current * r_bottom - bias["vth_n"],
+                                     n, u_t)
+    return {
+        "current":     current,
+        "stop":        stop,
+        "sbot":        sbot,
+        "domain":      stop - sbot,
+        "drop":        switch_drop(current, r_top, r_bottom),
+        "r_top":       r_top,
+        "r_bottom":    r_bottom,
+        "overdrive_n": overdrive_n,
+        "overdrive_p": overdrive_p,
+    }
+
+
+def domain_point(bias, res, vcm):
+    """FIA current and source levels for the reservoir voltage res.
+
+    The current is the one at which the balanced NMOS and PMOS of both
+    inverters and the two connect switches together take up res.
+    """
+    res, vcm = _number(res, "reservoir voltage"), _number(vcm, "vcm")
+
+    def excess(log_current):
+        point = _domain_for_current(bias, math.exp(log_current), vcm)
+        return point["domain"] + point["drop"] - res
+
+    try:
+        log_current = brentq(excess, math.log(1e-21), math.log(1.0), xtol=1e-9)
+    except ValueError:
+        raise OdelaError(f"no FIA bias for a reservoir voltage of {res:g} V")
+    return _domain_for_current(bias, math.exp(log_current), vcm)
+
+
+def connect_edge(bias, vcm, cres):
+    """Source levels before the connect edge and the reservoir voltage after it.
+
+    Cres arrives charged to VDD, with sbot at VSS and stop discharged below
+    the PMOS threshold. It then charges both source nodes to their levels at
+    the shared voltage, so the shared voltage is solved for.
+    """
+    n, u_t = bias["n"], bias["u_t"]
+    vcm = _number(vcm, "vcm")
+
+    # The PMOS is below threshold through the reset, so only its junction counts.
+    junction = sum(DRAIN_CAP_PER_WIDTH * device["w"] for device in bias["pmos"])
+    stop_reset = stop_at_reset(vcm, bias["vth_p"], bias["spec_p"], junction,
+                               bias["t_reset"], n, u_t)
+    sbot_reset = 0.0
+
+    def shared(res):
+        point = domain_point(bias, res, vcm)
+        c_top = source_node_capacitance(bias["pmos"], point["overdrive_p"], n, u_t)
+        c_bottom = source_node_capacitance(bias["nmos"], point["overdrive_n"], n, u_t)
+        level = reservoir_after_sharing(cres, bias["vdd"], c_top, point["stop"] - stop_reset,
+                                        c_bottom, sbot_reset - point["sbot"])
+        return level, c_top, c_bottom
+
+    try:
+        res = brentq(lambda res: shared(res)[0] - res, 0.0, 2 * bias["vdd"], xtol=1e-9)
+    except ValueError:
+        raise OdelaError("no reservoir voltage after the connect edge")
+    _, c_top, c_bottom = shared(res)
+    return {"stop_reset": stop_reset, "sbot_reset": sbot_reset, "res_shared": res,
+            "c_stop": c_top, "c_sbot": c_bottom}
+
+
+def integrate_gain(bias, vcm, res_start, cres, cx_total, t_int, steps=INTEGRATION_STEPS):
+    """FIA gain integrated from the connect edge to t_int in fixed midpoint steps.
+
+    Cres falls by the FIA current, and the gain rises by gm_n + gm_p of one
+    inverter, which carries half of that current, over the node capacitance.
+    """
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
+        raise OdelaError(f"step count must be a positive integer, not {steps!r}")
+    cres     = _positive(cres, "Cres")
+    cx_total = _positive(cx_total, "Cx total")
+    step     = _positive(t_int, "t_int") / steps
+    n, u_t   = bias["n"], bias["u_t"]
+
+    res, a_v, sum_n, sum_p = _number(res_start, "reservoir voltage"), 0.0, 0.0, 0.0
+    for _ in range(steps):
+        start  = domain_point(bias, res, vcm)
+        middle = domain_point(bias, res - start["current"] * step / (2 * cres), vcm)
+        gm_id_n = gm_over_id(middle["overdrive_n"], n, u_t)
+        gm_id_p = gm_over_id(middle["overdrive_p"], n, u_t)
+        a_v   += (gm_id_n + gm_id_p) * middle["current"] / 2 * step / cx_total
+        res   -= middle["current"] * step / cres
+        sum_n += gm_id_n
+        sum_p += gm_id_p
+
+    end = domain_point(bias, res, vcm)
+    return {"gain": a_v, "res_end": res, "end": end,
+            "gm_id_n": sum_n / steps, "gm_id_p": sum_p / steps}
+
+
+def integrated_gain(sizing, given, steps=INTEGRATION_STEPS):
+    """Connect edge and integration at the conditions' i-Vcm, up to t_int."""
+    given = check_conditions(given)
+    bias  = fia_bias(sizing, given)
+    cres  = mim(sizing, "CRES")
+    node  = worst_integration_capacitance(sizing)
+    edge  = connect_edge(bias, given["vcm"], cres)
+    run   = integrate_gain(bias, given["vcm"], edge["res_shared"], cres, node["total"],
+                           given["t_int"], steps)
+    end   = run["end"]
+    return {
+        "t_int":       given["t_int"],
+        "stop_reset":  edge["stop_reset"],
+        "res_shared":  edge["res_shared"],
+        "c_stop":      edge["c_stop"],
+        "c_sbot":      edge["c_sbot"],
+        "res":         run["res_end"],
+        "domain":      end["domain"],
+        "stop":        end["stop"],
+        "sbot":        end["sbot"],
+        "switch_drop": end["drop"],
+        "current":     end["current"],
+        "r_msp":       end["r_top"],
+        "r_msn":       end["r_bottom"],
+        "gm_id_n":     run["gm_id_n"],
+        "gm_id_p":     run["gm_id_p"],
+        "gain":        run["gain"],
+    }
 
 
 # ---------------------------------------------------------------- operating region
@@ -472,22 +737,23 @@ def evaluate(sizing, given):
     charge = switched_charge(sizing, given["vdd"], given["c_load"])
 
     return {
-        "conditions": given,
-        "u_t":        u_t,
-        "cres":       cres,
-        "cx":         node,
-        "stop":       stop,
-        "sbot":       sbot,
-        "i0":         i0,
-        "dvs":        dvs,
-        "gain":       a_v,
-        "noise":      noise,
-        "offset":     offset,
-        "charge":     charge,
-        "energy":     energy(given["vdd"], cres, dvs, charge["latch"], charge["clock"]),
-        "delay":      delay(given["t_int"], given["tau_latch"], given["vdd"], a_v,
-                            given["dvin"]),
-        "area":       area(sizing),
-        "reset":      reset_levels(sizing, given["vdd"]),
-        "region":     region_at_reset(sizing, given),
+        "conditions":  given,
+        "u_t":         u_t,
+        "cres":        cres,
+        "cx":          node,
+        "stop":        stop,
+        "sbot":        sbot,
+        "i0":          i0,
+        "dvs":         dvs,
+        "gain":        a_v,
+        "noise":       noise,
+        "offset":      offset,
+        "charge":      charge,
+        "energy":      energy(given["vdd"], cres, dvs, charge["latch"], charge["clock"]),
+        "delay":       delay(given["t_int"], given["tau_latch"], given["vdd"], a_v,
+                             given["dvin"]),
+        "area":        area(sizing),
+        "reset":       reset_levels(sizing, given["vdd"]),
+        "region":      region_at_reset(sizing, given),
+        "integration": integrated_gain(sizing, given),
     }

@@ -12,13 +12,14 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs", "ss_1v08", "ff_1v32"]
 FIGURES = ["sense", "delay_ns", "energy_pj", "kickback_mv", "gain_int_030", "gain_int_060", "gain_int_090",
+           "dom_030", "dom_060", "dom_090", "xcm_030", "xcm_060", "xcm_090",
            "rtop_max_030", "rtop_max_090", "rbot_min_030", "rbot_min_090",
            "stop_max_090", "sbot_min_030", "sbot_max_090"]
 
 
 def figures(log):
     values = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", log.read_text()):
+    for name, value in re.findall(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)", log.read_text()):
         values[name] = float(value)
     return values
 

@@ -58,16 +58,18 @@ A design is signed off only when the last line of `signoff run signoff/comparato
 
 ## 7 Results
 
-The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted first cut, from runs/first_cut.md. Rows without a bench yet are listed in signoff/pending.
+The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted layout of the repaired sizing, from runs/repair.md. Rows without a bench yet are listed in signoff/pending.
 
 | Row | Limit | Worst figure | Corner | State |
 |---|---|---|---|---|
 | sense | 1 | 1 | every corner | met |
-| delay | 5 ns | 5.59 ns | ss_1v08 | open |
-| energy | 1 pJ | 0.716 pJ | ff_1v32 | met |
-| area | 600 um² | 590.82 um² | | met |
+| delay | 5 ns | 4.76 ns | ss_1v08 | met |
+| energy | 1 pJ | 0.730 pJ | ff_1v32 | met |
+| area | 600 um² | 591.05 um² | | met |
 | noise | 450 uV | no bench | | open |
 | offset_sigma, offset_shift | 6 mV, 1.5 mV | no bench | | open |
-| kickback (stretch) | 2 mV | 116 mV | ff_1v32 | missed |
+| kickback (stretch) | 2 mV | 105 mV | ff_1v32 | missed |
 
-CI (`.ci/run`) passed in 24 min 37 s on 2 cores (runs/guard_check.md); the first cut took 15 min 22 s (runs/first_cut.md).
+The FIA gain at the latch enable edge is 5.10 at tt and i-Vcm 0.6 V, but it falls to 0.573 at sf and 0.9 V (runs/repair.md), which stands in signoff/pending.
+
+CI (`.ci/run`) passed in 24 min 37 s on 2 cores before the repair (runs/guard_check.md).
