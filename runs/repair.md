@@ -99,3 +99,7 @@ The hand model (odela/model.py) now follows the integration in time. The reservo
 
 The integrated model is 38% low, outside the 25% that the plan requires, so tests/test_model_gain.py stands as a listed miss and odela:gain_agreement stays in signoff/pending. Its capacitance estimates (91 fF on each integration node) come from round figures per um of width, which the tables of odela lut are to replace.
 
+## 8 CI time
+
+`bash .ci/run` on a fresh clone of commit 5a2c7a7, with CI=true, an empty HOME, a bare environment (PATH and PDK_ROOT only) and `taskset -c 0,1`, printed CI passed in 175 s. The sign-off run took 96 s of that (90 s in the spec check, which ran the tran bench at the seven corners), the tests 53 s (208 passed and the listed miss of tests/test_model_gain.py) and the venv 22 s. signoff printed SIGNOFF OPEN with lock not applicable, because the clone has no ../shared/lock beside it. The first cut took 15 min 22 s (runs/first_cut.md), before the bench set KLU again after each reset and printed at 20 ps.
+
