@@ -24,12 +24,12 @@ xdut INP INN CLK OUTP OUTN VDD VSS fia_comparator
 CLP  OUTP  0 10f
 CLN  OUTN  0 10f
 
+* KLU as a circuit option, because reset drops a solver chosen in .control
+* and the later transients then ran three to five times slower.
+.option klu
+
 .control
 set num_threads=1
-
-* reset returns the matrix solver to its default, which made each later
-* transient four times slower, so KLU is chosen again after every reset.
-option klu
 
 * Three clock periods with rising edges at 10, 30 and 50 ns. The last one is
 * measured, the energy is averaged over the last two.
@@ -75,7 +75,6 @@ set energy_p = $&energy_p
 * ---------------------------------------------------------------- -1 mV at 0.6 V
 alterparam dvin=-1m
 reset
-option klu
 tran $tstep 70n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let vdiff = v(outn)-v(outp)
@@ -96,7 +95,6 @@ set energy_n = $&energy_n
 alterparam dvin=1m
 alterparam vcm=0.3
 reset
-option klu
 tran $tstep 70n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran tlat_030 when v(xdut.latb)=$&half fall=3
@@ -120,7 +118,6 @@ print gain_int_030
 * ---------------------------------------------------------------- +1 mV at 0.9 V
 alterparam vcm=0.9
 reset
-option klu
 tran $tstep 70n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran tlat_090 when v(xdut.latb)=$&half fall=3
@@ -145,7 +142,6 @@ print gain_int_090
 alterparam vcm=0.6
 alterparam rin=10k
 reset
-option klu
 tran $tstep 70n
 meas tran inp_dc find v(inp_s) at=50n
 meas tran inn_dc find v(inn_s) at=50n

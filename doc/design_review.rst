@@ -219,7 +219,8 @@ for none), what covers it and its state.
        XP and XN adds about 18 fF, and the lp and ln wiring was cut from 17.7
        to 8.2 fF with a VSS shield between them (runs/net_caps.txt). The delay at ss and 1.08 V
        is 5.59 ns (runs/first_cut.md). The repair (F1) doubles the first
-       clock inverter, which drives 18 fF of clkb wiring.
+       clock inverter, which drives 18 fF of clkb wiring
+       (runs/net_caps.txt).
      - spec row delay at ss_1v08
      - fixed (4.76 ns at ss_1v08, runs/repair.md)
    * - D7
@@ -239,9 +240,10 @@ for none), what covers it and its state.
    * - F1
      - high
      - The first cut ran its FIA from a domain of 0.96 V while the reservoir
-       held 1.14 V, its gain at the latch enable edge was 4.4 at tt against
-       12.5 from the weak-inversion hand model, and the delay missed 5 ns at
-       ss and 1.08 V.
+       held 1.15 V (runs/fia_probe.txt), its gain at the latch enable edge
+       was 4.38 at tt against 12.5 from the weak-inversion hand model
+       (runs/hand_model_tt.txt at commit 267cb5d), and the delay missed 5 ns
+       at ss and 1.08 V (runs/first_cut.md).
      - The connect switches are three times wider (their drop at tt fell from
        0.19 to 0.08 V, runs/fia_probe.txt), the first clock inverter twice
        as wide, MCK2 at L = 0.45 um, CSP and CSN at 3.7 um and the FIA NMOS
@@ -266,9 +268,9 @@ for none), what covers it and its state.
      - The bench prints at 20 ps, a seventh of the latch time constant and a
        ninth of the output edge at ff_1v32 (runs/latch_tau.txt). Figures move
        by at most 0.64% from 5 ps at tt on the extracted netlist
-       (runs/step_check.txt). KLU is set again after every reset, because
-       ngspice drops it there and the later transients ran four times slower
-       (runs/klu_reset.txt).
+       (runs/step_check.txt). KLU is a circuit option (.option klu), because
+       ngspice drops a solver chosen in .control at every reset and the
+       later transients ran three to five times slower (runs/klu_reset.txt).
      - tests/test_tran_step.py (the bench at its step and a quarter of it,
        within 2%)
      - fixed

@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
 # klu_reset.py
-# Tran bench time with and without KLU after reset
+# Tran bench time with KLU kept across reset or not
 # ----------------------------------------------------------------------------
 # Usage: python3 runs/klu_reset.py NETLIST
-# Runs benches/tran.sp at tt as committed and with the 'option klu' lines
-# after each reset left out, and prints the analysis time and time points of
-# every transient and the bench figures of both runs.
+# Runs benches/tran.sp at tt as committed (.option klu in the circuit) and
+# with KLU chosen once in .control instead, which reset drops, and prints the
+# analysis time and time points of every transient and the bench figures of
+# both runs.
 
 import os
 import re
@@ -23,12 +24,13 @@ FIGURES  = ["delay_ns", "energy_pj", "gain_int_030", "gain_int_060", "gain_int_0
 def run(job):
     netlist, label = job
     body = (ROOT / "benches/tran.sp").read_text().split("\n", 1)[1]
-    if label == "without":
-        if body.count("\nreset\noption klu\n") != 4:
-            sys.exit("klu_reset: the bench does not set KLU after its four resets")
-        body = body.replace("\nreset\noption klu\n", "\nreset\n")
+    if label == "in .control only":
+        if body.count(".option klu\n") != 1 or body.count("\nreset\n") != 4:
+            sys.exit("klu_reset: the bench has no single .option klu and four resets")
+        body = body.replace(".option klu\n", "").replace("set num_threads=1\n",
+                                                          "set num_threads=1\noption klu\n", 1)
     body = body.replace("tran $tstep 70n", "tran $tstep 70n\nprint length(time)\nrusage time")
-    deck = f"* tran bench {label} KLU after reset\n.lib {COMBINED}/sky130.lib.spice tt\n.include {netlist}\n{body}"
+    deck = f"* tran bench with KLU {label}\n.lib {COMBINED}/sky130.lib.spice tt\n.include {netlist}\n{body}"
     with tempfile.TemporaryDirectory() as name:
         folder = Path(name)
         (folder / ".spiceinit").write_text((COMBINED / "spinit").read_text())
@@ -44,9 +46,9 @@ def run(job):
 
 def main(netlist):
     with ProcessPoolExecutor(2) as pool:
-        results = list(pool.map(run, [(netlist, "with"), (netlist, "without")]))
+        results = list(pool.map(run, [(netlist, ".option klu"), (netlist, "in .control only")]))
     print(f"python3 runs/klu_reset.py on {netlist} at tt, both runs at the same time")
-    print("| KLU after reset | " + " | ".join(f"transient {n}" for n in range(1, 6)) + " | "
+    print("| KLU | " + " | ".join(f"transient {n}" for n in range(1, 6)) + " | "
           + " | ".join(FIGURES) + " |")
     print("|---|" + "---|" * (5 + len(FIGURES)))
     for label, points, seconds, values in results:

@@ -2,9 +2,10 @@
 # net_caps.py
 # Wiring capacitance of mirror net pairs
 # ----------------------------------------------------------------------------
-# Usage: python3 runs/net_caps.py EXTRACTED.spice
+# Usage: python3 runs/net_caps.py EXTRACTED.spice [NET...]
 # Sums the capacitors of a netlist extracted by signoff per net (the part of a
-# node name before "__") and prints each mirror pair of fia_comparator.
+# node name before "__") and prints each mirror pair of fia_comparator, then
+# each NET given.
 
 import collections
 import re
@@ -21,7 +22,7 @@ def farads(text):
     return float(match.group(1)) * SCALE.get(match.group(2).lower()[:1], 1)
 
 
-def main(path):
+def main(path, nets=()):
     total, pair = collections.Counter(), collections.Counter()
     for line in open(path):
         words = line.split()
@@ -39,7 +40,11 @@ def main(path):
         print(f"{positive:4s} {negative:4s}  {total[positive] * 1e15:7.3f} {total[negative] * 1e15:7.3f}"
               f"  {(total[positive] - total[negative]) * 1e15:+7.3f}")
     print(f"lp to ln   {pair[frozenset(('lp', 'ln'))] * 1e15:7.3f}")
+    for net in nets:
+        if net.lower() not in total:
+            raise SystemExit(f"no capacitor on net {net}")
+        print(f"{net:10s} {total[net.lower()] * 1e15:7.3f}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(sys.argv[1], sys.argv[2:])

@@ -5,6 +5,8 @@
 
 import copy
 import os
+import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -12,8 +14,11 @@ from pathlib import Path
 
 import pytest
 
-ROOT   = Path(__file__).resolve().parent.parent
-SIZING = ROOT / "design" / "fia_comparator.toml"
+ROOT    = Path(__file__).resolve().parent.parent
+SIZING  = ROOT / "design" / "fia_comparator.toml"
+BENCH   = ROOT / "benches" / "tran.sp"
+NETLIST = ROOT / "build" / "fia" / "fia_comparator.spice"
+FIGURE  = re.compile(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)")
 
 
 @pytest.fixture
@@ -85,3 +90,34 @@ def one_line_error(result):
     return (result.returncode == 2 and len(lines) == 1
             and lines[0].startswith("odela: error: ")
             and "Traceback" not in result.stderr)
+
+
+def run_tran_bench(folder, needed, body=None, title="tran bench at tt"):
+    """Run the tran bench on the built schematic at tt with the kit models.
+
+    body replaces the bench text after its title line. The run fails when
+    ngspice, the kit, the netlist or any needed figure is missing.
+    """
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    combined = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined"
+    if not (combined / "sky130.lib.spice").is_file():
+        pytest.fail(f"no sky130 library under PDK_ROOT ({combined})")
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is not built; run make first")
+
+    if body is None:
+        body = BENCH.read_text().split("\n", 1)[1]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text((combined / "spinit").read_text())
+    (folder / "bench.sp").write_text(f"* {title}\n.lib {combined}/sky130.lib.spice tt\n"
+                                     f".include {NETLIST}\n{body}")
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=900)
+    figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+    missing = [name for name in needed if name not in figures]
+    if done.returncode != 0 or missing:
+        pytest.fail(f"{title} gave no {', '.join(missing) or 'clean exit'}:\n"
+                    + (done.stdout + done.stderr)[-3000:])
+    return figures
+

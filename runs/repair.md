@@ -7,7 +7,7 @@ The repaired fia_comparator keeps the circuit of the first cut and changes the s
 | Device | First cut | Repaired | Reason |
 |---|---|---|---|
 | MSP, MSN (connect switches) | 2.0 um, 1.0 um | 6.0 um, 3.0 um | they dropped 0.19 V of the reservoir voltage at tt |
-| MCK1P, MCK1N (first clock inverter) | 4.0 um, 2.0 um | 8.0 um, 4.0 um | clkb carries 18 fF of wiring and six gates |
+| MCK1P, MCK1N (first clock inverter) | 4.0 um, 2.0 um | 8.0 um, 4.0 um | clkb carries 18 fF of wiring (runs/net_caps.txt) and eight gates |
 | MCK2P, MCK2N (latch enable delay) | L = 0.6 um | L = 0.45 um | earlier latch enable for the delay at ss_1v08 |
 | CSP, CSN (common-mode kick) | 4.0 x 4.0 um | 3.7 x 3.7 um | lower output common mode, which gives the PMOS latch inputs more overdrive |
 | MN1A/B, MN2A/B (FIA NMOS halves) | 5.0 um | 4.0 um | a weaker NMOS sits at a higher VGS, which keeps its VDS at i-Vcm 0.9 V |
@@ -18,7 +18,7 @@ Each FIA NMOS (two halves) now has a gate area of 2.8 um², above the 2.5 um² f
 
 The FIA nodes were traced against time with `python3 runs/fia_probe.py` on the extracted netlists of the first cut and of the repair (runs/fia_probe.txt). At tt, i-Vcm 0.6 V and 0.6 ns after the CLK edge, the reservoir held 1.148 V and the domain stop - sbot 0.955 V in the first cut, so the connect switches dropped 0.19 V. In the repair the figures are 1.082 V and 1.003 V, a drop of 0.08 V. The domain at the latch enable edge (dom_060) is 0.91 to 1.03 V over the corners (section 3).
 
-The output common mode moves against i-Vcm. The floating domain must follow the input. At tt, 1.0 ns after the edge, stop rises from 0.77 to 1.23 V and sbot from -0.21 to 0.25 V as i-Vcm goes from 0.3 to 0.9 V, and the only path for the charge of that move is through the FIA devices, from XP and XN. While CLK is low the FIA PMOS presets stop to 0.52, 0.75 and 1.01 V at i-Vcm 0.3, 0.6 and 0.9 V, but sbot is held at VSS through the FIA NMOS and XN, and the reservoir plates are charged to VDD and VSS, so the charge grows with the distance of i-Vcm from 0.6 V. At tt on the repaired layout the output common mode at the latch enable edge is 0.652 V at i-Vcm 0.3 V and 0.306 V at 0.9 V. Both FIA devices are saturated only while XP and XN stay between sbot(0.9 V) + 0.1 V and stop(0.3 V) - 0.1 V, which at tt is 0.35 to 0.67 V (sbot 0.253 V and stop 0.774 V at 1.0 ns, runs/fia_probe.txt), a window 0.32 V wide. The 0.35 V swing of the common mode leaves the FIA PMOS at its edge at 0.3 V and the FIA NMOS out of saturation at 0.9 V, and the gain falls to 3.18 and 1.44 there. The layout adds to the swing. On the schematic netlist at tt the gain at 0.9 V is 3.11 (runs/schematic_tt.txt) against 1.44 extracted, which points at the wiring of the domain nodes, but their share was not measured on its own.
+The output common mode moves against i-Vcm. The floating domain must follow the input. At tt, 1.0 ns after the edge, stop rises from 0.77 to 1.23 V and sbot from -0.21 to 0.25 V as i-Vcm goes from 0.3 to 0.9 V, and the only path for the charge of that move is through the FIA devices, from XP and XN. While CLK is low the FIA PMOS presets stop to 0.52, 0.75 and 1.01 V at i-Vcm 0.3, 0.6 and 0.9 V, but sbot is held at VSS through the FIA NMOS and XN, and the reservoir plates are charged to VDD and VSS, so the charge grows with the distance of i-Vcm from 0.6 V. At tt on the repaired layout the output common mode at the latch enable edge is 0.652 V at i-Vcm 0.3 V and 0.306 V at 0.9 V. Both FIA devices are saturated only while XP and XN stay between sbot(0.9 V) + 0.1 V and stop(0.3 V) - 0.1 V, which at tt is 0.35 to 0.67 V (sbot 0.253 V and stop 0.774 V at 1.0 ns, runs/fia_probe.txt), a window 0.32 V wide. The 0.35 V swing of the common mode leaves the FIA PMOS at its edge at 0.3 V and the FIA NMOS out of saturation at 0.9 V, and the gain falls to 3.18 and 1.44 there. The layout adds to the swing. On the schematic netlist at tt the gain at 0.9 V is 3.11 (runs/schematic_tt.txt) against 1.44 extracted, which points at the wiring of the domain nodes (17.5 fF on rtop, 26.8 fF on rbot, 18.4 fF on stop and 9.7 fF on sbot, runs/net_caps.txt), but their share of the swing was not measured on its own.
 
 Wider connect switches raise the gain at 0.6 V and lower it at 0.9 V. The first cut gives 2.44 at tt and 0.9 V with the output common mode at 0.37 V, and the first cut with the switches three times wider gives 1.79 at 0.33 V (runs/repair_sweep.txt, part 1). The smaller kick needed for the delay at ss_1v08 lowers the output common mode by a further 0.03 V.
 
@@ -85,7 +85,7 @@ The bench prints at 20 ps, which is also its largest step. That is a seventh of 
 
 The three runs shared the cores, so their times are longer than a run alone. tests/test_tran_step.py runs the bench on the schematic netlist at the bench's step and at a quarter of it, and requires every figure to agree within 2%.
 
-ngspice returns its matrix solver to the default after `reset`, so the four transients of the bench after the first one ran without KLU. On the extracted netlist at tt they took 19 to 28 s each against 4.7 to 6.6 s with KLU set again after every reset, with the same time points and figures (`python3 runs/klu_reset.py`, runs/klu_reset.txt, both runs sharing the cores). The bench now sets KLU after each reset.
+ngspice drops a matrix solver chosen in .control at `reset`, so the four transients of the first-cut bench after the first one ran without KLU. The bench now chooses KLU as a circuit option (`.option klu`), which reset keeps. On the extracted netlist at tt the four later transients take 7.1 to 8.0 s each with it against 24 to 39 s with KLU chosen in .control only, with the same time points and figures (`python3 runs/klu_reset.py`, runs/klu_reset.txt, both runs sharing the cores).
 
 ## 7 Hand model
 
@@ -101,4 +101,4 @@ The integrated model is 38% low, outside the 25% that the plan requires, so test
 
 ## 8 CI time
 
-`bash .ci/run` on a fresh clone of commit 5a2c7a7, with CI=true, an empty HOME, a bare environment (PATH and PDK_ROOT only) and `taskset -c 0,1`, printed CI passed in 175 s. The sign-off run took 96 s of that (90 s in the spec check, which ran the tran bench at the seven corners), the tests 53 s (208 passed and the listed miss of tests/test_model_gain.py) and the venv 22 s. signoff printed SIGNOFF OPEN with lock not applicable, because the clone has no ../shared/lock beside it. The first cut took 15 min 22 s (runs/first_cut.md), before the bench set KLU again after each reset and printed at 20 ps. A second clone of commit 9571065, placed beside ../shared so that the lock is compared, ran the same way and printed CI passed in 182 s, with lock passing and SIGNOFF OPEN on the spec rows only.
+`bash .ci/run` on a fresh clone of commit 5a2c7a7, with CI=true, an empty HOME, a bare environment (PATH and PDK_ROOT only) and `taskset -c 0,1`, printed CI passed in 175 s. The sign-off run took 96 s of that (90 s in the spec check, which ran the tran bench at the seven corners), the tests 53 s (208 passed and the listed miss of tests/test_model_gain.py) and the venv 22 s. signoff printed SIGNOFF OPEN with lock not applicable, because the clone has no ../shared/lock beside it. The first cut took 15 min 22 s (runs/first_cut.md), before the bench kept KLU across its resets and printed at 20 ps. A second clone of commit 9571065, placed beside ../shared so that the lock is compared, ran the same way and printed CI passed in 182 s, with lock passing and SIGNOFF OPEN on the spec rows only.
