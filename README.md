@@ -72,4 +72,4 @@ The runs under runs/ hold the recorded figures. The table below gives the rows o
 
 The FIA gain at the latch enable edge is 5.10 at tt and i-Vcm 0.6 V, but it falls to 0.573 at sf and 0.9 V (runs/repair.md), which stands in signoff/pending.
 
-CI (`.ci/run`) passed in 2 min 55 s on 2 cores at the repair (runs/repair.md), against 24 min 37 s before it (runs/guard_check.md). Most of the difference is the solver fix and the 20 ps step of the tran bench.
+CI (`.ci/run`) passed in 3 min 16 s on 2 cores at the repair (runs/repair.md), against 24 min 37 s before it (runs/guard_check.md). Most of the difference is the solver fix and the 20 ps step of the tran bench.

@@ -101,4 +101,4 @@ The integrated model is 38% low, outside the 25% that the plan requires, so test
 
 ## 8 CI time
 
-`bash .ci/run` on a fresh clone of commit 5a2c7a7, with CI=true, an empty HOME, a bare environment (PATH and PDK_ROOT only) and `taskset -c 0,1`, printed CI passed in 175 s. The sign-off run took 96 s of that (90 s in the spec check, which ran the tran bench at the seven corners), the tests 53 s (208 passed and the listed miss of tests/test_model_gain.py) and the venv 22 s. signoff printed SIGNOFF OPEN with lock not applicable, because the clone has no ../shared/lock beside it. The first cut took 15 min 22 s (runs/first_cut.md), before the bench kept KLU across its resets and printed at 20 ps. A second clone of commit 9571065, placed beside ../shared so that the lock is compared, ran the same way and printed CI passed in 182 s, with lock passing and SIGNOFF OPEN on the spec rows only.
+`bash .ci/run` on a fresh clone of commit 5a2c7a7, with CI=true, an empty HOME, a bare environment (PATH and PDK_ROOT only) and `taskset -c 0,1`, printed CI passed in 175 s. The sign-off run took 96 s of that (90 s in the spec check, which ran the tran bench at the seven corners), the tests 53 s (208 passed and the listed miss of tests/test_model_gain.py) and the venv 22 s. signoff printed SIGNOFF OPEN with lock not applicable, because the clone has no ../shared/lock beside it. The first cut took 15 min 22 s (runs/first_cut.md), before the bench kept KLU across its resets and printed at 20 ps. A second clone of commit 9571065, placed beside ../shared so that the lock is compared, ran the same way and printed CI passed in 182 s, with lock passing and SIGNOFF OPEN on the spec rows only. After the bench moved KLU into a circuit option (commit 3d2e403), a clone of that commit beside ../shared, run the same way, printed CI passed in 196 s (tests 58 s, sign-off 111 s), with lock passing and SIGNOFF OPEN on the spec rows only.
