@@ -13,7 +13,10 @@ LAYOUT   := $(filter-out %/guard_check.py,$(wildcard odela/layout/*.py))
 GUARD    := design/fia_comparator.guard.toml
 FIA      := build/fia
 
-.PHONY: all fia test check-guard signoff clean
+LUT_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_01v8
+LUT_CORNERS ?= tt,ss,ff,sf,fs
+
+.PHONY: all fia lut test check-guard signoff clean
 
 all: fia
 
@@ -34,6 +37,13 @@ $(FIA)/fia_comparator.gds $(FIA)/fia_comparator.mag $(FIA)/fia_comparator.lef &:
 # only on request, never by all.
 design/fia_comparator.spice: $(SIZING) $(TEMPLATE) $(NETLIST)
 	$(ODELA) netlist --sizing $(SIZING) --out design
+
+# ---------------------------------------------------------------- tables
+
+# The gm/ID tables that the hand model reads. nfet_01v8 is swept for MRN.
+# CI asks for tt only, with LUT_CORNERS=tt.
+lut:
+	$(ODELA) lut $(LUT_DEVICES) --vdd 1.2 --l 0.35,0.5,1.0 --corners $(LUT_CORNERS)
 
 # ---------------------------------------------------------------- checks
 

@@ -16,7 +16,7 @@ below were then worked through the first cut of fia_comparator. Rows R1 to
 R10 come from that review. Rows S1 to S3 are cases from a second reading of
 the plan, rows D1 to D7 were found while the first cut was simulated and
 extracted, and rows F1 and F2 come from the review of the first cut and its
-repair.
+repair. Row F3 comes from the gm/ID tables and the hand model built on them.
 Every figure names the run that gave it.
 
 2 Findings
@@ -68,9 +68,10 @@ for none), what covers it and its state.
    * - R4
      - high
      - 2 um² FIA devices give 6.1 mV of offset from the FIA alone.
-     - Each FIA device is 7 um² (PMOS, 2 x 10 um x 0.35 um) and 3.5 um²
-       (NMOS, 2 x 5 um x 0.35 um), which the hand model puts at 3.6 mV
-       with the latch share (runs/hand_model_tt.txt).
+     - Each FIA device is 7 um² (PMOS, 2 x 10 um x 0.35 um) and 2.8 um²
+       (NMOS, 2 x 4 um x 0.35 um), which the hand model puts at 3.6 mV
+       from the FIA and 4.1 mV with the latch share divided by the gain
+       (runs/hand_model_tt.txt).
      - tests/test_model.py (4.2 mV at 5 and 2.5 um²); spec row offset_sigma
      - open until the offset bench exists
    * - R5
@@ -253,14 +254,10 @@ for none), what covers it and its state.
        0.6 V level gave 8.31 at tt on the schematic (runs/repair_sweep.txt,
        part 2), but it needs an on-chip reference that follows the corner
        and changes the topology, so it waits for its own review. The hand
-       model now integrates the gain over the droop with the switch drop and
-       the charge shared at the connect edge. It gives 3.46 against 5.59 on
-       the schematic at tt (runs/hand_model_tt.txt). Its integration node
-       estimate of 91 fF is the first suspect, but no recorded run has
-       measured that node on the schematic.
-     - runs/repair.md; tran bench gain_int_*, dom_*, xcm_* at every corner;
-       tests/test_model_gain.py (listed miss)
-     - delay fixed; gain open (odela:gain_int, odela:gain_agreement)
+       model of the repair gave 3.46 against 5.59 on the schematic at tt
+       (runs/hand_model_tt.txt at commit 2c6f0ec), which F3 mends.
+     - runs/repair.md; tran bench gain_int_*, dom_*, xcm_* at every corner
+     - delay fixed; gain open (odela:gain_int)
    * - F2
      - medium
      - The tran bench printed at 5 ps, which is also its largest step, and a
@@ -273,4 +270,27 @@ for none), what covers it and its state.
        later transients ran three to five times slower (runs/klu_reset.txt).
      - tests/test_tran_step.py (the bench at its step and a quarter of it,
        within 2%)
+     - fixed
+   * - F3
+     - medium
+     - The hand model took its devices from one recorded operating point per
+       corner through the EKV interpolation and estimated 91 fF on each
+       integration node (runs/hand_model_tt.txt at commit 2c6f0ec), where
+       the schematic holds 43 to 47 fF (runs/integration_probe.txt). Its
+       gain was 38% low at tt and i-Vcm 0.6 V, and the FIA current starts
+       only 0.1 to 0.3 ns after the clock edge, when clkb has fallen and
+       ckb risen, which the model did not follow.
+     - odela lut writes gm/ID tables for each device, length, finger width
+       and corner (doc/lut.rst). The model integrates the clock buffers,
+       the reservoir with its switches and the FIA in time, with every
+       current and capacitance read from the tables, and the differential
+       gain along that path from gm and gds. The capacitances of each phase
+       are held at their mean over a first pass, because bias-dependent
+       capacitances let the floating reservoir drift with the solver
+       tolerance in trial runs (not kept). At tt the model gives 3.62, 4.93
+       and 2.58 against 3.21, 5.59 and 3.11 from the tran bench on the
+       schematic at i-Vcm 0.3, 0.6 and 0.9 V, and its latch enable comes
+       within 1.5% of the bench's (runs/model_gain.txt).
+     - tests/test_model_gain.py (gain within 25% at three i-Vcm, latch
+       enable within 10%); tests/test_lut.py
      - fixed

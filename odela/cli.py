@@ -10,7 +10,7 @@ import os
 import sys
 from pathlib import Path
 
-from odela import kit, model, netlist
+from odela import kit, lut, model, netlist
 from odela.kit import OdelaError
 
 EXIT_ERROR = 2
@@ -84,42 +84,39 @@ def run_layout(arguments):
 # ---------------------------------------------------------------- model
 
 def _rows(figures):
-    noise, offset, node = figures["noise"], figures["offset"], figures["cx"]
-    flow = figures["integration"]
+    noise, offset, flow = figures["noise"], figures["offset"], figures["integration"]
     rows = [
-        ("Cres",                     figures["cres"] * 1e15,      "fF"),
-        ("Cx",                       node["cx"] * 1e15,           "fF"),
-        ("Cs",                       node["cs"] * 1e15,           "fF"),
-        ("Cx parasitic",             node["parasitic"] * 1e15,    "fF"),
-        ("Cx total",                 node["total"] * 1e15,        "fF"),
-        ("stop at start",            figures["stop"],             "V"),
-        ("sbot at start",            figures["sbot"],             "V"),
-        ("FIA current I0",           figures["i0"] * 1e6,         "uA"),
-        ("source droop dVs",         figures["dvs"] * 1e3,        "mV"),
-        ("gain A_V",                 figures["gain"],             ""),
-        ("reservoir after sharing",  flow["res_shared"],          "V"),
-        ("domain at T_int",          flow["domain"],              "V"),
-        ("switch drop at T_int",     flow["switch_drop"] * 1e3,   "mV"),
-        ("integrated gain at T_int", flow["gain"],                ""),
-        ("noise FIA",                noise["fia"] * 1e6,          "uV"),
-        ("noise reset",              noise["reset"] * 1e6,        "uV"),
-        ("noise latch",              noise["latch"] * 1e6,        "uV"),
-        ("noise total",              noise["total"] * 1e6,        "uV"),
-        ("offset sigma FIA",         offset["fia"] * 1e3,         "mV"),
-        ("offset sigma latch",       offset["latch"] * 1e3,       "mV"),
-        ("offset sigma total",       offset["total"] * 1e3,       "mV"),
-        ("energy",                   figures["energy"] * 1e12,    "pJ"),
-        ("delay",                    figures["delay"] * 1e9,      "ns"),
-        ("area",                     figures["area"] * 1e12,      "um^2"),
+        ("Cres",                       figures["cres"] * 1e15,      "fF"),
+        ("Cx total (XN node)",         figures["cx"] * 1e15,        "fF"),
+        ("stop at the end of reset",   flow["stop_reset"],          "V"),
+        ("sbot at the end of reset",   flow["sbot_reset"],          "V"),
+        ("latch enable after CLK",     flow["t_int"] * 1e9,         "ns"),
+        ("reservoir at T_int",         flow["res"],                 "V"),
+        ("domain stop - sbot at T_int", flow["domain"],             "V"),
+        ("switch drop at T_int",       flow["switch_drop"] * 1e3,   "mV"),
+        ("output common mode at T_int", flow["xcm"],                "V"),
+        ("FIA current at T_int",       flow["current"] * 1e6,       "uA"),
+        ("gm/ID NMOS at T_int",        flow["gm_id_n"],             "1/V"),
+        ("gm/ID PMOS at T_int",        flow["gm_id_p"],             "1/V"),
+        ("source droop dVs",           figures["dvs"] * 1e3,        "mV"),
+        ("gain at T_int",              figures["gain"],             ""),
+        ("weak-inversion gain",        figures["gain_weak"],        ""),
+        ("noise FIA",                  noise["fia"] * 1e6,          "uV"),
+        ("noise reset",                noise["reset"] * 1e6,        "uV"),
+        ("noise latch",                noise["latch"] * 1e6,        "uV"),
+        ("noise total",                noise["total"] * 1e6,        "uV"),
+        ("offset sigma FIA",           offset["fia"] * 1e3,         "mV"),
+        ("offset sigma latch",         offset["latch"] * 1e3,       "mV"),
+        ("offset sigma total",         offset["total"] * 1e3,       "mV"),
+        ("energy",                     figures["energy"] * 1e12,    "pJ"),
+        ("delay",                      figures["delay"] * 1e9,      "ns"),
+        ("area",                       figures["area"] * 1e12,      "um^2"),
     ]
-    for side, level in figures["reset"].items():
-        rows.append((f"reset level {side}", level, "V"))
     for vcm, entry in figures["region"].items():
-        for device, margin in (("nmos", "vds_n"), ("pmos", "vsd_p")):
-            state = "saturated" if entry[device] else "triode"
-            rows.append((f"{device.upper()} at i-Vcm {vcm:.1f} V",
-                         f"{state} ({'Vds' if device == 'nmos' else 'Vsd'} "
-                         f"{entry[margin]:.3f} V)", ""))
+        for device in ("nmos", "pmos"):
+            state = "saturated" if entry[device] else "not saturated"
+            rows.append((f"{device.upper()} at i-Vcm {vcm:.1f} V", state, ""))
+        rows.append((f"gain at i-Vcm {vcm:.1f} V", entry["gain"], ""))
     return rows
 
 
@@ -127,17 +124,47 @@ def run_model(arguments):
     kit.check_kit(arguments.kit)
     sizing  = netlist.check_sizing(netlist.load_sizing(arguments.sizing),
                                    arguments.sizing)
-    given   = model.conditions(corner=arguments.corner, vdd=arguments.vdd)
-    figures = model.evaluate(sizing, given)
+    given   = model.conditions(corner=arguments.corner, vdd=arguments.vdd,
+                               vcm=arguments.vcm)
+    figures = model.evaluate(sizing, given, arguments.lut)
 
     print(f"hand model of {arguments.sizing} at {arguments.corner}, "
           f"{arguments.vdd:g} V, {given['temperature']:g} C, "
-          f"i-Vcm {given['vcm']:g} V")
+          f"i-Vcm {given['vcm']:g} V, tables {arguments.lut}")
     rows  = _rows(figures)
     width = max(len(name) for name, _, _ in rows)
     for name, value, unit in rows:
         text = f"{value:>10.4g}" if isinstance(value, float) else f"  {value}"
         print(f"  {name:<{width}}  {text} {unit}".rstrip())
+    return 0
+
+
+# ---------------------------------------------------------------- tables
+
+def _number_list(label):
+    def parse(text):
+        try:
+            return lut.parse_list(text, label)
+        except OdelaError as error:
+            raise argparse.ArgumentTypeError(str(error))
+    return parse
+
+
+def _corner_list(text):
+    corners = [item.strip() for item in text.split(",")]
+    if not text or "" in corners:
+        raise argparse.ArgumentTypeError(f"--corners needs corners separated by commas, "
+                                         f"not {text!r}")
+    return corners
+
+
+def run_lut(arguments):
+    kit.check_kit(arguments.kit)
+    grid = lut.Grid(arguments.vdd, arguments.l, widths=arguments.w, step=arguments.step,
+                    vsb=arguments.vsb, temperature=arguments.temp)
+    for path in lut.run(arguments.devices, arguments.corners, grid, arguments.out,
+                        arguments.jobs):
+        print(path)
     return 0
 
 
@@ -163,10 +190,34 @@ def parser():
     _common(layout)
     layout.set_defaults(run=run_layout)
 
+    tables = commands.add_parser("lut", help="sweep gm/ID, ft and noise tables")
+    tables.add_argument("devices", metavar="DEVICE", nargs="+")
+    tables.add_argument("--vdd", type=_positive_float, default=1.2,
+                        help="top of the VGS and VDS sweeps in V (default 1.2)")
+    tables.add_argument("--l", type=_number_list("l"), default=[0.35, 0.5, 1.0],
+                        help="lengths in um (default 0.35,0.5,1.0)")
+    tables.add_argument("--w", type=_number_list("w"), default=list(lut.DEFAULT_WIDTHS),
+                        help="finger widths in um (default "
+                             + ",".join(f"{width:g}" for width in lut.DEFAULT_WIDTHS) + ")")
+    tables.add_argument("--vsb", type=_number_list("vsb"), default=list(lut.DEFAULT_VSB),
+                        help="source-bulk voltages in V, positive for reverse bias")
+    tables.add_argument("--step", type=_positive_float, default=lut.DEFAULT_STEP,
+                        help="VGS and VDS step in V (default 0.025)")
+    tables.add_argument("--temp", type=float, default=lut.DEFAULT_TEMP,
+                        help="temperature in C (default 27)")
+    tables.add_argument("--corners", type=_corner_list, default=list(kit.CORNERS),
+                        help="process corners (default tt,ss,ff,sf,fs)")
+    tables.add_argument("--out", default=str(Path("build") / "lut"))
+    _common(tables)
+    tables.set_defaults(run=run_lut)
+
     hand = commands.add_parser("model", help="print the hand model's figures")
     hand.add_argument("--sizing", default=str(netlist.SIZING))
     hand.add_argument("--corner", default="tt", choices=kit.CORNERS)
     hand.add_argument("--vdd", type=_positive_float, default=1.2)
+    hand.add_argument("--vcm", type=_positive_float, default=0.6, help="i-Vcm in V")
+    hand.add_argument("--lut", default=str(model.TABLES),
+                      help="folder of the odela lut tables (default build/lut)")
     _common(hand)
     hand.set_defaults(run=run_model)
     return top

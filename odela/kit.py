@@ -3,6 +3,7 @@
 # PDK paths, device table and matching constants
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -12,6 +13,22 @@ from pathlib import Path
 
 class OdelaError(Exception):
     """Bad input, reported as one line by the command line."""
+
+
+# ---------------------------------------------------------------- numbers
+
+def number(value, label):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value):
+        raise OdelaError(f"{label} must be a number, not {value!r}")
+    return float(value)
+
+
+def positive(value, label):
+    value = number(value, label)
+    if value <= 0:
+        raise OdelaError(f"{label} must be positive, not {value:g}")
+    return value
 
 
 KIT_NAME = "sky130A"

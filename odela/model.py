@@ -5,10 +5,13 @@
 
 import math
 import re
+from pathlib import Path
 
-from scipy.optimize import brentq
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.linalg import lu_factor, lu_solve
 
-from odela import kit
+from odela import kit, lut
 from odela.kit import OdelaError
 
 # ---------------------------------------------------------------- constants
@@ -26,44 +29,15 @@ MIM_EDGE    = 0.15e-6            # m, added to each of w and l
 # epsrox 3.9 and toxe 4.148 nm of the lvt transistor models
 COX         = 8.3e-3             # F/m^2
 
-# Junction and overlap capacitance per um of device width, a round estimate
-# for the integration node and the FIA source nodes until extraction
-# replaces it.
-DRAIN_CAP_PER_WIDTH = 1.0e-9     # F/m
-
 # Area estimate: one contacted source or drain strip per finger edge, and a
 # fraction added for guard rings, wells and spacing.
 DIFFUSION_LENGTH = 0.5e-6        # m
 RING_OVERHEAD    = 0.5
 
-# Integrated gain: midpoint steps over the integration time, and passes that
-# settle each switch resistance on its own source level.
-INTEGRATION_STEPS = 100
-SWITCH_PASSES     = 3
-
-# ---------------------------------------------------------------- operating point record
-# Threshold and drain current of one FIA half (nfet_01v8_lvt w=5 l=0.35 nf=2,
-# pfet_01v8_lvt w=10 l=0.35 nf=2) at |VGS| 0.55 V, |VDS| 0.3 V, VBS 0, 27 C,
-# printed by the ngspice .op decks tests/cases/fia_vth_CORNER.sp and kept in
-# tests/cases/fia_vth.txt. ngspice gives the pfet threshold as a magnitude.
-# Note that the kit's sf corner comes out with the faster nfet and slower pfet
-# in this record, the reverse of the library's own header.
-
-RECORD_VGS     = 0.55
-RECORD_SQUARES = {"nfet": 5.0 / 0.35, "pfet": 10.0 / 0.35}
-
-#               vth_n       id_n          vth_p       id_p
-OP_RECORD = {
-    "tt": (0.5387940, 4.955072e-06, 0.3362580, 3.487423e-05),
-    "ss": (0.5647378, 2.719736e-06, 0.4449785, 1.417116e-05),
-    "ff": (0.5130912, 8.659619e-06, 0.2266102, 6.342440e-05),
-    "sf": (0.4988946, 1.067330e-05, 0.5024936, 8.202653e-06),
-    "fs": (0.5787009, 2.108296e-06, 0.1633941, 7.558919e-05),
-}
-
 # ---------------------------------------------------------------- conditions
-# Timing, latch noise and slope factor are starting values of the sizer,
-# to be replaced by simulated figures.
+# Latch noise, latch time constant and slope factor are starting values of
+# the sizer, to be replaced by simulated figures. t_int None takes the
+# integration time from the latch enable of the transient.
 
 DEFAULT_CONDITIONS = {
     "corner":      "tt",
@@ -71,7 +45,7 @@ DEFAULT_CONDITIONS = {
     "temperature": 27.0,         # C
     "vcm":         0.6,          # V, i-Vcm
     "n":           1.3,          # weak-inversion slope factor
-    "t_int":       2.0e-9,       # s, integration time before regeneration
+    "t_int":       None,         # s, integration time before regeneration
     "t_reset":     10e-9,        # s, clock low time, reservoir recharge
     "tau_latch":   150e-12,      # s, latch regeneration time constant
     "latch_noise": 2.0e-3,       # V rms, latch input-referred noise
@@ -81,30 +55,14 @@ DEFAULT_CONDITIONS = {
 
 VCM_POINTS = (0.3, 0.6, 0.9)
 
-# Integration node of each side and the devices on it
-SIDES = {
-    "XP": {"pmos": "MP2", "nmos": "MN2", "reset": "MXP", "latch": "MI1",
-           "cx": "CXP", "cs": "CSP"},
-    "XN": {"pmos": "MP1", "nmos": "MN1", "reset": "MXN", "latch": "MI2",
-           "cx": "CXN", "cs": "CSN"},
-}
+KICK_CAPACITORS = ("CSP", "CSN")
 CLOCK_SWITCHES = ("MRP", "MRN", "MSP", "MSN", "MXP", "MXN")
 
 
 # ---------------------------------------------------------------- input checks
 
-def _number(value, label):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) \
-            or not math.isfinite(value):
-        raise OdelaError(f"{label} must be a number, not {value!r}")
-    return float(value)
-
-
-def _positive(value, label):
-    value = _number(value, label)
-    if value <= 0:
-        raise OdelaError(f"{label} must be positive, not {value:g}")
-    return value
+_number   = kit.number
+_positive = kit.positive
 
 
 def conditions(**overrides):
@@ -126,14 +84,14 @@ def check_conditions(given):
     for key in DEFAULT_CONDITIONS:
         if key == "corner":
             continue
+        if key == "t_int" and checked[key] is None:
+            continue
         if key in ("temperature", "vcm"):
             checked[key] = _number(checked[key], key)
         else:
             checked[key] = _positive(checked[key], key)
     if checked["temperature"] <= -KELVIN:
         raise OdelaError("temperature is below absolute zero")
-    if "i0" in checked:
-        checked["i0"] = _positive(checked["i0"], "i0")
     return checked
 
 
@@ -201,406 +159,358 @@ def gate_capacitance(device):
     return COX * device["w"] * device["l"]
 
 
-def ekv_level(overdrive, n, u_t):
-    return math.log1p(math.exp(overdrive / (2 * n * u_t))) ** 2
-
-
-def _softplus(x):
-    return max(x, 0.0) + math.log1p(math.exp(-abs(x)))
-
-
-def _logistic(x):
-    if x >= 0:
-        return 1 / (1 + math.exp(-x))
-    return math.exp(x) / (1 + math.exp(x))
-
-
-def ekv_overdrive(level, n, u_t):
-    """Overdrive that gives an EKV level, the inverse of ekv_level."""
-    root = math.sqrt(_positive(level, "EKV level"))
-    return (2 * _positive(n, "n") * _positive(u_t, "U_T")
-            * (root + math.log(-math.expm1(-root))))
-
-
-def gm_over_id(overdrive, n, u_t):
-    """EKV gm/ID, 1/(n U_T) in weak inversion and 2/overdrive in strong."""
-    n, u_t = _positive(n, "n"), _positive(u_t, "U_T")
-    x = _number(overdrive, "overdrive") / (2 * n * u_t)
-    return _logistic(x) / (_softplus(x) * n * u_t)
-
-
-def triode_resistance(spec, overdrive, n, u_t):
-    """Drain-source resistance at zero VDS for a device of specific current spec."""
-    spec = _positive(spec, "specific current")
-    n, u_t = _positive(n, "n"), _positive(u_t, "U_T")
-    x = _number(overdrive, "overdrive") / (2 * n * u_t)
-    return u_t / (spec * _softplus(x) * _logistic(x))
-
-
-def gate_source_capacitance(device, overdrive, n, u_t):
-    """Intrinsic gate-source capacitance in saturation from the EKV inversion charge.
-
-    q is the inversion charge at the source, normalised so that the level
-    is q^2 + q. The result runs from q W L Cox in weak inversion to
-    2/3 W L Cox in strong inversion.
-    """
-    level  = ekv_level(_number(overdrive, "overdrive"), _positive(n, "n"),
-                       _positive(u_t, "U_T"))
-    charge = (math.sqrt(1 + 4 * level) - 1) / 2
-    return (gate_capacitance(device)
-            * charge * (2 * charge + 3) / (3 * (charge + 1) ** 2))
-
-
-def specific_current(kind, corner, n, u_t):
-    """Current per square, fitted to the recorded operating point."""
-    vth_n, id_n, vth_p, id_p = OP_RECORD[corner]
-    vth, current = (vth_n, id_n) if kind == "nfet" else (vth_p, id_p)
-    return current / (RECORD_SQUARES[kind] * ekv_level(RECORD_VGS - vth, n, u_t))
-
-
-def squares(devices):
-    return sum(device["w"] / device["l"] for device in devices)
-
-
-# ---------------------------------------------------------------- FIA bias
-
-def floating_sources(sizing, vcm, given):
-    """Source levels (stop, sbot) and total FIA current at the start of integration.
-
-    Cres holds VDD across the floating domain, which settles where the NMOS
-    and PMOS currents of both inverters are equal.
-    """
-    given = check_conditions(given)
-    vcm   = _number(vcm, "vcm")
-    n, vdd, corner = given["n"], given["vdd"], given["corner"]
-    u_t   = thermal_voltage(given["temperature"])
-    vth_n, _, vth_p, _ = OP_RECORD[corner]
-
-    nmos = squares(fets_named(sizing, "MN1") + fets_named(sizing, "MN2"))
-    pmos = squares(fets_named(sizing, "MP1") + fets_named(sizing, "MP2"))
-    spec_n = specific_current("nfet", corner, n, u_t) * nmos
-    spec_p = specific_current("pfet", corner, n, u_t) * pmos
-
-    def current_n(vgs):
-        return spec_n * ekv_level(vgs - vth_n, n, u_t)
-
-    def current_p(vsg):
-        return spec_p * ekv_level(vsg - vth_p, n, u_t)
-
-    try:
-        vgs_n = brentq(lambda vgs: current_n(vgs) - current_p(vdd - vgs),
-                       0.0, vdd, xtol=1e-9)
-    except ValueError:
-        raise OdelaError(f"no balanced FIA bias at vdd {vdd:g} V")
-    return vcm + (vdd - vgs_n), vcm - vgs_n, current_n(vgs_n)
-
-
-def droop(i0, t_int, cres, n, u_t):
-    """Source droop dVs(T) in weak inversion for a total FIA current i0."""
-    for value, label in ((i0, "i0"), (t_int, "t_int"), (cres, "Cres"),
-                         (n, "n"), (u_t, "U_T")):
-        _positive(value, label)
-    return n * u_t * math.log1p(i0 * t_int / (2 * cres * n * u_t))
-
-
-# ---------------------------------------------------------------- integration node
-
-def integration_capacitance(sizing, side):
-    """Cx, Cs and the drain parasitic estimate of one side, in F.
-
-    The kick capacitor Cs stays on the node during integration, so it
-    integrates with Cx. The parasitic counts the FIA and reset drains at
-    DRAIN_CAP_PER_WIDTH and the gate of the latch input device.
-    """
-    nets  = SIDES[side]
-    cx    = mim(sizing, nets["cx"])
-    cs    = mim(sizing, nets["cs"])
-    drain = (fets_named(sizing, nets["pmos"]) + fets_named(sizing, nets["nmos"])
-             + [fet(sizing, nets["reset"])])
-    parasitic = (DRAIN_CAP_PER_WIDTH * sum(device["w"] for device in drain)
-                 + gate_capacitance(fet(sizing, nets["latch"])))
-    return {"cx": cx, "cs": cs, "parasitic": parasitic,
-            "total": cx + cs + parasitic}
-
-
-def worst_integration_capacitance(sizing):
-    """The larger total of the two sides, which sets the lower gain."""
-    return max((integration_capacitance(sizing, side) for side in SIDES),
-               key=lambda entry: entry["total"])
-
-
-def reset_levels(sizing, vdd):
-    """Output level of each side after the clock kick through Cs."""
-    levels = {}
-    for side in SIDES:
-        node = integration_capacitance(sizing, side)
-        levels[side] = vdd * node["cs"] / node["total"]
-    return levels
-
-
 def gain(cres, dvs, n, cx_total, u_t):
+    """Weak-inversion gain 2 Cres dVs / (n Cx U_T), for comparison with the transient."""
     for value, label in ((cres, "Cres"), (dvs, "dVs"), (n, "n"),
                          (cx_total, "Cx total"), (u_t, "U_T")):
         _positive(value, label)
     return 2 * cres * dvs / (n * cx_total * u_t)
 
 
-# ---------------------------------------------------------------- connect edge
+# ---------------------------------------------------------------- FIA transient on the tables
+# The clock buffers, the reservoir with its switches and the FIA are
+# integrated in time, with every current and capacitance read from the
+# tables of odela lut. The latch is present only as the load on latb and on
+# the integration nodes, with its own nodes held at their reset levels.
 
-def switch_drop(current, r_top, r_bottom):
-    """Drop across MSP and MSN, which carry the whole FIA current in series."""
-    return (_positive(current, "FIA current")
-            * (_positive(r_top, "MSP resistance") + _positive(r_bottom, "MSN resistance")))
-
-
-def reservoir_after_sharing(cres, v_res, c_top, top_rise, c_bottom, bottom_fall):
-    """Reservoir voltage once it has charged the source nodes at the connect edge."""
-    cres     = _positive(cres, "Cres")
-    c_top    = _positive(c_top, "stop capacitance")
-    c_bottom = _positive(c_bottom, "sbot capacitance")
-    charge   = (c_top * _number(top_rise, "stop rise")
-                + c_bottom * _number(bottom_fall, "sbot fall"))
-    return _number(v_res, "reservoir voltage") - charge / cres
-
-
-def stop_at_reset(vcm, vth_p, spec_p, c_stop, t_reset, n, u_t):
-    """stop after the FIA PMOS has discharged it into XP and XN at VSS.
-
-    The discharge is taken from the PMOS threshold, in weak inversion, over
-    the clock low time.
-    """
-    n, u_t = _positive(n, "n"), _positive(u_t, "U_T")
-    spread = (_positive(spec_p, "specific current") * _positive(t_reset, "t_reset")
-              / (_positive(c_stop, "stop capacitance") * n * u_t))
-    return _number(vcm, "vcm") + _number(vth_p, "vth_p") - n * u_t * math.log1p(spread)
+TABLES      = Path("build") / "lut"
+FREE_NODES  = ("clkb", "clkd", "latb", "ckb", "rtop", "rbot", "stop", "sbot", "XP", "XN")
+HIGH_NODES  = ("VDD", "lpb", "lnb")  # held at VDD, the rest of the latch at VSS
+CLOCK_RISE  = 50e-12                 # s, 0 to VDD, as in the tran bench
+TOLERANCE   = 1e-6                   # V, absolute and relative, of the integration
+MAX_STEP    = 2e-12                  # s
+AVERAGE_POINTS = 41                  # capacitance samples of a first pass
+LATCH_HORIZON  = 5e-9                # s, latest latch enable looked for
+INSTANCE    = re.compile(r"^X(\w+)\s+(.*?)\s+sky130_fd_pr__(\w+)\s+(.*)$")
+PARAMETER   = re.compile(r"(\w+)=([-+0-9.eE]+)")
+FIA_SIDES   = {"XN": ("MP1", "MN1", "INP"), "XP": ("MP2", "MN2", "INN")}
 
 
-def source_node_capacitance(devices, overdrive, n, u_t):
-    """Gate-source and junction capacitance of the FIA devices on one source node."""
-    return sum(gate_source_capacitance(device, overdrive, n, u_t)
-               + DRAIN_CAP_PER_WIDTH * device["w"] for device in devices)
+def circuit(sizing):
+    """Transistors and MIM capacitors of the rendered schematic."""
+    from odela import netlist
+
+    text = netlist.render(sizing, "hand model")
+    devices, capacitors = [], []
+    for line in text.splitlines():
+        match = INSTANCE.match(line)
+        if not match:
+            continue
+        name, nodes, model, rest = match.groups()
+        values = {key: float(value) for key, value in PARAMETER.findall(rest)}
+        nodes = nodes.split()
+        if model == "cap_mim_m3_1":
+            capacitors.append((nodes[0], nodes[1], mim_capacitance(values["w"], values["l"])))
+        else:
+            devices.append({"name": name, "type": model, "nodes": nodes,
+                            "finger": values["w"] / values["nf"], "l": values["l"],
+                            "fingers": int(values["nf"])})
+    if not devices or not capacitors:
+        raise OdelaError("the rendered schematic holds no device")
+    return devices, capacitors
 
 
-def _switch(sizing, name, device_type):
-    device = fet(sizing, name)
-    if device["type"] != device_type:
-        raise OdelaError(f"{name} must be a {device_type}, the device of the operating "
-                         f"point record, not a {device['type']}")
-    return device
+class Transient:
+    """The FIA and its clocking in time at one corner, supply and i-Vcm."""
+
+    def __init__(self, sizing, given, tables=TABLES):
+        given = check_conditions(given)
+        self.vdd, self.vcm = given["vdd"], given["vcm"]
+        self.t_reset = given["t_reset"]
+        devices, capacitors = circuit(sizing)
+
+        self.free = {node: index for index, node in enumerate(FREE_NODES)}
+        self.devices = [device for device in devices
+                        if any(node in self.free for node in device["nodes"])]
+        self.lookup = lut.LookupSet(
+            lut.lookup(tables, device["type"], given["corner"], device["finger"], device["l"])
+            for device in self.devices)
+        self.column  = {name: k for k, name in enumerate(lut.LOOKUP_VALUES)}
+        self.sign    = np.array([-1.0 if device["type"].startswith("pfet") else 1.0
+                                 for device in self.devices])
+        self.fingers = np.array([device["fingers"] for device in self.devices], dtype=float)
+        self.capacitors = capacitors
+
+        self.side = {}
+        for node, (pmos, nmos, gate) in FIA_SIDES.items():
+            members = [k for k, device in enumerate(self.devices)
+                       if re.fullmatch(rf"({pmos}|{nmos})[A-Z]?", device["name"])
+                       and device["nodes"][0] == node and device["nodes"][1] == gate]
+            if not members:
+                raise OdelaError(f"the schematic has no FIA device on {node}")
+            self.side[node] = members
+
+    # ------------------------------------------------ fixed nodes
+    def fixed(self, node, time, clock_low):
+        """Level and slope of a node that is not integrated."""
+        if node in HIGH_NODES:
+            return self.vdd, 0.0
+        if node in ("INP", "INN"):
+            return self.vcm, 0.0
+        if node == "CLK" and not clock_low and time > 0:
+            if time < CLOCK_RISE:
+                return self.vdd * time / CLOCK_RISE, self.vdd / CLOCK_RISE
+            return self.vdd, 0.0
+        return 0.0, 0.0
+
+    def level(self, node, state, time, clock_low):
+        if node in self.free:
+            return state[self.free[node]], 0.0
+        return self.fixed(node, time, clock_low)
+
+    # ------------------------------------------------ devices
+    def operate(self, state, time, clock_low):
+        """Terminal levels and slopes, orientation and table values of every device."""
+        levels = np.array([[self.level(node, state, time, clock_low) for node in device["nodes"]]
+                           for device in self.devices])            # (device, terminal, 2)
+        drain, gate, source, bulk = (levels[:, k, 0] * self.sign for k in range(4))
+
+        # Source and drain swap when the drain side is the lower one, NMOS
+        # sense, so the table is always read in its forward direction.
+        swapped = drain < source
+        low  = np.where(swapped, drain, source)
+        high = np.where(swapped, source, drain)
+        values = self.lookup(gate - low, high - low, low - bulk) * self.fingers[:, None]
+        return levels, swapped, values
+
+    def capacitance(self, state, time, clock_low):
+        """Node capacitance matrix at one state, and the couplings to driven nodes."""
+        levels, swapped, values = self.operate(state, time, clock_low)
+        column = self.column
+        matrix = np.zeros((len(FREE_NODES), len(FREE_NODES)))
+        driven = []
+
+        def couple(first, second, value):
+            a, b = self.free.get(first), self.free.get(second)
+            for mine, other, name in ((a, b, second), (b, a, first)):
+                if mine is None:
+                    continue
+                matrix[mine, mine] += value
+                if other is not None:
+                    matrix[mine, other] -= value
+                else:
+                    driven.append((mine, name, value))
+
+        for j, device in enumerate(self.devices):
+            drain, gate, source, bulk = device["nodes"]
+            if swapped[j]:
+                drain, source = source, drain
+            row = values[j]
+            cgs, cgd = max(row[column["cgs"]], 0.0), max(row[column["cgd"]], 0.0)
+            couple(gate, source, cgs)
+            couple(gate, drain, cgd)
+            couple(drain, bulk, max(row[column["cdd"]] - cgd, 0.0))
+            couple(source, bulk, max(row[column["css"]] - cgs, 0.0))
+            couple(gate, bulk, max(row[column["cgg"]] - cgs - cgd, 0.0))
+
+        for top, bottom, value in self.capacitors:
+            couple(top, bottom, value)
+        return matrix, driven
+
+    def freeze(self, state, time, clock_low):
+        """Hold the capacitances of one state for a whole phase.
+
+        Bias-dependent capacitances in C(V) dV/dt do not conserve charge,
+        and the floating reservoir then drifted with the solver tolerance,
+        so each phase integrates with the capacitances of its first state.
+        """
+        matrix, driven = self.capacitance(state, time, clock_low)
+        self.matrix  = matrix
+        self.factors = lu_factor(matrix)
+        self.driven  = driven
+
+    def derivative(self, time, state, clock_low):
+        levels, swapped, values = self.operate(state, time, clock_low)
+        into = np.zeros(len(FREE_NODES))
+        for j, device in enumerate(self.devices):
+            drain, _, source, _ = device["nodes"]
+
+            # conduction leaves the higher of drain and source
+            current = values[j, self.column["id"]]
+            higher, lower = ((drain, source) if levels[j, 0, 0] >= levels[j, 2, 0]
+                             else (source, drain))
+            if higher in self.free:
+                into[self.free[higher]] -= current
+            if lower in self.free:
+                into[self.free[lower]] += current
+
+        for index, node, value in self.driven:
+            into[index] += value * self.fixed(node, time, clock_low)[1]
+        return lu_solve(self.factors, into), values, swapped
+
+    # ------------------------------------------------ differential gain
+    def _gain_rate(self, values, swapped, offsets):
+        """Rate of change of the XP and XN offsets per volt of dVin.
+
+        A device in its forward sense takes gm from the node as its gate
+        rises. Turned round, with the integration node as its source, it
+        gives gm and loads the node with gm + gds + gmb.
+        """
+        column, rates = self.column, []
+        for node, sense in (("XP", -0.5), ("XN", 0.5)):
+            drive = load = 0.0
+            for j in self.side[node]:
+                gm = values[j, column["gm"]]
+                if swapped[j]:
+                    drive += gm
+                    load  += gm + values[j, column["gds"]] + values[j, column["gmb"]]
+                else:
+                    drive -= gm
+                    load  += values[j, column["gds"]]
+            index = self.free[node]
+            offset = offsets[0 if node == "XP" else 1]
+            rates.append((drive * sense - load * offset) / self.matrix[index, index])
+        return rates
+
+    # ------------------------------------------------ runs
+    def reset(self):
+        """Node levels at the end of the clock low time."""
+        start = np.zeros(len(FREE_NODES))
+        for node in ("clkb", "latb", "rtop", "stop"):
+            start[self.free[node]] = self.vdd
+        self.freeze(start, 0.0, True)
+        for last in (False, True):
+            solved = solve_ivp(lambda time, state: self.derivative(time, state, True)[0],
+                               (0.0, self.t_reset), start, method="BDF",
+                               rtol=TOLERANCE, atol=TOLERANCE, dense_output=not last)
+            if not solved.success:
+                raise OdelaError(f"the reset phase did not integrate: {solved.message}")
+            if not last:
+                self.average(solved, True)
+        return solved.y[:, -1]
+
+    def compare(self, t_end=None, start=None):
+        """Integrate from the clock edge to t_end after its VDD/2 crossing.
+
+        Without t_end the run ends where latb falls through VDD/2, or fails
+        at LATCH_HORIZON. A first pass holds the capacitances of the edge,
+        and the second holds their mean over the first pass, taken at
+        AVERAGE_POINTS times.
+        """
+        start = self.reset() if start is None else start
+        self.freeze(start, 0.0, False)
+        first = self._compare(t_end, start)
+        self.average(first.solved, False)
+        return self._compare(t_end, start)
+
+    def average(self, solved, clock_low):
+        """Hold the mean capacitances over a first solution at AVERAGE_POINTS times."""
+        times = np.linspace(solved.t[0], solved.t[-1], AVERAGE_POINTS)
+        matrices = [self.capacitance(solved.sol(time)[:len(FREE_NODES)], time, clock_low)
+                    for time in times]
+        self.matrix  = sum(matrix for matrix, _ in matrices) / len(matrices)
+        self.factors = lu_factor(self.matrix)
+        totals = {}
+        for _, driven in matrices:
+            for index, node, value in driven:
+                totals[(index, node)] = totals.get((index, node), 0.0) + value / len(matrices)
+        self.driven = [(index, node, value) for (index, node), value in totals.items()]
+
+    def _compare(self, t_end, start):
+
+        def rate(time, state):
+            change, values, swapped = self.derivative(time, state[:-2], False)
+            return np.concatenate([change, self._gain_rate(values, swapped, state[-2:])])
+
+        latb = self.free["latb"]
+
+        def enable(time, state):
+            return state[latb] - self.vdd / 2
+        enable.direction = -1
+        enable.terminal  = t_end is None
+
+        edge = CLOCK_RISE / 2
+        end  = LATCH_HORIZON if t_end is None else _positive(t_end, "t_int")
+        solved = solve_ivp(rate, (0.0, edge + end),
+                           np.concatenate([start, [0.0, 0.0]]), method="BDF",
+                           rtol=TOLERANCE, atol=TOLERANCE, dense_output=True, max_step=MAX_STEP,
+                           events=enable)
+        if not solved.success:
+            raise OdelaError(f"the comparison phase did not integrate: {solved.message}")
+        return Trajectory(self, solved, edge)
 
 
-def fia_bias(sizing, given):
-    """Specific currents and thresholds of the FIA devices and connect switches."""
-    given = check_conditions(given)
-    n, corner = given["n"], given["corner"]
-    u_t = thermal_voltage(given["temperature"])
-    vth_n, _, vth_p, _ = OP_RECORD[corner]
-    nmos = fets_named(sizing, "MN1") + fets_named(sizing, "MN2")
-    pmos = fets_named(sizing, "MP1") + fets_named(sizing, "MP2")
-    top    = _switch(sizing, "MSP", "pfet_01v8_lvt")
-    bottom = _switch(sizing, "MSN", "nfet_01v8_lvt")
-    per_square_n = specific_current("nfet", corner, n, u_t)
-    per_square_p = specific_current("pfet", corner, n, u_t)
-    return {
-        "n":           n,
-        "u_t":         u_t,
-        "vdd":         given["vdd"],
-        "vth_n":       vth_n,
-        "vth_p":       vth_p,
-        "nmos":        nmos,
-        "pmos":        pmos,
-        "spec_n":      per_square_n * squares(nmos),
-        "spec_p":      per_square_p * squares(pmos),
-        "spec_top":    per_square_p * squares([top]),
-        "spec_bottom": per_square_n * squares([bottom]),
-        "t_reset":     given["t_reset"],
-    }
+class Trajectory:
+    """Node levels, currents and gain of one integrated comparison."""
 
+    def __init__(self, transient, solved, edge):
+        self.transient = transient
+        self.solved    = solved
+        self.edge      = edge
+        crossings = solved.t_events[0]
+        self.latch_enable = float(crossings[0] - edge) if len(crossings) else None
 
-def _domain_for_current(bias, current, vcm):
-    n, u_t = bias["n"], bias["u_t"]
-    overdrive_n = ekv_overdrive(current / bias["spec_n"], n, u_t)
-    overdrive_p = ekv_overdrive(current / bias["spec_p"], n, u_t)
-    stop = vcm + bias["vth_p"] + overdrive_p
-    sbot = vcm - bias["vth_n"] - overdrive_n
+    def at(self, t_int):
+        """Figures at t_int after the clock edge."""
+        transient, free, column = self.transient, self.transient.free, self.transient.column
+        state = self.solved.sol(self.edge + t_int)
+        nodes = {node: float(state[index]) for node, index in free.items()}
+        _, swapped, values = transient.operate(state[:-2], self.edge + t_int, False)
 
-    # MSP has its gate at VSS and source at rtop, MSN its gate at VDD and
-    # source at rbot, so each gate drive includes that switch's own drop.
-    r_top = r_bottom = 0.0
-    for _ in range(SWITCH_PASSES):
-        r_top = triode_resistance(bias["spec_top"], stop + current * r_top - bias["vth_p"],
-                                  n, u_t)
-        r_bottom = triode_resistance(bias["spec_bottom"],
-                                     bias["vdd"] - sbot + current * r_bottom - bias["vth_n"],
-                                     n, u_t)
-    return {
-        "current":     current,
-        "stop":        stop,
-        "sbot":        sbot,
-        "domain":      stop - sbot,
-        "drop":        switch_drop(current, r_top, r_bottom),
-        "r_top":       r_top,
-        "r_bottom":    r_bottom,
-        "overdrive_n": overdrive_n,
-        "overdrive_p": overdrive_p,
-    }
-
-
-def domain_point(bias, res, vcm):
-    """FIA current and source levels for the reservoir voltage res.
-
-    The current is the one at which the balanced NMOS and PMOS of both
-    inverters and the two connect switches together take up res.
-    """
-    res, vcm = _number(res, "reservoir voltage"), _number(vcm, "vcm")
-
-    def excess(log_current):
-        point = _domain_for_current(bias, math.exp(log_current), vcm)
-        return point["domain"] + point["drop"] - res
-
-    try:
-        log_current = brentq(excess, math.log(1e-21), math.log(1.0), xtol=1e-9)
-    except ValueError:
-        raise OdelaError(f"no FIA bias for a reservoir voltage of {res:g} V")
-    return _domain_for_current(bias, math.exp(log_current), vcm)
-
-
-def connect_edge(bias, vcm, cres):
-    """Source levels before the connect edge and the reservoir voltage after it.
-
-    Cres arrives charged to VDD, with sbot at VSS and stop discharged below
-    the PMOS threshold. It then charges both source nodes to their levels at
-    the shared voltage, so the shared voltage is solved for.
-    """
-    n, u_t = bias["n"], bias["u_t"]
-    vcm = _number(vcm, "vcm")
-
-    # The PMOS is below threshold through the reset, so only its junction counts.
-    junction = sum(DRAIN_CAP_PER_WIDTH * device["w"] for device in bias["pmos"])
-    stop_reset = stop_at_reset(vcm, bias["vth_p"], bias["spec_p"], junction,
-                               bias["t_reset"], n, u_t)
-    sbot_reset = 0.0
-
-    def shared(res):
-        point = domain_point(bias, res, vcm)
-        c_top = source_node_capacitance(bias["pmos"], point["overdrive_p"], n, u_t)
-        c_bottom = source_node_capacitance(bias["nmos"], point["overdrive_n"], n, u_t)
-        level = reservoir_after_sharing(cres, bias["vdd"], c_top, point["stop"] - stop_reset,
-                                        c_bottom, sbot_reset - point["sbot"])
-        return level, c_top, c_bottom
-
-    try:
-        res = brentq(lambda res: shared(res)[0] - res, 0.0, 2 * bias["vdd"], xtol=1e-9)
-    except ValueError:
-        raise OdelaError("no reservoir voltage after the connect edge")
-    _, c_top, c_bottom = shared(res)
-    return {"stop_reset": stop_reset, "sbot_reset": sbot_reset, "res_shared": res,
-            "c_stop": c_top, "c_sbot": c_bottom}
-
-
-def integrate_gain(bias, vcm, res_start, cres, cx_total, t_int, steps=INTEGRATION_STEPS):
-    """FIA gain integrated from the connect edge to t_int in fixed midpoint steps.
-
-    Cres falls by the FIA current, and the gain rises by gm_n + gm_p of one
-    inverter, which carries half of that current, over the node capacitance.
-    """
-    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
-        raise OdelaError(f"step count must be a positive integer, not {steps!r}")
-    cres     = _positive(cres, "Cres")
-    cx_total = _positive(cx_total, "Cx total")
-    step     = _positive(t_int, "t_int") / steps
-    n, u_t   = bias["n"], bias["u_t"]
-
-    res, a_v, sum_n, sum_p = _number(res_start, "reservoir voltage"), 0.0, 0.0, 0.0
-    for _ in range(steps):
-        start  = domain_point(bias, res, vcm)
-        middle = domain_point(bias, res - start["current"] * step / (2 * cres), vcm)
-        gm_id_n = gm_over_id(middle["overdrive_n"], n, u_t)
-        gm_id_p = gm_over_id(middle["overdrive_p"], n, u_t)
-        a_v   += (gm_id_n + gm_id_p) * middle["current"] / 2 * step / cx_total
-        res   -= middle["current"] * step / cres
-        sum_n += gm_id_n
-        sum_p += gm_id_p
-
-    end = domain_point(bias, res, vcm)
-    return {"gain": a_v, "res_end": res, "end": end,
-            "gm_id_n": sum_n / steps, "gm_id_p": sum_p / steps}
-
-
-def integrated_gain(sizing, given, steps=INTEGRATION_STEPS):
-    """Connect edge and integration at the conditions' i-Vcm, up to t_int."""
-    given = check_conditions(given)
-    bias  = fia_bias(sizing, given)
-    cres  = mim(sizing, "CRES")
-    node  = worst_integration_capacitance(sizing)
-    edge  = connect_edge(bias, given["vcm"], cres)
-    run   = integrate_gain(bias, given["vcm"], edge["res_shared"], cres, node["total"],
-                           given["t_int"], steps)
-    end   = run["end"]
-    return {
-        "t_int":       given["t_int"],
-        "stop_reset":  edge["stop_reset"],
-        "res_shared":  edge["res_shared"],
-        "c_stop":      edge["c_stop"],
-        "c_sbot":      edge["c_sbot"],
-        "res":         run["res_end"],
-        "domain":      end["domain"],
-        "stop":        end["stop"],
-        "sbot":        end["sbot"],
-        "switch_drop": end["drop"],
-        "current":     end["current"],
-        "r_msp":       end["r_top"],
-        "r_msn":       end["r_bottom"],
-        "gm_id_n":     run["gm_id_n"],
-        "gm_id_p":     run["gm_id_p"],
-        "gain":        run["gain"],
-    }
-
-
-# ---------------------------------------------------------------- operating region
-
-def saturated(vgs, vds, vth, u_t):
-    return vds >= max(4 * u_t, vgs - vth)
-
-
-def operating_region(v_out, sources, vth_n, vth_p, u_t):
-    """Saturation of the FIA NMOS and PMOS for each i-Vcm.
-
-    sources maps each i-Vcm to its (stop, sbot) levels. The PMOS is taken by
-    magnitude, with vth_p positive.
-    """
-    region = {}
-    for vcm, (stop, sbot) in sources.items():
-        vgs_n, vds_n = vcm - sbot, v_out - sbot
-        vsg_p, vsd_p = stop - vcm, stop - v_out
-        region[vcm] = {
-            "nmos":  saturated(vgs_n, vds_n, vth_n, u_t),
-            "pmos":  saturated(vsg_p, vsd_p, vth_p, u_t),
-            "vds_n": vds_n,
-            "vsd_p": vsd_p,
+        pmos = [j for j in transient.side["XN"] + transient.side["XP"]
+                if transient.sign[j] < 0]
+        nmos = [j for j in transient.side["XN"] + transient.side["XP"]
+                if transient.sign[j] > 0]
+        current = float(sum(values[j, column["id"]] for j in pmos))
+        return {
+            "t_int":       t_int,
+            "gain":        float(state[-2] - state[-1]),
+            "nodes":       nodes,
+            "res":         nodes["rtop"] - nodes["rbot"],
+            "domain":      nodes["stop"] - nodes["sbot"],
+            "xcm":         (nodes["XP"] + nodes["XN"]) / 2,
+            "switch_drop": nodes["rtop"] - nodes["stop"] + nodes["sbot"] - nodes["rbot"],
+            "current":     current,
+            "gm_id_n":     _ratio(values, nmos, column),
+            "gm_id_p":     _ratio(values, pmos, column),
+            "saturated_n": all(not swapped[j] and _saturated(values[j], column, transient,
+                                                            j, state[:-2]) for j in nmos),
+            "saturated_p": all(not swapped[j] and _saturated(values[j], column, transient,
+                                                            j, state[:-2]) for j in pmos),
         }
-    return region
 
 
-def region_at_reset(sizing, given, points=VCM_POINTS):
-    """Region at each i-Vcm, saturated only where both sides are."""
-    given = check_conditions(given)
-    vth_n, _, vth_p, _ = OP_RECORD[given["corner"]]
-    u_t = thermal_voltage(given["temperature"])
-    sources = {vcm: floating_sources(sizing, vcm, given)[:2] for vcm in points}
+def integration(sizing, given, tables=TABLES):
+    """Reset, connect edge and integration at the conditions' corner and i-Vcm.
 
-    region = {}
-    for level in reset_levels(sizing, given["vdd"]).values():
-        for vcm, entry in operating_region(level, sources, vth_n, vth_p, u_t).items():
-            if vcm not in region:
-                region[vcm] = dict(entry)
-                continue
-            merged = region[vcm]
-            merged["nmos"]  = merged["nmos"] and entry["nmos"]
-            merged["pmos"]  = merged["pmos"] and entry["pmos"]
-            merged["vds_n"] = min(merged["vds_n"], entry["vds_n"])
-            merged["vsd_p"] = min(merged["vsd_p"], entry["vsd_p"])
-    return region
+    The figures are taken at t_int, or at the latch enable of the transient
+    when t_int is None.
+    """
+    given     = check_conditions(given)
+    transient = Transient(sizing, given, tables)
+    start     = transient.reset()
+    run       = transient.compare(given["t_int"], start)
+    t_int     = given["t_int"]
+    if t_int is None:
+        if run.latch_enable is None:
+            raise OdelaError(f"latb did not fall within {LATCH_HORIZON * 1e9:g} ns "
+                             "of the clock edge")
+        t_int = run.latch_enable
+
+    figures = run.at(t_int)
+    free    = transient.free
+    res_start = start[free["rtop"]] - start[free["rbot"]]
+    figures.update({
+        "latch_enable": run.latch_enable,
+        "stop_reset":   float(start[free["stop"]]),
+        "sbot_reset":   float(start[free["sbot"]]),
+        "res_start":    float(res_start),
+        "dvs":          float((res_start - figures["res"]) / 2),
+        "cx":           float(transient.matrix[free["XN"], free["XN"]]),
+    })
+    return figures
+
+
+def _ratio(values, members, column):
+    current = sum(values[j, column["id"]] for j in members)
+    return float(sum(values[j, column["gm"]] for j in members) / current) if current > 0 \
+        else float("nan")
+
+
+def _saturated(row, column, transient, j, state):
+    drain, _, source, _ = (transient.level(node, state, 0.0, False)[0]
+                           for node in transient.devices[j]["nodes"])
+    return abs(drain - source) >= row[column["vdsat"]]
 
 
 # ---------------------------------------------------------------- noise
@@ -647,14 +557,14 @@ def _area_um2(devices):
     return sum(device["w"] * device["l"] for device in devices) / UM ** 2
 
 
-def fia_offset(sizing):
-    """FIA offset sigma with equal gm, as both devices carry the same current."""
+def fia_offset(sizing, gm_n=1.0, gm_p=1.0):
+    """FIA offset sigma, each pair's mismatch weighted by its gm."""
     sigma = {}
     for kind, prefixes in (("nfet", ("MN1", "MN2")), ("pfet", ("MP1", "MP2"))):
         first, second = (fets_named(sizing, prefix) for prefix in prefixes)
         constant = kit.avt(first[0]["type"])
         sigma[kind] = pair_sigma(constant, _area_um2(first), _area_um2(second))
-    return inverter_offset(sigma["nfet"], sigma["pfet"])
+    return inverter_offset(sigma["nfet"], sigma["pfet"], gm_n, gm_p)
 
 
 def latch_offset(sizing):
@@ -683,8 +593,8 @@ def switched_charge(sizing, vdd, c_load):
         group = device_group(name)
         if group != "fia":
             charge[group] += gate_capacitance(fet(sizing, name)) * vdd
-    for side in SIDES.values():
-        charge["clock"] += mim(sizing, side["cs"]) * vdd
+    for name in KICK_CAPACITORS:
+        charge["clock"] += mim(sizing, name) * vdd
     return charge
 
 
@@ -712,48 +622,55 @@ def area(sizing):
 
 # ---------------------------------------------------------------- full evaluation
 
-def evaluate(sizing, given):
+def evaluate(sizing, given, tables=TABLES):
     given = check_conditions(given)
     u_t   = thermal_voltage(given["temperature"])
     n     = given["n"]
     cres  = mim(sizing, "CRES")
-    node  = worst_integration_capacitance(sizing)
 
-    stop, sbot, i_start = floating_sources(sizing, given["vcm"], given)
-    i0   = given.get("i0", i_start)
-    dvs  = droop(i0, given["t_int"], cres, n, u_t)
-    a_v  = gain(cres, dvs, n, node["total"], u_t)
+    # every device and capacitor is checked here, before the transient
+    size   = area(sizing)
+    charge = switched_charge(sizing, given["vdd"], given["c_load"])
+
+    flow  = integration(sizing, given, tables)
+    a_v   = _positive(flow["gain"], "transient gain")
+    dvs   = _positive(flow["dvs"], "source droop")
+    cx    = flow["cx"]
 
     noise = {
         "fia":   fia_noise(cres, dvs, n, u_t),
-        "reset": reset_noise(node["total"], a_v, given["temperature"]),
+        "reset": reset_noise(cx, a_v, given["temperature"]),
         "latch": latch_noise(given["latch_noise"], a_v),
     }
     noise["total"] = root_sum_square(*noise.values())
 
-    offset = {"fia": fia_offset(sizing), "latch": latch_offset(sizing) / a_v}
+    gm_n = flow["gm_id_n"] * flow["current"]
+    gm_p = flow["gm_id_p"] * flow["current"]
+    offset = {"fia": fia_offset(sizing, gm_n, gm_p), "latch": latch_offset(sizing) / a_v}
     offset["total"] = root_sum_square(*offset.values())
 
-    charge = switched_charge(sizing, given["vdd"], given["c_load"])
+    region = {}
+    for vcm in VCM_POINTS:
+        point = flow if math.isclose(vcm, given["vcm"]) else \
+            integration(sizing, dict(given, vcm=vcm), tables)
+        region[vcm] = {"nmos": point["saturated_n"], "pmos": point["saturated_p"],
+                       "gain": point["gain"], "xcm": point["xcm"]}
 
     return {
         "conditions":  given,
         "u_t":         u_t,
         "cres":        cres,
-        "cx":          node,
-        "stop":        stop,
-        "sbot":        sbot,
-        "i0":          i0,
+        "cx":          cx,
         "dvs":         dvs,
         "gain":        a_v,
+        "gain_weak":   gain(cres, dvs, n, cx, u_t),
         "noise":       noise,
         "offset":      offset,
         "charge":      charge,
         "energy":      energy(given["vdd"], cres, dvs, charge["latch"], charge["clock"]),
-        "delay":       delay(given["t_int"], given["tau_latch"], given["vdd"], a_v,
+        "delay":       delay(flow["t_int"], given["tau_latch"], given["vdd"], a_v,
                              given["dvin"]),
-        "area":        area(sizing),
-        "reset":       reset_levels(sizing, given["vdd"]),
-        "region":      region_at_reset(sizing, given),
-        "integration": integrated_gain(sizing, given),
+        "area":        size,
+        "region":      region,
+        "integration": flow,
     }

@@ -19,11 +19,23 @@ SIZING  = ROOT / "design" / "fia_comparator.toml"
 BENCH   = ROOT / "benches" / "tran.sp"
 NETLIST = ROOT / "build" / "fia" / "fia_comparator.spice"
 FIGURE  = re.compile(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)")
+TABLES  = ROOT / "build" / "lut"
+MODEL_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8")
 
 
 @pytest.fixture
 def root():
     return ROOT
+
+
+@pytest.fixture(scope="session")
+def tables():
+    """The tt tables of odela lut that the hand model reads, built by make lut."""
+    missing = [device for device in MODEL_DEVICES
+               if not (TABLES / device / "tt.npz").is_file()]
+    if missing:
+        pytest.fail(f"no tt table of {', '.join(missing)} under {TABLES}; run make lut")
+    return TABLES
 
 
 @pytest.fixture

@@ -47,7 +47,8 @@ def test_model_prints_a_table(odela):
     result = odela("model", "--corner", "ss", "--vdd", "1.08", "--jobs", "1", "--seed", "3")
     assert result.returncode == 0, result.stderr
     rows = {line.split("  ")[1].strip(): line for line in result.stdout.splitlines()[1:]}
-    for name in ("gain A_V", "noise total", "offset sigma total", "energy", "delay", "area"):
+    for name in ("gain at T_int", "latch enable after CLK", "noise total",
+                 "offset sigma total", "energy", "delay", "area"):
         assert name in rows
 
 

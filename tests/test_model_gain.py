@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_model_gain.py
-# Integrated hand-model gain against the tran bench
+# Hand-model gain against the tran bench at three i-Vcm
 # ----------------------------------------------------------------------------
 
 import tomllib
@@ -10,24 +10,40 @@ import pytest
 from conftest import SIZING, run_tran_bench
 from odela import model
 
-NEEDED = ["gain_int_060", "tlat_060", "tclk_p"]
+POINTS = {0.3: "030", 0.6: "060", 0.9: "090"}
+NEEDED = ["tclk_p"] + [f"{kind}_{tag}" for tag in POINTS.values()
+                       for kind in ("gain_int", "tlat")]
 
 
-# The model's integration node estimate (91 fF) is the first suspect for
-# the miss. No recorded run has measured that node on the schematic.
-@pytest.mark.xfail(strict=False, raises=AssertionError,
-                   reason="listed miss: the hand model gives a gain of 3.46 at tt, i-Vcm 0.6 V "
-                          "and T_int 0.66 ns, and the tran bench on the schematic gives "
-                          "gain_int_060 = 5.59, so the model is 38% low")
-def test_integrated_gain_within_a_quarter_of_the_bench(tmp_path):
-    figures = run_tran_bench(tmp_path, NEEDED, title="tran bench at tt for the hand model gain")
-    t_int = figures["tlat_060"] - figures["tclk_p"]
-    assert 0 < t_int < 5e-9, f"latch enable {t_int:g} s after the clock edge"
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return run_tran_bench(tmp_path_factory.mktemp("gain"), NEEDED,
+                          title="tran bench at tt for the hand model gain")
 
+
+@pytest.fixture(scope="module")
+def committed():
     with open(SIZING, "rb") as handle:
-        sizing = tomllib.load(handle)
-    given = model.conditions(corner="tt", vdd=1.2, vcm=0.6, t_int=t_int)
-    hand  = model.integrated_gain(sizing, given)["gain"]
-    bench = figures["gain_int_060"]
-    assert hand == pytest.approx(bench, rel=0.25), \
-        f"hand model {hand:.3g} against bench {bench:.3g} at T_int {t_int * 1e9:.3g} ns"
+        return tomllib.load(handle)
+
+
+def _t_int(bench, tag):
+    t_int = bench[f"tlat_{tag}"] - bench["tclk_p"]
+    assert 0 < t_int < 5e-9, f"latch enable {t_int:g} s after the clock edge"
+    return t_int
+
+
+@pytest.mark.parametrize("vcm", sorted(POINTS))
+def test_gain_within_a_quarter_of_the_bench(bench, committed, tables, vcm):
+    tag   = POINTS[vcm]
+    given = model.conditions(corner="tt", vdd=1.2, vcm=vcm, t_int=_t_int(bench, tag))
+    hand  = model.integration(committed, given, tables)["gain"]
+    measured = bench[f"gain_int_{tag}"]
+    assert hand == pytest.approx(measured, rel=0.25), \
+        f"hand model {hand:.3g} against bench {measured:.3g} at i-Vcm {vcm} V"
+
+
+def test_latch_enable_within_a_tenth_of_the_bench(bench, committed, tables):
+    given = model.conditions(corner="tt", vdd=1.2, vcm=0.6)
+    hand  = model.integration(committed, given, tables)["latch_enable"]
+    assert hand == pytest.approx(_t_int(bench, "060"), rel=0.1)

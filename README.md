@@ -2,15 +2,15 @@
 
 ## 1 Description
 
-ODELA sizes, lays out and characterises a low-noise dynamic comparator in SKY130 low-threshold devices at a 1.2 V supply. The comparator is a floating inverter amplifier (FIA) preamp, fed from a switched reservoir capacitor, driving a clocked latch. The sizing is committed as design/fia_comparator.toml, and the schematic netlist and the Magic layout are both generated from it into build/fia. A hand model of gain, noise, offset, energy, delay and area gives the sizer its starting point and is checked against simulation.
+ODELA sizes, lays out and characterises a low-noise dynamic comparator in SKY130 low-threshold devices at a 1.2 V supply. The comparator is a floating inverter amplifier (FIA) preamp, fed from a switched reservoir capacitor, driving a clocked latch. The sizing is committed as design/fia_comparator.toml, and the schematic netlist and the Magic layout are both generated from it into build/fia. `odela lut` sweeps the kit's transistors into gm/ID, ft and noise tables (doc/lut.rst). A hand model of gain, noise, offset, energy, delay and area reads those tables, gives the sizer its starting point and is checked against simulation.
 
 ## 2 Set-up
 
-The first command builds every netlist and layout from the committed sizing. The second passes the tests.
+The first command builds every netlist and layout from the committed sizing and sweeps the tables of the hand model at all five corners. The second sweeps the tt tables that the tests read, and passes the tests.
 
 ```
-python3 -m venv .venv && . .venv/bin/activate && pip install -e . && make
-pip install -e '.[test]' && pytest -q
+python3 -m venv .venv && . .venv/bin/activate && pip install -e . && make && make lut
+pip install -e '.[test]' && make lut LUT_CORNERS=tt && pytest -q
 ```
 
 ## 3 Required tools
@@ -36,9 +36,10 @@ The commands that exist so far are listed below. Every command takes `--jobs` (d
 |---|---|
 | `odela netlist [--sizing FILE] [--out DIR]` | DIR/fia_comparator.spice (default build/fia) |
 | `odela layout BUILD_DIR [--sizing FILE] [--force]` | BUILD_DIR/fia_comparator.gds, .mag, .lef |
-| `odela model [--sizing FILE] [--corner tt] [--vdd 1.2]` | the hand model's figures, on stdout |
+| `odela lut DEVICE... [--vdd 1.2] [--l 0.35,0.5,1.0] [--w ...] [--vsb ...] [--step 0.025] [--corners tt,ss,ff,sf,fs] [--out build/lut]` | OUT/DEVICE/CORNER.npz, one table for each device and corner |
+| `odela model [--sizing FILE] [--corner tt] [--vdd 1.2] [--vcm 0.6] [--lut build/lut]` | the hand model's figures, on stdout |
 
-`odela layout` refuses a sizing other than design/fia_comparator.toml unless `--force` is given. The committed netlist design/fia_comparator.spice must equal the built one and is regenerated with `make design/fia_comparator.spice`.
+`make lut` runs `odela lut` for nfet_01v8_lvt, pfet_01v8_lvt and nfet_01v8 (the device of MRN) at lengths 0.35, 0.5 and 1.0 um, which `odela model` needs. The table format and its checks are given in doc/lut.rst. `odela layout` refuses a sizing other than design/fia_comparator.toml unless `--force` is given. The committed netlist design/fia_comparator.spice must equal the built one and is regenerated with `make design/fia_comparator.spice`.
 
 ## 5 Guard-ring check
 
@@ -71,5 +72,13 @@ The runs under runs/ hold the recorded figures. The table below gives the rows o
 | kickback (stretch) | 2 mV | 105 mV | ff_1v32 | missed |
 
 The FIA gain at the latch enable edge is 5.10 at tt and i-Vcm 0.6 V, but it falls to 0.573 at sf and 0.9 V (runs/repair.md), which stands in signoff/pending.
+
+The hand model follows the clock buffers, the reservoir and the FIA in time on the gm/ID tables. The table below sets its gain beside the tran bench on the schematic at tt, at the bench's latch enable (runs/model_gain.txt). The agreement required is 25%.
+
+| i-Vcm | Bench | Model | Model / bench |
+|---|---|---|---|
+| 0.3 V | 3.209 | 3.615 | 1.127 |
+| 0.6 V | 5.586 | 4.932 | 0.883 |
+| 0.9 V | 3.112 | 2.580 | 0.829 |
 
 CI (`.ci/run`) passed in 3 min 16 s on 2 cores at the repair (runs/repair.md), against 24 min 37 s before it (runs/guard_check.md). Most of the difference is the solver fix and the 20 ps step of the tran bench.
