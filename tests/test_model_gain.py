@@ -47,3 +47,21 @@ def test_latch_enable_within_a_tenth_of_the_bench(bench, committed, tables):
     given = model.conditions(corner="tt", vdd=1.2, vcm=0.6)
     hand  = model.integration(committed, given, tables)["latch_enable"]
     assert hand == pytest.approx(_t_int(bench, "060"), rel=0.1)
+
+
+# Figures of runs/integration_probe.txt on the schematic at tt, i-Vcm 0.6 V:
+# XN node 43.0 fF by charge injection, stop 0.715 V at the clock edge, and at
+# the latch enable (0.662 ns) a domain of 0.998 V, outputs at 0.557 V and
+# 30.96 uA through the FIA PMOS.
+PROBE_060 = {"cx": 43.0e-15, "stop_reset": 0.715, "domain": 0.998, "xcm": 0.557,
+             "current": 30.96e-6}
+
+
+def test_model_nodes_follow_the_schematic_probe(committed, tables):
+    given = model.conditions(corner="tt", vdd=1.2, vcm=0.6, t_int=0.662e-9)
+    hand  = model.integration(committed, given, tables)
+    assert hand["cx"] == pytest.approx(PROBE_060["cx"], rel=0.25)
+    assert hand["current"] == pytest.approx(PROBE_060["current"], rel=0.25)
+    assert hand["stop_reset"] == pytest.approx(PROBE_060["stop_reset"], abs=0.03)
+    assert hand["domain"] == pytest.approx(PROBE_060["domain"], abs=0.05)
+    assert hand["xcm"] == pytest.approx(PROBE_060["xcm"], abs=0.1)
