@@ -43,8 +43,9 @@ def test_netlist_takes_jobs_and_seed(odela, tmp_path):
     assert (tmp_path / "fia_comparator.spice").is_file()
 
 
-def test_model_prints_a_table(odela):
-    result = odela("model", "--corner", "ss", "--vdd", "1.08", "--jobs", "1", "--seed", "3")
+def test_model_prints_a_table(odela, tables):
+    result = odela("model", "--corner", "tt", "--vdd", "1.08", "--lut", tables,
+                   "--jobs", "1", "--seed", "3")
     assert result.returncode == 0, result.stderr
     rows = {line.split("  ")[1].strip(): line for line in result.stdout.splitlines()[1:]}
     for name in ("gain at T_int", "latch enable after CLK", "noise total",
