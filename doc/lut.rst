@@ -68,10 +68,19 @@ lower at a 2 um finger than at a 5 um finger, so a table of one width does
 not scale to the others. The negative VSB values cover the floating FIA
 sources, which pass the rails by up to about 0.3 V.
 
-The full default grid of nfet_01v8_lvt, pfet_01v8_lvt and nfet_01v8 at five
-corners took 3 min 20 s on 6 workers and 912 s of CPU time (about 61 s for
-each device and corner). Most of that time is the noise analysis, which
-ngspice runs once for each grid point.
+The command above, with the default grid, took 161 s on 8 workers and 705 s
+of CPU time, about 70 s for each device and corner (runs/lut_speed.txt).
+Most of that time is the noise analysis, which ngspice runs once for each
+grid point.
+
+pygmid 1.2.12 cannot sweep this kit, because its sweep calls spectre only
+and reads only its PSF results. A serial ngspice sweep of the same analyses
+stands in for it in runs/lut_speed.txt. On a grid of one 1 um finger, both
+devices and five corners, odela lut took 35.4 s on 8 workers against
+112.2 s for the serial sweep, a median ratio of 3.37. With one worker
+odela lut takes 1.45 times as long as the serial sweep (ratio 0.69),
+because each device runs in its own process with its own noise analysis.
+ID, gm, gds and the two noise densities of the two agree to 6e-12 wherever ID exceeds 1 nA.
 
 3 Table file
 ============

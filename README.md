@@ -81,4 +81,6 @@ The hand model follows the clock buffers, the reservoir and the FIA in time on t
 | 0.6 V | 5.586 | 4.932 | 0.883 |
 | 0.9 V | 3.112 | 2.580 | 0.829 |
 
-CI (`.ci/run`) passed in 3 min 16 s on 2 cores at the repair (runs/repair.md), against 24 min 37 s before it (runs/guard_check.md). Most of the difference is the solver fix and the 20 ps step of the tran bench.
+At the other corners the model misses 25% at three of eighteen points, all at i-Vcm 0.3 V (runs/model_corners.txt), which stand in signoff/pending.
+
+CI (`.ci/run`) passed in 7 min 59 s on 2 cores with the tables (runs/lut.md), of which the tt tables take 114 s. It took 3 min 16 s at the repair (runs/repair.md) and 24 min 37 s before it (runs/guard_check.md).
