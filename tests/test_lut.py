@@ -196,6 +196,11 @@ def test_length_at_the_minimum_is_taken():
     with pytest.raises(OdelaError, match="below the minimum"):
         lut.Grid(1.2, [0.349], step=0.6).check_device(kit.device("nfet_01v8_lvt"))
 
+    # VSB may reach VDD either way, and no further
+    assert lut.Grid(1.2, [0.35], step=0.6, vsb=[-1.2, 1.2]).vsb == [-1.2, 1.2]
+    with pytest.raises(OdelaError, match="outside"):
+        lut.Grid(1.2, [0.35], step=0.6, vsb=[-1.21])
+
 
 def test_missing_pdk_root_fails(odela, tmp_path):
     environment = _environment()
