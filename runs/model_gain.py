@@ -3,51 +3,25 @@
 # Hand-model gain beside the tran bench on the schematic
 # ----------------------------------------------------------------------------
 # Usage: python3 runs/model_gain.py [TABLES]
-# Runs benches/tran.sp on build/fia/fia_comparator.spice at tt, then the
-# hand model at the bench's latch enable and at its own, for i-Vcm 0.3, 0.6
-# and 0.9 V. TABLES is the odela lut folder (default build/lut).
+# Runs benches/tran.sp on build/fia/fia_comparator.spice at tt through the
+# bench runner of runs/model_corners.py, then the hand model at the bench's
+# latch enable and at its own, for i-Vcm 0.3, 0.6 and 0.9 V. TABLES is the
+# odela lut folder (default build/lut).
 
-import os
-import re
-import shutil
-import subprocess
 import sys
-import tempfile
 import time
 import tomllib
 from pathlib import Path
 
+from model_corners import POINTS, ROOT, bench
 from odela import model
-
-ROOT    = Path(__file__).resolve().parent.parent
-COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-FIGURE  = re.compile(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)")
-POINTS  = {0.3: "030", 0.6: "060", 0.9: "090"}
-
-
-def bench():
-    body = (ROOT / "benches/tran.sp").read_text().split("\n", 1)[1]
-    with tempfile.TemporaryDirectory() as folder:
-        shutil.copyfile(COMBINED / "spinit", Path(folder) / ".spiceinit")
-        (Path(folder) / "bench.sp").write_text(
-            f"* tran bench at tt for the hand model gain\n.lib {COMBINED}/sky130.lib.spice tt\n"
-            f".include {ROOT}/build/fia/fia_comparator.spice\n{body}")
-        done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=900)
-    figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
-    needed = ["tclk_p"] + [f"{kind}_{tag}" for tag in POINTS.values()
-                           for kind in ("gain_int", "tlat")]
-    missing = [name for name in needed if name not in figures]
-    if done.returncode != 0 or missing:
-        sys.exit(f"the tran bench gave no {', '.join(missing) or 'clean exit'}")
-    return figures
 
 
 def main():
     tables = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/lut"
     with open(ROOT / "design/fia_comparator.toml", "rb") as handle:
         sizing = tomllib.load(handle)
-    measured = bench()
+    measured = bench("tt", 1.2)
 
     print("Hand model against benches/tran.sp on the schematic, tt, 1.2 V, 27 C.")
     print(f"Tables: {tables}. Bench latch enable measured from the third CLK edge.")
