@@ -64,9 +64,10 @@ The table below gives the options that set the grid and their defaults.
 
 The widths are finger widths because the kit's models are binned on the
 width of one finger. At 0.6 V, ID/W of nfet_01v8_lvt at L = 0.35 um is 16%
-lower at a 2 um finger than at a 5 um finger, so a table of one width does
-not scale to the others. The negative VSB values cover the floating FIA
-sources, which pass the rails by up to about 0.3 V.
+lower at a 2 um finger than at a 5 um finger (runs/lut_points.txt), so a
+table of one width does not scale to the others. The negative VSB values
+cover the floating FIA sources, which pass the rails (sbot reaches -0.24 V
+at tt and i-Vcm 0.3 V, runs/integration_probe.txt).
 
 The command above, with the default grid, took 161 s on 8 workers and 705 s
 of CPU time, about 70 s for each device and corner (runs/lut_speed.txt).
@@ -165,8 +166,9 @@ schematic netlist.
      - Hz
      - gm / (2 pi cgg)
 
-The kit's flicker model divides zero by zero at VDS = 0 for some devices
-(pfet_01v8_lvt at fs, 0.42 um, for example), and ngspice prints nan there.
+The kit's flicker model divides zero by zero at VDS = 0 for some devices,
+and ngspice prints nan there (two entries of pfet_01v8_lvt at fs in the
+default run of runs/lut_speed.txt).
 Such entries stay NaN at VDS = 0, and a NaN anywhere else fails the run.
 
 4 Checks
@@ -195,7 +197,8 @@ are recorded in runs/lut_points.txt, and the table below summarises them.
 
 The ft of the table leaves out the drain transcapacitance that the AC sweep
 keeps, so the test allows 15%. A table with the intrinsic gate capacitance
-only would read 5.27 GHz, 23% high, and a factor of 2 pi fails at once.
+only would read 5.27 GHz, 23% high (runs/lut_points.txt), and a factor of
+2 pi fails at once.
 
 In weak inversion (0.2 V, VDS 0.6 V) the kit's channel noise of
 nfet_01v8_lvt reads 1.93 to 2.01 times 2 q ID, and that of pfet_01v8_lvt

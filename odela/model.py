@@ -11,7 +11,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.linalg import lu_factor, lu_solve
 
-from odela import kit, lut
+from odela import kit, lut, netlist
 from odela.kit import OdelaError
 
 # ---------------------------------------------------------------- constants
@@ -188,8 +188,6 @@ FIA_SIDES   = {"XN": ("MP1", "MN1", "INP"), "XP": ("MP2", "MN2", "INN")}
 
 def circuit(sizing):
     """Transistors and MIM capacitors of the rendered schematic."""
-    from odela import netlist
-
     text = netlist.render(sizing, "hand model")
     devices, capacitors = [], []
     for line in text.splitlines():
