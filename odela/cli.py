@@ -10,7 +10,7 @@ import os
 import sys
 from pathlib import Path
 
-from odela import kit, lut, model, netlist
+from odela import kit, lut, measure, model, netlist, spice
 from odela.kit import OdelaError
 
 EXIT_ERROR = 2
@@ -168,6 +168,47 @@ def run_lut(arguments):
     return 0
 
 
+# ---------------------------------------------------------------- measure
+
+def _name_list(label):
+    def parse(text):
+        names = [item.strip() for item in text.split(",")]
+        if not text or "" in names:
+            raise argparse.ArgumentTypeError(f"--{label} needs names separated by "
+                                             f"commas, not {text!r}")
+        return names
+    return parse
+
+
+def _supply_list(text):
+    try:
+        return lut.parse_list(text, "vdd")
+    except OdelaError as error:
+        raise argparse.ArgumentTypeError(str(error))
+
+
+def _count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not an integer: {text!r}")
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"must not be negative: {value}")
+    return value
+
+
+def run_measure(arguments):
+    kit.check_kit(arguments.kit)
+    corners = spice.select_corners(arguments.corners, arguments.vdd or ())
+    params  = measure.parse_parameters(arguments.param)
+    written = measure.measure(arguments.build_dir, arguments.benches, corners,
+                              arguments.mc, arguments.seed, arguments.jobs,
+                              netlist=arguments.netlist, params=params, out=arguments.out)
+    for path in written:
+        print(path)
+    return 0
+
+
 # ---------------------------------------------------------------- parser
 
 def parser():
@@ -210,6 +251,25 @@ def parser():
     tables.add_argument("--out", default=str(Path("build") / "lut"))
     _common(tables)
     tables.set_defaults(run=run_lut)
+
+    bench = commands.add_parser("measure", help="run the full benches")
+    bench.add_argument("build_dir", metavar="BUILD_DIR")
+    bench.add_argument("--benches", type=_name_list("benches"), default=["offset"],
+                       help="benches to run (default offset)")
+    bench.add_argument("--corners", type=_name_list("corners"), default=["tt"],
+                       help="corners of the specification (default tt)")
+    bench.add_argument("--vdd", type=_supply_list, default=None,
+                       help="add the corners of the specification at these supplies")
+    bench.add_argument("--mc", type=_count, default=30,
+                       help="mismatch samples at each corner, 0 for none (default 30)")
+    bench.add_argument("--netlist", default="extracted",
+                       help="extracted, schematic or a path (default extracted)")
+    bench.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                       help="set a bench parameter, such as cloadn=1a")
+    bench.add_argument("--out", default=None,
+                       help="folder of the tables (default BUILD_DIR/measure)")
+    _common(bench)
+    bench.set_defaults(run=run_measure)
 
     hand = commands.add_parser("model", help="print the hand model's figures")
     hand.add_argument("--sizing", default=str(netlist.SIZING))

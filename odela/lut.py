@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from odela import kit
+from odela import kit, spice
 from odela.kit import OdelaError
 
 # ---------------------------------------------------------------- grid defaults
@@ -314,25 +314,9 @@ def _raise_at(mask, grid, message):
 
 # ---------------------------------------------------------------- one run
 
-def _ngspice():
-    path = shutil.which("ngspice")
-    if path is None:
-        raise OdelaError("ngspice is not on PATH")
-    return path
-
-
-def _version(ngspice):
-    done = subprocess.run([ngspice, "--version"], capture_output=True, text=True,
-                          timeout=60)
-    match = re.search(r"ngspice-(\S+)", done.stdout + done.stderr)
-    if done.returncode != 0 or not match:
-        raise OdelaError("ngspice --version printed no version")
-    return match.group(1)
-
-
 def sweep(device, corner, grid, folder, ngspice=None):
     """Run one device and corner in its own folder and return its table arrays."""
-    ngspice = ngspice or _ngspice()
+    ngspice = ngspice or spice.ngspice()
     folder  = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit.spinit(), folder / ".spiceinit")
@@ -461,8 +445,8 @@ def run(devices, corners, grid, out, jobs=1):
         raise OdelaError("corners must be given once each")
     kit.model_library()
     kit.spinit()
-    ngspice = _ngspice()
-    version = _version(ngspice)
+    ngspice = spice.ngspice()
+    version = spice.version(ngspice)
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)

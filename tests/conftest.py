@@ -133,3 +133,17 @@ def run_tran_bench(folder, needed, body=None, title="tran bench at tt"):
                     + (done.stdout + done.stderr)[-3000:])
     return figures
 
+
+
+def fake_ngspice(folder, body):
+    """Folder holding an ngspice stand-in that answers --version and then
+    runs the shell body, to put in front of PATH."""
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      'if [ "$1" = "--version" ]; then\n'
+                      '    echo "** ngspice-45 : Circuit level simulation program"\n'
+                      "    exit 0\n"
+                      "fi\n" + body)
+    script.chmod(0o755)
+    return folder

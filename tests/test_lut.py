@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import ROOT, one_line_error
+from conftest import ROOT, fake_ngspice, one_line_error
 from odela import kit, lut
 from odela.kit import OdelaError
 
@@ -222,16 +222,7 @@ def test_missing_ngspice_fails(odela, tmp_path):
 
 
 def _fake_ngspice(folder, body):
-    """An ngspice stand-in that answers --version and then runs body."""
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n"
-                      'if [ "$1" = "--version" ]; then\n'
-                      '    echo "** ngspice-45 : Circuit level simulation program"\n'
-                      "    exit 0\n"
-                      "fi\n" + body)
-    script.chmod(0o755)
-    return _environment(PATH=f"{folder}:{os.environ.get('PATH', '')}")
+    return _environment(PATH=f"{fake_ngspice(folder, body)}:{os.environ.get('PATH', '')}")
 
 
 @pytest.mark.parametrize("body, message", [
