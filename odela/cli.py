@@ -23,14 +23,16 @@ class Parser(argparse.ArgumentParser):
         raise OdelaError(message)
 
 
-def _positive_int(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not an integer: {text!r}")
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"must be at least 1: {value}")
-    return value
+def _integer(least):
+    def parse(text):
+        try:
+            value = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"not an integer: {text!r}")
+        if value < least:
+            raise argparse.ArgumentTypeError(f"must be at least {least}: {value}")
+        return value
+    return parse
 
 
 def _positive_float(text):
@@ -44,7 +46,7 @@ def _positive_float(text):
 
 
 def _common(parser):
-    parser.add_argument("--jobs", type=_positive_int, default=os.cpu_count() or 1,
+    parser.add_argument("--jobs", type=_integer(1), default=os.cpu_count() or 1,
                         help="parallel runs (default: every core)")
     parser.add_argument("--seed", type=int, default=1, help="random seed")
     parser.add_argument("--kit", default=kit.KIT_NAME, help="PDK variant")
@@ -150,12 +152,14 @@ def _number_list(label):
     return parse
 
 
-def _corner_list(text):
-    corners = [item.strip() for item in text.split(",")]
-    if not text or "" in corners:
-        raise argparse.ArgumentTypeError(f"--corners needs corners separated by commas, "
-                                         f"not {text!r}")
-    return corners
+def _name_list(label):
+    def parse(text):
+        names = [item.strip() for item in text.split(",")]
+        if not text or "" in names:
+            raise argparse.ArgumentTypeError(f"--{label} needs names separated by "
+                                             f"commas, not {text!r}")
+        return names
+    return parse
 
 
 def run_lut(arguments):
@@ -169,33 +173,6 @@ def run_lut(arguments):
 
 
 # ---------------------------------------------------------------- measure
-
-def _name_list(label):
-    def parse(text):
-        names = [item.strip() for item in text.split(",")]
-        if not text or "" in names:
-            raise argparse.ArgumentTypeError(f"--{label} needs names separated by "
-                                             f"commas, not {text!r}")
-        return names
-    return parse
-
-
-def _supply_list(text):
-    try:
-        return lut.parse_list(text, "vdd")
-    except OdelaError as error:
-        raise argparse.ArgumentTypeError(str(error))
-
-
-def _count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not an integer: {text!r}")
-    if value < 0:
-        raise argparse.ArgumentTypeError(f"must not be negative: {value}")
-    return value
-
 
 def run_measure(arguments):
     kit.check_kit(arguments.kit)
@@ -246,7 +223,7 @@ def parser():
                         help="VGS and VDS step in V (default 0.025)")
     tables.add_argument("--temp", type=float, default=lut.DEFAULT_TEMP,
                         help="temperature in C (default 27)")
-    tables.add_argument("--corners", type=_corner_list, default=list(kit.CORNERS),
+    tables.add_argument("--corners", type=_name_list("corners"), default=list(kit.CORNERS),
                         help="process corners (default tt,ss,ff,sf,fs)")
     tables.add_argument("--out", default=str(Path("build") / "lut"))
     _common(tables)
@@ -258,9 +235,9 @@ def parser():
                        help="benches to run (default offset)")
     bench.add_argument("--corners", type=_name_list("corners"), default=["tt"],
                        help="corners of the specification (default tt)")
-    bench.add_argument("--vdd", type=_supply_list, default=None,
+    bench.add_argument("--vdd", type=_number_list("vdd"), default=None,
                        help="add the corners of the specification at these supplies")
-    bench.add_argument("--mc", type=_count, default=30,
+    bench.add_argument("--mc", type=_integer(0), default=30,
                        help="mismatch samples at each corner, 0 for none (default 30)")
     bench.add_argument("--netlist", default="extracted",
                        help="extracted, schematic or a path (default extracted)")

@@ -6,6 +6,7 @@
 import math
 import os
 import re
+import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -29,6 +30,19 @@ def positive(value, label):
     if value <= 0:
         raise OdelaError(f"{label} must be positive, not {value:g}")
     return value
+
+
+def read_toml(path, what):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise OdelaError(f"{what} not found: {path}")
+    except tomllib.TOMLDecodeError as error:
+        raise OdelaError(f"{path}: not valid TOML ({error})")
+    except OSError as error:
+        raise OdelaError(f"{path}: {error.strerror}")
 
 
 KIT_NAME = "sky130A"

@@ -7,7 +7,6 @@ import math
 import os
 import re
 import tempfile
-import tomllib
 from pathlib import Path
 
 import jinja2
@@ -29,17 +28,7 @@ MIM_DEVICE   = "cap_mim_m3_1"
 # ---------------------------------------------------------------- reading
 
 def load_sizing(path):
-    path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            sizing = tomllib.load(handle)
-    except FileNotFoundError:
-        raise OdelaError(f"sizing file not found: {path}")
-    except tomllib.TOMLDecodeError as error:
-        raise OdelaError(f"{path}: not valid TOML ({error})")
-    except OSError as error:
-        raise OdelaError(f"{path}: {error.strerror}")
-    return sizing
+    return kit.read_toml(path, "sizing file")
 
 
 def _number(value):

@@ -7,7 +7,6 @@ import math
 import re
 import shutil
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -59,14 +58,8 @@ class Corner:
 
 def load_corners(path=None):
     """The corners of the specification, by name, in the order given."""
-    path = Path(path) if path is not None else ROOT / LIMITS
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise OdelaError(f"specification not found: {path}")
-    except tomllib.TOMLDecodeError as error:
-        raise OdelaError(f"{path}: not valid TOML ({error})")
+    path  = Path(path) if path is not None else ROOT / LIMITS
+    table = kit.read_toml(path, "specification")
 
     entries = table.get("corner")
     if not isinstance(entries, list) or not entries:
