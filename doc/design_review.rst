@@ -15,8 +15,9 @@ The plan of the comparator was reviewed before design, and the findings
 below were then worked through the first cut of fia_comparator. Rows R1 to
 R10 come from that review. Rows S1 to S3 are cases from a second reading of
 the plan, rows D1 to D7 were found while the first cut was simulated and
-extracted, and rows F1 and F2 come from the review of the first cut and its
-repair. Row F3 comes from the gm/ID tables and the hand model built on them.
+extracted, and row D8 while the offset bench was built. Rows F1 and F2 come
+from the review of the first cut and its repair. Row F3 comes from the gm/ID
+tables and the hand model built on them.
 Every figure names the run that gave it.
 
 2 Findings
@@ -73,7 +74,9 @@ for none), what covers it and its state.
        from the FIA and 4.1 mV with the latch share divided by the gain
        (runs/hand_model_tt.txt).
      - tests/test_model.py (4.2 mV at 5 and 2.5 um²); spec row offset_sigma
-     - open until the offset bench exists
+       (3.54 mV on 30 samples at tt in signoff, 3.44 to 3.89 mV at the
+       seven corners in runs/offset_corners.md)
+     - met at every corner
    * - R5
      - high
      - A noise bench with sources at the FIA only misses the latch, which
@@ -108,9 +111,18 @@ for none), what covers it and its state.
    * - R9
      - medium
      - A fixed ±15 mV ramp clips samples near the offset limit.
-     - Rule for the offset bench: widen a bracket up to 100 mV, then search.
-     - offset bench test with a planted 20 mV offset
-     - not built
+     - The offset bench starts a bracket at ±6.4 mV at i-Vcm 0.6 V and at
+       ±1.6 mV about the neighbouring trip point elsewhere, doubles a side
+       that does not decide as expected up to ±100 mV, and bisects it to
+       0.1 mV. A sample with no bracket prints no figure and fails. odela
+       measure then runs the thesis ramp in 0.2 mV steps centred on the
+       trip point.
+     - tests/test_offset_bench.py (a 20 mV offset planted by a series source
+       in the schematic is found within 0.2 mV, 150 mV fails, trip points
+       at ±99.95 mV are found and at ±100.05 mV fail, an inverted
+       comparator fails); tests/test_measure.py (search and ramp within
+       0.2 mV on one sample)
+     - fixed
    * - R10
      - medium
      - The sizing could reach schematic and layout by different routes, and a
@@ -136,10 +148,13 @@ for none), what covers it and its state.
        the offset.
      - Both latch nodes drive identical two-inverter buffers, which are
        counted in area, energy and delay. With 10 fF on one output only, the
-       trip point at tt moved by less than 1 uV
-       (runs/one_load_offset.txt).
-     - runs/one_load_offset.txt; the one-load offset run of the offset bench
-     - fixed; the bench run is listed as odela:offset_one_load
+       trip point at tt moved by less than 1 uV on the schematic
+       (runs/one_load_offset.txt). On the extracted netlist the offset
+       bench gives the same trip points with one load as with two at all
+       five i-Vcm, so the move is below its 0.1 mV resolution
+       (runs/offset.md).
+     - runs/one_load_offset.txt; runs/offset.md
+     - fixed
    * - S3
      - medium
      - Mismatch rows run only at tt, although offset must hold at every
@@ -147,8 +162,11 @@ for none), what covers it and its state.
        and 1.08 V.
      - Rule for odela signoff: the offset samples run at every corner of the
        specification on the extracted netlist, and a miss exits non-zero.
-     - odela:offset_all_corners
-     - not built
+       odela measure ran them once (runs/offset_corners.md). The shift rows
+       to i-Vcm 0.9 V miss at sf (-2.73 to -2.95 mV), where the FIA gain at
+       0.9 V is 0.573 (D3).
+     - odela:offset_all_corners; runs/offset_corners.md
+     - measured; odela signoff not built
    * - D1
      - medium
      - The plan's share switches (0.42 um transmission gates) settled XP
@@ -238,6 +256,18 @@ for none), what covers it and its state.
        area row (runs/repair_sweep.txt).
      - spec rows delay and noise; runs/repair.md
      - delay met; the gain trade is open (odela:gain_int)
+   * - D8
+     - medium
+     - A decision taken straight from the operating point, with CLK low
+       since the start, does not see the reservoir and the floating domain
+       as a 50 MHz clock leaves them, and moved the trip point by up to
+       2.8 mV at sf and i-Vcm 0.9 V (runs/offset_timing.txt).
+     - Each decision of the offset bench is a transient of two clock
+       periods, of which the first only warms the circuit up. A third
+       period moved the trip point by at most 0.1 mV, the resolution of the
+       search.
+     - runs/offset_timing.txt
+     - fixed
    * - F1
      - high
      - The first cut ran its FIA from a domain of 0.96 V while the reservoir

@@ -9,7 +9,7 @@ import os
 import pytest
 
 from conftest import ROOT, fake_ngspice, one_line_error
-from odela import spice
+from odela import measure, spice
 from odela.kit import OdelaError
 from odela.measure import offset
 
@@ -288,3 +288,40 @@ def test_search_and_ramp_agree_on_one_sample(odela, tmp_path):
         search, ramp = float(rows[0][f"search_{tag}_mv"]), float(rows[0][f"ramp_{tag}_mv"])
         assert abs(ramp - search) <= 0.2, tag
     assert "Netlist: schematic" in (tmp_path / "offset.md").read_text()
+
+
+# ---------------------------------------------------------------- tables
+
+def test_offset_table_reads_back(tmp_path):
+    samples = [_sample((1, 2, 3, 5, 9)), _sample((0, -1, -2, 0, 4))]
+    samples[1].seed = None
+    path = tmp_path / "offset.csv"
+    path.write_text(measure.offset_table(samples, "schematic (x.spice)"))
+    found, label = measure.read_offset_table(path)
+    assert label == "schematic (x.spice)"
+    assert [sample.seed for sample in found] == [1, None]
+    for before, after in zip(samples, found):
+        for tag in offset.LEVELS:
+            assert after.ramp[tag] == pytest.approx(before.ramp[tag])
+            assert after.search[tag] == pytest.approx(before.search[tag])
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(",9.0000", ",nine", 1),
+    lambda text: text.splitlines()[0] + "\n",
+    lambda text: text.replace("search_060_mv", "search_06_mv"),
+    lambda text: text + "tt,3,other (y.spice),10" + ",0" * 10 + "\n",
+])
+def test_garbled_offset_table_fails(tmp_path, change):
+    path = tmp_path / "offset.csv"
+    path.write_text(change(measure.offset_table([_sample((1, 2, 3, 5, 9))], "x")))
+    with pytest.raises(OdelaError):
+        measure.read_offset_table(path)
+
+
+def test_report_gives_the_sigma_at_each_level():
+    corner = spice.load_corners()["tt"]
+    samples = [_sample((1, 2, 3, 5, 9)), _sample((0, 0, 0, 0, 0))]
+    text = measure.offset_report([corner], {"tt": samples}, "x", "45", [1, 2], {})
+    assert "| 0.90 V | 6.364 |" in text
+    assert "| 0.30 V to 0.90 V" not in text and "| 0.30 to 0.90 V | 4.000 |" in text

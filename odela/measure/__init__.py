@@ -99,6 +99,17 @@ def offset_report(corners, results, label, version, seeds, params):
                      f"{_cell(summary['difference'])} |")
 
     names = [corner.name for corner in corners if corner.name in figures]
+    spread = [name for name in names if "sigma" in figures[name]]
+    if spread:
+        lines += ["", "The table below gives the sigma of the offset in mV at each i-Vcm, "
+                  "from the ramp.", "",
+                  "| i-Vcm | " + " | ".join(spread) + " |",
+                  "|---|" + "---|" * len(spread)]
+        for tag, level in offset.LEVELS.items():
+            lines.append(f"| {level:.2f} V | "
+                         + " | ".join(_cell(figures[name][f"sigma_{tag}"]) for name in spread)
+                         + " |")
+
     lines += ["", "The table below gives the mean offset shift in mV, the offset at the "
               "second i-Vcm less the offset at the first, from the ramp.", "",
               "| Shift | " + " | ".join(names) + " |",
@@ -124,6 +135,30 @@ def offset_table(samples, label):
     return buffer.getvalue()
 
 
+def read_offset_table(path):
+    """Samples and netlist label of an offset.csv written by offset_table."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise OdelaError(f"cannot read {path}: {error.strerror}")
+    samples, labels = [], set()
+    for number, row in enumerate(rows, 2):
+        try:
+            search = {tag: float(row[f"search_{tag}_mv"]) * 1e-3 for tag in offset.LEVELS}
+            ramp   = {tag: float(row[f"ramp_{tag}_mv"]) * 1e-3 for tag in offset.LEVELS}
+            seed   = int(row["seed"]) if row["seed"] else None
+            samples.append(offset.Sample(row["corner"], seed, search, ramp,
+                                         int(row["decisions"])))
+            labels.add(row["netlist"])
+        except (KeyError, TypeError, ValueError):
+            raise OdelaError(f"{path}:{number}: not a row of an offset table")
+    if not samples or len(labels) != 1:
+        raise OdelaError(f"{path}: no samples, or samples of more than one netlist")
+    return samples, labels.pop()
+
+
 def offset_histogram(path, corners, results, label):
     import matplotlib
     matplotlib.use("Agg")
@@ -132,15 +167,23 @@ def offset_histogram(path, corners, results, label):
     shown = [corner for corner in corners if len(results.get(corner.name, [])) > 1]
     if not shown:
         return None
-    figure, axes = pyplot.subplots(1, len(shown), figsize=(3.2 * len(shown), 2.8),
+    columns = min(4, len(shown))
+    rows    = -(-len(shown) // columns)
+    figure, axes = pyplot.subplots(rows, columns, figsize=(3.0 * columns, 2.6 * rows),
                                    squeeze=False, sharex=True)
-    for axis, corner in zip(axes[0], shown):
+    for index, corner in enumerate(shown):
+        axis   = axes[index // columns][index % columns]
         values = [sample.ramp["060"] * 1e3 for sample in results[corner.name]]
         axis.hist(values, bins=12, color="0.45")
         axis.set_title(f"{corner.name}, sigma {offset.sigma(values):.2f} mV", fontsize=9)
-        axis.set_xlabel("offset at i-Vcm 0.6 V (mV)", fontsize=8)
         axis.tick_params(labelsize=8)
-    axes[0][0].set_ylabel("samples", fontsize=8)
+        if index % columns == 0:
+            axis.set_ylabel("samples", fontsize=8)
+        if index + columns >= len(shown):
+            axis.set_xlabel("offset at i-Vcm 0.6 V (mV)", fontsize=8)
+            axis.xaxis.set_tick_params(labelbottom=True)
+    for index in range(len(shown), rows * columns):
+        axes[index // columns][index % columns].set_visible(False)
     figure.suptitle(f"fia_comparator offset, {label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=110)

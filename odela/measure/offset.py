@@ -272,6 +272,8 @@ def summary(samples):
     if len(samples) > 1:
         figures["sigma"] = sigma(ramp["060"])
         figures["sigma_search"] = sigma(search["060"])
+        for tag in LEVELS:
+            figures[f"sigma_{tag}"] = sigma(ramp[tag])
     for low, high in PAIRS:
         figures[f"shift_{low}_{high}"] = mean([after - before for before, after
                                                in zip(ramp[low], ramp[high])])

@@ -38,10 +38,30 @@ The commands that exist so far are listed below. Every command takes `--jobs` (d
 | `odela layout BUILD_DIR [--sizing FILE] [--force]` | BUILD_DIR/fia_comparator.gds, .mag, .lef |
 | `odela lut DEVICE... [--vdd 1.2] [--l 0.35,0.5,1.0] [--w ...] [--vsb ...] [--step 0.025] [--corners tt,ss,ff,sf,fs] [--out build/lut]` | OUT/DEVICE/CORNER.npz, one table for each device and corner |
 | `odela model [--sizing FILE] [--corner tt] [--vdd 1.2] [--vcm 0.6] [--lut build/lut]` | the hand model's figures, on stdout |
+| `odela measure BUILD_DIR [--benches offset] [--corners tt] [--vdd V,...] [--mc 30] [--netlist extracted] [--param NAME=VALUE] [--out DIR]` | OUT/offset.csv, offset.md and offset.png (default BUILD_DIR/measure) |
 
 `make lut` runs `odela lut` for nfet_01v8_lvt, pfet_01v8_lvt and nfet_01v8 (the device of MRN) at lengths 0.35, 0.5 and 1.0 um, which `odela model` needs. The table format and its checks are given in doc/lut.rst. `odela layout` refuses a sizing other than design/fia_comparator.toml unless `--force` is given. The committed netlist design/fia_comparator.spice must equal the built one and is regenerated with `make design/fia_comparator.spice`.
 
-## 5 Guard-ring check
+`odela measure` takes its corners from signoff/comparator.limits.toml. `--corners` names them, and `--vdd` adds every corner at the given supplies, so `--corners tt,ss,ff,sf,fs --vdd 1.08,1.32` gives all seven. It characterises build/extracted/fia_comparator.spice, which `signoff extract signoff/comparator.toml` writes and which must be newer than the layout in BUILD_DIR. `--netlist schematic` or a path chooses another netlist, and every table names the netlist it used.
+
+## 5 Offset bench
+
+benches/offset.sp finds the noiseless trip point of one mismatch sample at i-Vcm 0.30, 0.45, 0.60, 0.75 and 0.90 V in one ngspice run, so that the sample keeps its mismatch across the searches. Each decision is a transient of two 50 MHz clock periods, of which the first only brings the reservoir and the floating domain to their state in continuous operation (runs/offset_timing.txt). The decision is the sign of lp − ln 8 ns after the second rising edge, and a positive sign means that OUTP wins.
+
+At 0.6 V the bracket starts at ±6.4 mV about zero, and at each other i-Vcm at ±1.6 mV about the trip point of its neighbour towards 0.6 V. A side that does not decide as expected is moved out by doubling its distance from the centre, up to ±100 mV, and the bracket is then bisected until it is 0.1 mV wide. A sample whose trip point lies beyond ±100 mV, or that decides inverted, prints no figure, and ngspice exits with 1. The bench prints the figures below.
+
+| Figure | Meaning |
+|---|---|
+| vos_mv | trip point at i-Vcm 0.6 V in mV, the dVin = INP − INN at which the decision changes |
+| vos_030_mv, vos_045_mv, vos_075_mv, vos_090_mv | trip point at the other i-Vcm |
+| shift_A_B_mv | vos at i-Vcm B less vos at A, for the ten pairs of the specification |
+| decisions | transients run by the search |
+
+signoff runs it as `[[bench]] offset` on the extracted netlist with the 30 mismatch samples of the specification at tt, which the rows offset_sigma and offset_shift_* hold.
+
+`odela measure --benches offset` runs the same deck with a model header of its own for each corner and sample, then the thesis ramp in a second run of the same sample. The ramp steps dVin in 0.2 mV from 0.6 mV below the trip point of the search to 0.6 mV above it and back, one decision a clock period after one warm-up period. The switching point of each direction lies midway between the last decision before the switch and the first after it, and the figure is the mean of the two. A ramp that does not switch exactly once in each direction fails its sample. With `--seed S`, sample k has the seed S + k − 1, which gives the same devices as signoff's sample of that seed (runs/offset.md). `--mc 0` runs nominal devices, and `--param cloadn=1a` and the like change a parameter of the bench.
+
+## 6 Guard-ring check
 
 signoff does not judge guard rings, so the project checks them itself. `make check-guard` runs `python -m odela.layout.guard_check` on build/fia/fia_comparator.gds with the rules in design/fia_comparator.guard.toml, and CI runs it after the build. Each rule names a group, and the group is found on the layout itself as every transistor of the given polarity whose gate reaches one of the given nets through the port labels. A ring passes when all of the following hold:
 
@@ -53,11 +73,11 @@ signoff does not judge guard rings, so the project checks them itself. `make che
 
 The check prints one line for each ring and a summary line. It exits with 1 when a ring fails and with 2 when it cannot run (a missing or unreadable GDS or rules file, or an unknown kit). The planted fault tests/faults/guard_ring_deleted.patch leaves out the ring of the FIA PMOS pair, and signoff requires the check to fail on it. runs/guard_check.md records the check on the built comparator and on that fault.
 
-## 6 Sign-off
+## 7 Sign-off
 
 A design is signed off only when the last line of `signoff run signoff/comparator.toml` (or `make signoff`) is `SIGNOFF PASS`. The file signoff/pending lists every row that is still open, with its reason.
 
-## 7 Results
+## 8 Results
 
 The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted layout of the repaired sizing, from runs/repair.md. Rows without a bench yet are listed in signoff/pending.
 
