@@ -148,6 +148,7 @@ def test_shift_is_the_higher_level_less_the_lower(first, second):
     assert figures["shift_030_045"] == pytest.approx(0.5)
     assert figures["mean"] == pytest.approx(1.5)
     assert figures["sigma"] == pytest.approx(2 ** 0.5 * 1.5)
+    assert figures["shift_030_090_error"] == pytest.approx(4.0)
 
 
 def test_summary_reports_the_largest_ramp_search_difference():
@@ -229,6 +230,8 @@ def test_ramp_agrees_with_the_search_on_a_stand_in(tmp_path):
     ["measure", "build/fia", "--mc", "-1"],
     ["measure", "build/fia", "--param", "cloadn"],
     ["measure", "build/fia", "--param", "cloadn=1a", "--param", "cloadn=2a"],
+    ["measure", "build/fia", "--netlist", "schematic", "--param", "cloadm=1a"],
+    ["measure", "build/fia", "--netlist", "schematic", "--param", "vdd=1.0"],
     ["measure", "build/fia", "--kit", "nokit"],
 ])
 def test_bad_measure_input_gives_one_line(odela, arguments):
@@ -324,4 +327,4 @@ def test_report_gives_the_sigma_at_each_level():
     samples = [_sample((1, 2, 3, 5, 9)), _sample((0, 0, 0, 0, 0))]
     text = measure.offset_report([corner], {"tt": samples}, "x", "45", [1, 2], {})
     assert "| 0.90 V | 6.364 |" in text
-    assert "| 0.30 V to 0.90 V" not in text and "| 0.30 to 0.90 V | 4.000 |" in text
+    assert "| 0.30 to 0.90 V | 4.000 ± 4.000 |" in text

@@ -111,13 +111,18 @@ def offset_report(corners, results, label, version, seeds, params):
                          + " |")
 
     lines += ["", "The table below gives the mean offset shift in mV, the offset at the "
-              "second i-Vcm less the offset at the first, from the ramp.", "",
+              "second i-Vcm less the offset at the first, from the ramp, with the "
+              "standard error of the mean where there are samples.", "",
               "| Shift | " + " | ".join(names) + " |",
               "|---|" + "---|" * len(names)]
     for low, high in offset.PAIRS:
         key = f"shift_{low}_{high}"
+        cells = [_cell(figures[name][key])
+                 + (f" ± {_cell(figures[name][key + '_error'])}"
+                    if key + "_error" in figures[name] else "")
+                 for name in names]
         lines.append(f"| {offset.LEVELS[low]:.2f} to {offset.LEVELS[high]:.2f} V | "
-                     + " | ".join(_cell(figures[name][key]) for name in names) + " |")
+                     + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -196,6 +201,7 @@ def offset_histogram(path, corners, results, label):
 def measure_offset(corners, samples, seed, jobs, netlist, label, params, out,
                    program):
     bench   = offset.Bench.load()
+    params  = bench.check_parameters(params)
     version = spice.version(program)
     seeds   = [seed + index for index in range(samples)] if samples > 0 else [None]
     tasks   = [(corner, sample_seed) for corner in corners for sample_seed in seeds]

@@ -26,6 +26,9 @@ FIRST_EDGE = 1e-9                                           # s
 PERIOD     = 20e-9                                          # s
 SETTLE     = 6e-9                                           # s, input step before an edge
 
+# Parameters that the corner, the search and the ramp set
+DRIVEN = ("vdd", "vcm", "dvin", "center")
+
 SOURCE_LINE = re.compile(r"(?m)^(VP|VN)\s+(INP|INN)\s+0\s+\{vcm([+-])dvin/2\}\s*$")
 RAMP_LINE   = re.compile(r"^ramp (\d{3}) (\d+) ([01])$")
 
@@ -68,6 +71,16 @@ class Bench:
             raise OdelaError(f"{path}: the input sources VP and VN are not found")
         return cls(title, body[:start + 1], control, step.group(1),
                    float(read.group(1)) * 1e-9)
+
+    def check_parameters(self, params):
+        """Parameters that a user may set: the bench's own, but for those
+        that the corner and the search drive."""
+        for name in params:
+            if name in DRIVEN:
+                raise OdelaError(f"--param {name} is set by the corner or the search")
+            if not re.search(rf"(?m)^\.param\s+{re.escape(name)}\s*=", self.circuit):
+                raise OdelaError(f"the offset bench has no parameter {name}")
+        return params
 
     @property
     def read_after(self):
@@ -275,6 +288,8 @@ def summary(samples):
         for tag in LEVELS:
             figures[f"sigma_{tag}"] = sigma(ramp[tag])
     for low, high in PAIRS:
-        figures[f"shift_{low}_{high}"] = mean([after - before for before, after
-                                               in zip(ramp[low], ramp[high])])
+        shifts = [after - before for before, after in zip(ramp[low], ramp[high])]
+        figures[f"shift_{low}_{high}"] = mean(shifts)
+        if len(shifts) > 1:
+            figures[f"shift_{low}_{high}_error"] = sigma(shifts) / len(shifts) ** 0.5
     return figures

@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-ODELA sizes, lays out and characterises a low-noise dynamic comparator in SKY130 low-threshold devices at a 1.2 V supply. The comparator is a floating inverter amplifier (FIA) preamp, fed from a switched reservoir capacitor, driving a clocked latch. The sizing is committed as design/fia_comparator.toml, and the schematic netlist and the Magic layout are both generated from it into build/fia. `odela lut` sweeps the kit's transistors into gm/ID, ft and noise tables (doc/lut.rst). A hand model of gain, noise, offset, energy, delay and area reads those tables, gives the sizer its starting point and is checked against simulation.
+ODELA sizes, lays out and characterises a low-noise dynamic comparator in SKY130 low-threshold devices at a 1.2 V supply. The comparator is a floating inverter amplifier (FIA) preamp, fed from a switched reservoir capacitor, driving a clocked latch. The sizing is committed as design/fia_comparator.toml, and the schematic netlist and the Magic layout are both generated from it into build/fia. `odela lut` sweeps the kit's transistors into gm/ID, ft and noise tables (doc/lut.rst). A hand model of gain, noise, offset, energy, delay and area reads those tables, gives the sizer its starting point and is checked against simulation. `odela measure` characterises the extracted netlist over corners and mismatch, so far with the offset bench.
 
 ## 2 Set-up
 
@@ -79,7 +79,7 @@ A design is signed off only when the last line of `signoff run signoff/comparato
 
 ## 8 Results
 
-The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted layout of the repaired sizing, from runs/repair.md. Rows without a bench yet are listed in signoff/pending.
+The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted layout of the repaired sizing, from runs/repair.md and, for the offset rows, from the seven-corner run of runs/offset_corners.md. Rows that are missed or have no bench yet are listed in signoff/pending.
 
 | Row | Limit | Worst figure | Corner | State |
 |---|---|---|---|---|
@@ -88,10 +88,11 @@ The runs under runs/ hold the recorded figures. The table below gives the rows o
 | energy | 1 pJ | 0.730 pJ | ff_1v32 | met |
 | area | 600 um² | 591.05 um² | | met |
 | noise | 450 uV | no bench | | open |
-| offset_sigma, offset_shift | 6 mV, 1.5 mV | no bench | | open |
+| offset_sigma | 6 mV | 3.89 mV | ss_1v08 | met |
+| offset_shift (ten rows) | ±1.5 mV | −2.95 mV (0.6 to 0.9 V) | sf | met at tt in signoff, missed at sf |
 | kickback (stretch) | 2 mV | 105 mV | ff_1v32 | missed |
 
-The FIA gain at the latch enable edge is 5.10 at tt and i-Vcm 0.6 V, but it falls to 0.573 at sf and 0.9 V (runs/repair.md), which stands in signoff/pending.
+The FIA gain at the latch enable edge is 5.10 at tt and i-Vcm 0.6 V, but it falls to 0.573 at sf and 0.9 V (runs/repair.md), which stands in signoff/pending. signoff holds the offset rows on their 30 samples at tt only. At sf the four shift rows that end at i-Vcm 0.9 V miss (runs/offset_corners.md), which stands in signoff/pending as odela:offset_all_corners.
 
 The hand model follows the clock buffers, the reservoir and the FIA in time on the gm/ID tables. The table below sets its gain beside the tran bench on the schematic at tt, at the bench's latch enable (runs/model_gain.txt). The agreement required is 25%.
 
