@@ -22,7 +22,7 @@ The search of one sample (seed 1) at tt on the extracted netlist ran 40 decision
 
 ## 4 Samples of signoff and of odela measure
 
-odela measure builds its own model header for each corner, in the order of the kit's .lib sections, with the seed of the sample. With the seed of a signoff sample it gave the same devices. The search of seed 3 at tt printed vos_mv = 4.325 mV after 42 decisions in both. runs/offset_samples.txt compares all 30 samples of the CI run in section 7 with the tt samples of section 5.
+odela measure builds its own model header for each corner, in the order of the kit's .lib sections, with the seed of the sample. With the seed of a signoff sample it gave the same devices. The search of seed 3 at tt printed vos_mv = 4.325 mV after 42 decisions in both. Section 7 compares all 30 samples of a CI run with the tt samples of section 5.
 
 ## 5 Seven corners
 
@@ -52,3 +52,23 @@ The second review's case 2 loads OUTP with 10 fF and leaves OUTN without a load.
 | 10 fF on OUTP only | -0.05, 0.00, -0.05, 0.00, -0.05 mV | +0.05 mV |
 
 The search gives the same trip points at all five i-Vcm, so one load moves the trip point by less than the 0.1 mV bracket. The two ramp figures lie one 0.2 mV ramp step apart on either side of the search's trip point, so the ramp decided the step at that trip point differently.
+
+## 7 Sign-off at tt and CI time
+
+`bash .ci/run` on a fresh clone of commit f3003d8 in /tmp, under `env -i` with PATH, PDK_ROOT and CI=true, an empty HOME and `taskset -c 0,1`, printed CI passed after 906 s. The venv took 24 s, the build 2 s, the tt tables 72 s, the tests 158 s (272 passed) and signoff 648 s, of which the spec check, with the tran bench at seven corners and the offset bench on 30 samples at tt, took 640 s. signoff printed SIGNOFF OPEN, with the noise row the only open item and lock not applicable, because the clone had no lock folder beside it. The table below gives the offset rows from its report.
+
+| Row | Figure at tt | Limit |
+|---|---|---|
+| offset_sigma | 3.536 mV | 6 mV |
+| offset_shift_030_045 | 0.309 mV | ±1.5 mV |
+| offset_shift_030_060 | 0.417 mV | ±1.5 mV |
+| offset_shift_030_075 | 0.406 mV | ±1.5 mV |
+| offset_shift_030_090 | -0.450 mV | ±1.5 mV |
+| offset_shift_045_060 | 0.108 mV | ±1.5 mV |
+| offset_shift_045_075 | 0.097 mV | ±1.5 mV |
+| offset_shift_045_090 | -0.759 mV | ±1.5 mV |
+| offset_shift_060_075 | -0.011 mV | ±1.5 mV |
+| offset_shift_060_090 | -0.867 mV | ±1.5 mV |
+| offset_shift_075_090 | -0.856 mV | ±1.5 mV |
+
+The search took 38 to 44 decisions a sample. `python3 runs/offset_samples.py` on that run's logs and runs/offset_corners.csv found the same trip points at all five i-Vcm for all 30 samples (runs/offset_samples.txt).
