@@ -79,6 +79,7 @@ foreach tag 060 045 030 075 090
   end
   alterparam vcm = $level
 
+  * phase 1 widens upwards, 2 downwards, 3 bisects
   set phase = 1
   set reach = 1
   set have_lo = 0
@@ -109,6 +110,8 @@ foreach tag 060 045 030 075 090
     set high = "$&high"
     let count = $decisions + 1
     set decisions = "$&count"
+    * A working search ends within about 100 decisions. The cap stops a
+    * loop that an edit of this script could leave without an exit.
     let over = count gt 200
     if over
       echo "error: more than 200 decisions"

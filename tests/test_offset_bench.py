@@ -97,6 +97,18 @@ def test_inverted_comparator_finds_no_bracket(tmp_path, bench, typical):
     assert "error: no trip point" in (tmp_path / "run.log").read_text()
 
 
+def test_search_that_never_closes_stops_at_the_cap(tmp_path, bench, typical):
+    assert "set width = 0.1m" in bench.control
+    endless = offset.Bench(bench.title, bench.circuit,
+                           bench.control.replace("set width = 0.1m", "set width = 0"),
+                           bench.step, bench.read)
+    with pytest.raises(OdelaError, match="exit 1"):
+        search(tmp_path, endless, typical, STANDIN)
+    log = (tmp_path / "run.log").read_text()
+    assert "error: more than 200 decisions" in log
+    assert not re.search(r"(?m)^vos\w* = ", log)
+
+
 # ---------------------------------------------------------------- planted on the schematic
 
 def test_planted_20_mv_is_found(tmp_path, bench, typical):

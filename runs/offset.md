@@ -2,7 +2,7 @@
 
 ## 1 Bench
 
-benches/offset.sp finds the noiseless trip point of one sample at i-Vcm 0.30, 0.45, 0.60, 0.75 and 0.90 V in one ngspice run, by a bracket widened up to ±100 mV and a bisection to 0.1 mV (README, section 5). signoff runs it with the 30 mismatch samples of the specification at tt on the extracted netlist. `odela measure --benches offset` runs the same deck, then the thesis ramp in 0.2 mV steps over ±0.6 mV about each trip point. The figures below come from commits 90242f7 to f3003d8, which share the bench.
+benches/offset.sp finds the noiseless trip point of one sample at i-Vcm 0.30, 0.45, 0.60, 0.75 and 0.90 V in one ngspice run, by a bracket widened up to ±100 mV and a bisection to 0.1 mV (README, section 5). signoff runs it with the 30 mismatch samples of the specification at tt on the extracted netlist. `odela measure --benches offset` runs the same deck, then the thesis ramp in 0.2 mV steps over ±0.6 mV about each trip point. The figures below come from commits 90242f7 to f3003d8, whose benches run the same search. Later commits added only comments to the bench.
 
 ## 2 Warm-up and step
 
