@@ -74,8 +74,8 @@ for none), what covers it and its state.
        from the FIA and 4.1 mV with the latch share divided by the gain
        (runs/hand_model_tt.txt).
      - tests/test_model.py (4.2 mV at 5 and 2.5 um²); spec row offset_sigma
-       (3.54 mV on 30 samples at tt in signoff, 3.44 to 3.89 mV at the
-       seven corners in runs/offset_corners.md)
+       (3.54 mV on 30 samples at tt in signoff, runs/offset.md, and 3.44
+       to 3.89 mV at the seven corners, runs/offset_corners.md)
      - met at every corner
    * - R5
      - high

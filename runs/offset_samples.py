@@ -8,11 +8,14 @@
 # the search figures of each seed from both, and the largest difference.
 
 import csv
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"(?m)^(vos\w*_mv) = (\S+)$")
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from odela import spice                                     # noqa: E402
+from odela.measure import offset                            # noqa: E402
 
 
 def main(arguments):
@@ -31,9 +34,9 @@ def main(arguments):
         log = runs / f"tt_sample_{seed}" / "run.log"
         if not log.is_file():
             continue
-        printed = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
-        ours = {f"vos_{tag}_mv" if tag != "060" else "vos_mv": float(rows[seed][f"search_{tag}_mv"])
-                for tag in ("030", "045", "060", "075", "090")}
+        printed = spice.figures(log.read_text())
+        ours = {offset.figure_name(tag): float(rows[seed][f"search_{tag}_mv"])
+                for tag in offset.LEVELS}
         if set(ours) - set(printed):
             sys.exit(f"offset_samples: {log} lacks {sorted(set(ours) - set(printed))}")
         difference = max(abs(printed[name] - ours[name]) for name in ours)

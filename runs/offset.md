@@ -18,15 +18,15 @@ The bench takes 50 ps, a third of the latch time constant at ff_1v32 (139 ps, ru
 
 ## 3 Cost of one sample
 
-The search of one sample (seed 1) at tt on the extracted netlist ran 40 decisions. Run alone with `ngspice -b run.sp` in its folder, pinned to one core, it took 34.9 s of wall time, the median of three runs (34.5 to 37.9 s), against the 60 s a sample allowed. One run of `odela measure` on seed 5 at tt took 73.5 s for the search and the ramp together.
+`python3 runs/offset_cost.py` (runs/offset_cost.txt) timed the search of one sample (seed 1) at tt on the extracted netlist, 40 decisions, as a whole ngspice process pinned to one CPU. It took 35.6 s of wall time, the median of three runs (35.3 to 36.5 s), against the 60 s a sample allowed. One sample of `odela measure` on seed 5, search and ramp together, took 83.0 s on the same CPU.
 
 ## 4 Samples of signoff and of odela measure
 
-odela measure builds its own model header for each corner, in the order of the kit's .lib sections, with the seed of the sample. With the seed of a signoff sample it gave the same devices. The search of seed 3 at tt printed vos_mv = 4.325 mV after 42 decisions in both. Section 7 compares all 30 samples of a CI run with the tt samples of section 5.
+odela measure builds its own model header for each corner, in the order of the kit's .lib sections, with the seed of the sample. With the seed of a signoff sample it gave the same devices, so the search gave the same trip points (section 7, runs/offset_samples.txt).
 
 ## 5 Seven corners
 
-`odela measure build/fia --corners tt,ss,ff,sf,fs --vdd 1.08,1.32 --mc 30 --seed 1 --jobs 6 --out build/fia/measure_corners` at commit 90242f7 ran the 210 samples on the extracted netlist in 61 minutes, with none failing. Its table is runs/offset_corners.csv, and runs/offset_corners.md renders it (runs/offset_corners.py), with the histogram runs/offset_corners.png.
+`odela measure build/fia --corners tt,ss,ff,sf,fs --vdd 1.08,1.32 --mc 30 --seed 1 --jobs 6 --out build/fia/measure_corners` at commit 90242f7 ran the 210 samples on the extracted netlist, with none failing. Its table is runs/offset_corners.csv, and runs/offset_corners.md renders it (runs/offset_corners.py), with the histogram runs/offset_corners.png.
 
 The offset sigma at i-Vcm 0.6 V lies between 3.44 mV (ff_1v32) and 3.89 mV (ss_1v08), so offset_sigma is met at every corner. The search and the ramp never differ by more than 0.1 mV. The shift rows are met at six corners and missed at sf, on the four rows that end at i-Vcm 0.9 V. The table below gives the worst shift of each corner.
 
@@ -44,7 +44,7 @@ At sf the FIA gain at i-Vcm 0.9 V is 0.573 (runs/repair.md), so the latch offset
 
 ## 6 One load
 
-The second review's case 2 loads OUTP with 10 fF and leaves OUTN without a load. `odela measure build/fia --mc 0` gave the nominal trip points below with both loads of the bench, and with `--param cloadn=1a` with OUTP alone loaded, on the extracted netlist at tt.
+The second review's case 2 loads OUTP with 10 fF and leaves OUTN without a load. `python3 runs/offset_one_load.py` (runs/offset_one_load.txt) ran the offset sample of odela measure with nominal devices at tt on the extracted netlist, with both loads of the bench and with OUTN's load cut to 1 aF (`--param cloadn=1a` in odela measure). The table below gives its trip points.
 
 | Loads | Search at 0.30, 0.45, 0.60, 0.75, 0.90 V | Ramp at 0.60 V |
 |---|---|---|
