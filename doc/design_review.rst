@@ -81,25 +81,39 @@ for none), what covers it and its state.
      - high
      - A noise bench with sources at the FIA only misses the latch, which
        sets the noise.
-     - Rule for the noise bench: a drain-source source on every conducting
-       latch device, each sized from its own static case.
-     - spec row noise
-     - not built
+     - A drain-source source on every conducting latch device (MH, MI1, MI2
+       and the cross-coupled pairs), each sized from its own static case at
+       the balanced latch, beside the FIA gate sources and the reset switch
+       sources (runs/noise.md).
+     - tests/test_noise_sources.py (every case within 15% of .noise at tt,
+       every case failing at half power); runs/noise_sources.md (the seven
+       corners); spec row noise when its bench is built
+     - sources built and checked; the noise row has no bench yet
    * - R6
      - high
      - trnoise does not repeat, so a noise figure near the limit flips
        between landings.
-     - Rule for the noise bench: seeded trrandom sources in signoff, trnoise
-       in odela measure, checked against each other at tt.
-     - spec row noise
-     - not built
+     - Each source has a trnoise and a trrandom form of the same density.
+       trrandom takes 1.41 times the trnoise step, so that both fall alike
+       with frequency. trrandom repeats under the seed and restarts at
+       reset (runs/noise_repeat.txt).
+     - tests/test_noise_sources.py (the forms agree within four combined
+       standard errors in every case at tt); runs/noise_sources.md (within
+       2.7 at the seven corners)
+     - sources built and checked; the repeatability of the noise row needs
+       its bench
    * - R7
      - high
      - A breakpoint at every trnoise step multiplies the time points by 40.
-     - Rule for the noise bench: the step is chosen from the bandwidth, and
-       one noisy decision on the extracted netlist is timed first.
-     - CI time on 2 cores in runs/first_cut.md (15 min 22 s, without a noise bench yet)
-     - not built
+     - The step is the largest odd multiple of 5 ps at or below a fifth of
+       the corner's latch time constant (55 ps at tt, 35 ps at ff_1v32), where
+       a one-pole node keeps 91% of the noise (runs/noise_step.txt). One
+       noisy decision on the extracted netlist at tt takes 4.28 s with
+       trnoise and 2.50 s with trrandom from 3 ns before the decision edge,
+       against 1.25 s without noise (runs/noise_timing.txt).
+     - runs/noise_timing.txt; the CI time on 2 cores with the noise bench is
+       still to be recorded
+     - step chosen and timed; the bench and its CI time are later work
    * - R8
      - medium
      - The half-width fault moves the noise by only about 12%, so it survives
@@ -268,6 +282,28 @@ for none), what covers it and its state.
        search.
      - runs/offset_timing.txt
      - fixed
+   * - D9
+     - medium
+     - The hand model's FIA noise term takes both FIA devices in weak
+       inversion (gm/I 29.7 /V). At mid integration the static inverter
+       runs at 14.8 /V, and its gate sources integrated over the
+       integration window give 229 uV against the model's 103 uV at tt
+       (runs/noise_model.md). A start that trusts the model underrates the
+       FIA's share.
+     - The model's noise terms are to follow the static cases and the noise
+       bench (the sizer's first part). Until then runs/noise_model.md gives
+       both.
+     - runs/noise_model.md
+     - open
+   * - D10
+     - low
+     - The latch reset devices (MRA, MRB, MRLP, MRLN) open at the latch
+       enable edge and leave kT/C on A, B, lp and ln, which no source
+       carries.
+     - Left out of the sources, and written down in runs/noise.md, so that
+       the noise bench figure is read as lacking it.
+     - runs/noise.md, section 1
+     - open
    * - F1
      - high
      - The first cut ran its FIA from a domain of 0.96 V while the reservoir

@@ -61,7 +61,23 @@ signoff runs it as `[[bench]] offset` on the extracted netlist with the 30 misma
 
 `odela measure --benches offset` runs the same deck with a model header of its own for each corner and sample, then the thesis ramp in a second run of the same sample. The ramp steps dVin in 0.2 mV from 0.6 mV below the trip point of the search to 0.6 mV above it and back, one decision a clock period after one warm-up period. The switching point of each direction lies midway between the last decision before the switch and the first after it, and the figure is the mean of the two. A ramp that does not switch exactly once in each direction fails its sample. With `--seed S`, sample k has the seed S + k − 1, which gives the same devices as signoff's sample of that seed (runs/offset.md). `--mc 0` runs nominal devices, and `--param cloadn=1a` and the like change a parameter of the bench.
 
-## 6 Guard-ring check
+## 6 Noise sources
+
+ngspice devices are silent in a transient, so the noise benches add one white source for each noise path, sized for the corner by odela/measure/noise.py (runs/noise.md). The table below lists them.
+
+| Source | Placed | Stands for |
+|---|---|---|
+| INP, INN | added to the bench's input source at that pin | the FIA inverter the pin drives, referred to its gates |
+| MXP, MXN | XP or XN to VSS | the reset switch of the integration node |
+| MH, MI1, MI2, MLPP, MLPN, MLNP, MLNN | drain to source of the device | the latch devices that conduct during a decision |
+
+Each corner first runs one noiseless decision at i-Vcm 0.6 V and dVin 1 mV on the netlist under test. The FIA cases take stop, sbot, XP and XN halfway between the CLK edge and the latch enable edge, and the latch cases the balanced operating point of the latch with its head on and its inputs at the integration common mode of the enable edge. Every device is copied from the schematic netlist and held at those levels, and its thermal density comes from .noise. A channel source is a behavioural current scaled by the square root of its device's gm shape over the static value, so it is silent while its device is off.
+
+Each source has a trnoise form, for the full bench, and a trrandom form of the same density, for signoff, because trrandom repeats under the seed (it also restarts at `reset`, runs/noise_repeat.txt). The trnoise step is the largest odd multiple of 5 ps at or below a fifth of the corner's latch time constant (55 ps at tt), and the trrandom step is 1.41 times that, so that both forms fall alike with frequency (runs/noise_step.txt). A bench using them delays its clock by half the trnoise step, so that no noise sample falls on a clock edge.
+
+tests/test_noise_sources.py runs every static case at tt on the schematic in .noise and in a transient with its sized source, and requires the two variances to agree within 15%, every case to fail at half power, and the two forms to agree within four combined standard errors. runs/noise_sources.md gives the sizes and the same checks at the seven corners, where every case is within 15% (0.861 to 1.050).
+
+## 7 Guard-ring check
 
 signoff does not judge guard rings, so the project checks them itself. `make check-guard` runs `python -m odela.layout.guard_check` on build/fia/fia_comparator.gds with the rules in design/fia_comparator.guard.toml, and CI runs it after the build. Each rule names a group, and the group is found on the layout itself as every transistor of the given polarity whose gate reaches one of the given nets through the port labels. A ring passes when all of the following hold:
 
@@ -73,11 +89,11 @@ signoff does not judge guard rings, so the project checks them itself. `make che
 
 The check prints one line for each ring and a summary line. It exits with 1 when a ring fails and with 2 when it cannot run (a missing or unreadable GDS or rules file, or an unknown kit). The planted fault tests/faults/guard_ring_deleted.patch leaves out the ring of the FIA PMOS pair, and signoff requires the check to fail on it. runs/guard_check.md records the check on the built comparator and on that fault.
 
-## 7 Sign-off
+## 8 Sign-off
 
 A design is signed off only when the last line of `signoff run signoff/comparator.toml` (or `make signoff`) is `SIGNOFF PASS`. The file signoff/pending lists every row that is still open, with its reason.
 
-## 8 Results
+## 9 Results
 
 The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted layout of the repaired sizing, from runs/repair.md and, for the offset rows, from the seven-corner run of runs/offset_corners.md. Rows that are missed or have no bench yet are listed in signoff/pending.
 
