@@ -45,3 +45,7 @@ runs/noise_repeat.sp, run twice, shows that trrandom gives the same values in bo
 ## 7 Hand model
 
 runs/noise_model.md sets the hand model's three noise terms at tt beside the static cases. The FIA term is 103 uV in the model against 229 uV from the gate sources integrated over the integration window. The model takes both FIA devices in weak inversion (gm/I of 29.7 /V), while the static inverter gives 14.8 /V with a drain noise of exactly 2q(Ip + In). The reset term is 58.2 uV against 51.7 uV. The model's latch term is a fixed 2 mV at the latch input, and the input pair alone gives 2.88 mV there, an order of magnitude only.
+
+## 8 CI time
+
+`bash .ci/run` on a fresh clone of commit 48908d1 beside ../shared, with CI=true, an empty HOME, a bare environment (PATH and PDK_ROOT only) and `taskset -c 0,1`, printed CI passed after 976 s in its steps (16 min 16 s). The tests took 250 s (344 passed, the static noise cases among them) and the sign-off 616 s, which printed SIGNOFF OPEN with lock passing and spec open on the noise row only.
