@@ -99,18 +99,19 @@ for none), what covers it and its state.
        reset (runs/noise_repeat.txt).
      - tests/test_noise_sources.py (the forms agree within four combined
        standard errors in every case at tt); runs/noise_sources.md (within
-       2.7 at the seven corners)
+       2.3 at the seven corners)
      - sources built and checked; the repeatability of the noise row needs
        its bench
    * - R7
      - high
      - A breakpoint at every trnoise step multiplies the time points by 40.
      - The step is the largest odd multiple of 5 ps at or below a fifth of
-       the corner's latch time constant (55 ps at tt, 35 ps at ff_1v32), where
-       a one-pole node keeps 91% of the noise (runs/noise_step.txt). One
-       noisy decision on the extracted netlist at tt takes 4.28 s with
-       trnoise and 2.50 s with trrandom from 3 ns before the decision edge,
-       against 1.25 s without noise (runs/noise_timing.txt).
+       the corner's latch time constant (55 ps at tt, 35 ps at ff_1v32,
+       runs/noise_sources.md), where a one-pole node keeps 91% of the noise
+       (runs/noise_step.txt). One
+       noisy decision on the extracted netlist at tt takes 2.85 s with
+       trnoise and 1.55 s with trrandom from 3 ns before the decision edge,
+       against 0.95 s without noise (runs/noise_timing.txt).
      - runs/noise_timing.txt; the CI time on 2 cores with the noise bench is
        still to be recorded
      - step chosen and timed; the bench and its CI time are later work

@@ -45,6 +45,14 @@ def read_toml(path, what):
         raise OdelaError(f"{path}: {error.strerror}")
 
 
+def read_text(path, what):
+    path = Path(path)
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise OdelaError(f"cannot read {what} {path}: {error.strerror}")
+
+
 KIT_NAME = "sky130A"
 CORNERS  = ("tt", "ss", "ff", "sf", "fs")
 

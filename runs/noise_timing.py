@@ -14,7 +14,7 @@ import time
 from pathlib import Path
 
 from odela import spice
-from odela.measure import noise
+from odela.measure import noise, offset
 
 NETLIST = Path(sys.argv[1] if len(sys.argv) > 1 else "build/extracted/fia_comparator.spice")
 OUT     = Path("build/runs/noise_timing")
@@ -29,37 +29,41 @@ delay = step / 2
 drivers = {"INP": ("VP", "{vcm+dvin/2}"), "INN": ("VN", "{vcm-dvin/2}")}
 
 
-def deck(lines, label):
-    return "\n".join([
-        f"* fia_comparator one noisy decision, {label}",
-        spice.header(corner).rstrip("\n"),
-        f".include {NETLIST.resolve()}",
-        ".param vdd = 1.2", ".param vcm = 0.6", ".param dvin = 0.2m",
-        "VDD  VDD  0 {vdd}", "VSS  VSS  0 0",
-        f"VCLK CLK  0 pulse(0 {{vdd}} {1e-9 + delay:.6g} 50p 50p 9.95n 20n)",
-        *lines,
-        "xdut INP INN CLK OUTP OUTN VDD VSS fia_comparator",
-        "CLP  OUTP 0 10f", "CLN  OUTN 0 10f",
-        ".option klu",
+bench = offset.Bench.load()
+clock = offset.CLOCK_LINE.replace(" 1n ", f" {1e-9 + delay:.6g} ")
+
+
+def deck(sources_text, label):
+    """The offset bench's circuit with its clock delayed by half a step and,
+    for a noisy deck, its input sources carrying the gate noise."""
+    circuit = bench.circuit.replace(offset.CLOCK_LINE, clock)
+    if sources_text:
+        circuit = offset.SOURCE_LINE.sub("", circuit) + "\n".join(sources_text) + "\n"
+    control = "\n".join([
         ".control", "set num_threads=1", "save xdut.lp xdut.ln",
         f"tran 50p {29.1e-9 + delay:.6g}",
         "let points = length(time)", "print points",
         f"meas tran lp_read find v(xdut.lp) at={29e-9 + delay:.6g}",
         f"meas tran ln_read find v(xdut.ln) at={29e-9 + delay:.6g}",
-        ".endc", ".end", ""])
+        ".endc", ""])
+    return (f"* fia_comparator one noisy decision, {label}\n"
+            + spice.header(corner) + f".include {NETLIST.resolve()}\n"
+            + circuit + control
+            + offset.parameter_lines(corner, {"dvin": "0.2m"}) + ".end\n")
 
 
-plain = ["VP   INP  0 {vcm+dvin/2}", "VN   INN  0 {vcm-dvin/2}"]
+held = point.form_step("trrandom")
 variants = [
-    ("noiseless", deck(plain, "noiseless")),
+    ("noiseless", deck(None, "noiseless")),
     ("trnoise, both periods", deck(noise.source_lines(sources, "trnoise", step,
                                                       drivers=drivers), "trnoise")),
     ("trrandom, from 3 ns before the second edge",
-     deck(noise.source_lines(sources, "trrandom", step, 18e-9, drivers), "trrandom")),
+     deck(noise.source_lines(sources, "trrandom", held, 18e-9, drivers), "trrandom")),
 ]
 
 print(f"python3 runs/noise_timing.py {NETLIST}, tt, i-Vcm 0.6 V, dVin 0.2 mV, "
-      f"{len(sources)} sources at a {step * 1e12:.0f} ps step, tran max step 50 ps, "
+      f"{len(sources)} sources, trnoise at {step * 1e12:.0f} ps and trrandom at "
+      f"{held * 1e12:.0f} ps, tran max step 50 ps, "
       f"taskset -c {CORE}, {REPEATS} runs each, ngspice {spice.version(spice.ngspice())}")
 print(f"{'deck':45s} {'median':>8s} {'runs':>22s} {'points':>7s}")
 for label, text in variants:

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from conftest import NETLIST, fake_ngspice
-from odela import spice
+from odela import model, spice
 from odela.kit import OdelaError
 from odela.measure import noise
 
@@ -82,9 +82,9 @@ def test_fia_drain_noise_is_shot_noise(sized):
 
 def test_reset_switch_noise_is_channel_thermal_noise(sized):
     source = sized.sources[2]
-    kelvin = sized.corner.temp + noise.KELVIN
+    kelvin = sized.corner.temp + model.KELVIN
     assert source.density == pytest.approx(
-        4 * noise.K_B * kelvin * source.figures["MXP.gds"], rel=0.3)
+        4 * model.K_B * kelvin * source.figures["MXP.gds"], rel=0.3)
 
 
 def test_inner_nets_exist(sized):

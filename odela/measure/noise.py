@@ -10,13 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from odela import spice
+from odela import kit, model, spice
 from odela.kit import OdelaError
+from odela.lut import read_raw
+from odela.measure import offset
 
 # ---------------------------------------------------------------- constants
-
-K_B    = 1.380649e-23                                       # J/K
-KELVIN = 273.15
 
 # The sample step is at most a fifth of the latch time constant of the
 # corner, so that a one-pole node of that time constant keeps 91% of the
@@ -34,10 +33,6 @@ BIAS_DVIN     = 1e-3                                        # V
 # flicker share is reported at the lower frequency.
 SIZING_FREQUENCY  = 1e9                                     # Hz
 FLICKER_FREQUENCY = 1e8                                     # Hz
-
-# Shape of the conduction factor of a channel source, from the slope factor of
-# the hand model
-SLOPE = 1.3
 
 CELL       = "fia_comparator"
 SCHEMATIC  = Path("build") / "fia" / f"{CELL}.spice"
@@ -173,17 +168,18 @@ class Bias:
     @property
     def step(self):
         """Sample step of the trnoise sources at this corner."""
-        return odd_step(self.tau / STEP_FRACTION, math.floor)
+        return odd_step(self.tau / STEP_FRACTION)
 
     def form_step(self, form):
         return form_step(self.step, form)
 
 
-def odd_step(target, rounding=round):
-    grid = rounding(target / STEP_GRID + 1e-9)
-    if grid % 2 == 0:
-        grid = grid - 1 if rounding is math.floor or target / STEP_GRID < grid else grid + 1
-    return max(1, grid) * STEP_GRID
+def odd_step(target, nearest=False):
+    """An odd multiple of the grid: the largest at or below the target, or
+    the nearest one."""
+    units = target / STEP_GRID
+    half = round((units - 1) / 2) if nearest else math.floor((units - 1) / 2 + 1e-9)
+    return max(1, 2 * half + 1) * STEP_GRID
 
 
 def form_step(step, form):
@@ -193,7 +189,7 @@ def form_step(step, form):
     if form == "trnoise":
         return step
     if form == "trrandom":
-        return odd_step(math.sqrt(2) * step)
+        return odd_step(math.sqrt(2) * step, nearest=True)
     raise OdelaError(f"unknown source form {form!r}, use trnoise or trrandom")
 
 
@@ -201,34 +197,24 @@ BIAS_NODES = ("clk", "xdut.latb", "xdut.stop", "xdut.sbot", "xdut.xp", "xdut.xn"
               "xdut.lp", "xdut.ln")
 
 
-def bias_deck(corner, netlist, vcm=0.6, header=None):
-    """A noiseless decision of two clock periods, as in the offset bench."""
-    header = header if header is not None else spice.header(corner)
+def bias_deck(corner, netlist, vcm=0.6, header=None, bench=None):
+    """A noiseless decision of the offset bench, its waveforms written out."""
+    bench   = bench or offset.Bench.load()
+    header  = header if header is not None else spice.header(corner)
     vectors = " ".join(f"v({node})" for node in BIAS_NODES)
-    return "\n".join([
-        "* fia_comparator noise bias",
-        header.rstrip("\n"),
-        f".include {Path(netlist).resolve()}",
-        f".param vdd = {corner.vdd:g}",
-        f".param vcm = {vcm:g}",
-        "VDD  VDD   0 {vdd}",
-        "VSS  VSS   0 0",
-        "VCLK CLK   0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)",
-        f"VP   INP   0 {{vcm+{BIAS_DVIN:g}/2}}",
-        f"VN   INN   0 {{vcm-{BIAS_DVIN:g}/2}}",
-        f"{INSTANCE} INP INN CLK OUTP OUTN VDD VSS {CELL}",
-        "CLP  OUTP  0 10f",
-        "CLN  OUTN  0 10f",
-        ".option klu",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        f"save {vectors}",
-        "tran 10p 26n 19n 10p",
-        f"wrdata bias.txt {vectors}",
-        "echo odela bias written",
-        ".endc",
-        ".end", ""])
+    control = "\n".join([".control",
+                         "set num_threads=1",
+                         "set wr_singlescale",
+                         f"save {vectors}",
+                         "tran 10p 26n 19n 10p",
+                         f"wrdata bias.txt {vectors}",
+                         "echo odela bias written",
+                         ".endc", ""])
+    values  = {"vcm": f"{vcm:g}", "dvin": f"{BIAS_DVIN:g}"}
+    return ("* fia_comparator noise bias\n" + header
+            + f".include {Path(netlist).resolve()}\n"
+            + bench.circuit + control
+            + offset.parameter_lines(corner, values) + ".end\n")
 
 
 def _crossing(time, values, level, rising, after):
@@ -307,7 +293,7 @@ def latch_deck(corner, devices, bias, header=None):
 
 
 def read_latch(result):
-    printed = read_sections("odela latch op\n" + result.output).get(("latch", "op"), {})
+    printed = printed_values(result.output)
     levels = {}
     for node in LATCH_NODES:
         key = f"v({node})"
@@ -428,6 +414,22 @@ def sizing_deck(corner, devices, all_cases, header=None):
     return "\n".join(lines)
 
 
+def _printed(text):
+    match = PRINTED.match(text)
+    if match is None:
+        return None
+    try:
+        return match.group(1).lower(), float(match.group(2))
+    except ValueError:
+        raise OdelaError(f"unreadable value in {text!r}")
+
+
+def printed_values(output):
+    """Every 'name = value' line that ngspice printed."""
+    found = (_printed(line.strip()) for line in output.splitlines())
+    return dict(pair for pair in found if pair)
+
+
 def read_sections(output):
     """Printed values after each 'odela NAME PART' marker."""
     sections, current = {}, None
@@ -437,13 +439,9 @@ def read_sections(output):
         if marker:
             current = sections.setdefault(marker.groups(), {})
             continue
-        match = PRINTED.match(text)
-        if match and current is not None:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise OdelaError(f"unreadable value in {text!r}")
-            current[match.group(1).lower()] = value
+        pair = _printed(text)
+        if pair and current is not None:
+            current[pair[0]] = pair[1]
     return sections
 
 
@@ -568,8 +566,7 @@ def conduction(source, net=_bench_net):
     """Factor of a channel source's amplitude: the square root of an EKV-like
     gm shape over its value at the static case, so that a source is silent
     while its device is off and exactly sized where it was sized."""
-    u_t   = K_B * (source.temp + KELVIN) / 1.602176634e-19
-    scale = 2 * SLOPE * u_t
+    scale = 2 * model.DEFAULT_CONDITIONS["n"] * model.thermal_voltage(source.temp)
     gate, channel = net(source.gate), net(source.channel)
     drive = f"(v({channel})-v({gate}))" if source.pfet else f"(v({gate})-v({channel}))"
     x  = f"(({drive}-{source.vth:.6g})/{scale:.6g})"
@@ -776,19 +773,18 @@ def read_spectrum(path):
 def check(corner, devices, all_cases, sources, loads, form, folder,
           power=1.0, step=SAMPLE_STEP, length=CHECK_LENGTH, header=None, program=None):
     """Transient variance of each case against its .noise density."""
-    folder = Path(folder)
-    deck, outputs = check_deck(corner, devices, all_cases, sources, loads, form, power,
-                               form_step(step, form), length, header)
-    result = spice.run(deck, folder, program)
+    folder  = Path(folder)
     nyquist = 1 / (2 * step)
-    step = form_step(step, form)
+    sample  = form_step(step, form)
+    deck, outputs = check_deck(corner, devices, all_cases, sources, loads, form, power,
+                               sample, length, header)
+    result = spice.run(deck, folder, program)
     if "odela check written" not in result.output:
         raise OdelaError(f"the check run wrote no transient, see {result.log}")
 
-    from odela.lut import read_raw
     names, data = read_raw(folder / "check.raw")
     names = [name.lower() for name in names]
-    spacing = step / FINE
+    spacing = sample / FINE
     checks = []
     for case, out in zip(all_cases, outputs):
         key = f"v({out})"

@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from odela import spice
+from odela import kit, spice
 from odela.kit import OdelaError
 
 BENCH = spice.ROOT / "benches" / "offset.sp"
@@ -50,10 +50,7 @@ class Bench:
     @classmethod
     def load(cls, path=BENCH):
         path = Path(path)
-        try:
-            text = path.read_text()
-        except OSError as error:
-            raise OdelaError(f"cannot read the offset bench {path}: {error.strerror}")
+        text = kit.read_text(path, "the offset bench")
         title, _, body = text.partition("\n")
         start = body.find("\n.control")
         stop  = body.find("\n.endc")
@@ -88,7 +85,7 @@ class Bench:
         return self.read - FIRST_EDGE - PERIOD
 
 
-def _tail(corner, params):
+def parameter_lines(corner, params):
     lines = [f".param vdd={corner.vdd:g}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     return "\n".join(lines) + "\n"
@@ -100,7 +97,7 @@ def search_deck(bench, corner, netlist, seed=None, params=None):
             + spice.header(corner, seed or 1, mismatch=seed is not None)
             + f".include {Path(netlist).resolve()}\n"
             + bench.circuit + bench.control + "\n"
-            + _tail(corner, params or {}) + ".end\n")
+            + parameter_lines(corner, params or {}) + ".end\n")
 
 
 # ---------------------------------------------------------------- ramp
@@ -164,7 +161,7 @@ def ramp_deck(bench, corner, netlist, centres, seed=None, params=None,
             + f".include {Path(netlist).resolve()}\n"
             + ".param center = 0\n"
             + circuit + "\n".join(lines) + "\n"
-            + _tail(corner, params or {}) + ".end\n")
+            + parameter_lines(corner, params or {}) + ".end\n")
 
 
 def read_ramp(output, tags, count):

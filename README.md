@@ -73,9 +73,9 @@ ngspice devices are silent in a transient, so the noise benches add one white so
 
 Each corner first runs one noiseless decision at i-Vcm 0.6 V and dVin 1 mV on the netlist under test. The FIA cases take stop, sbot, XP and XN halfway between the CLK edge and the latch enable edge, and the latch cases the balanced operating point of the latch with its head on and its inputs at the integration common mode of the enable edge. Every device is copied from the schematic netlist and held at those levels, and its thermal density comes from .noise. A channel source is a behavioural current scaled by the square root of its device's gm shape over the static value, so it is silent while its device is off.
 
-Each source has a trnoise form, for the full bench, and a trrandom form of the same density, for signoff, because trrandom repeats under the seed (it also restarts at `reset`, runs/noise_repeat.txt). The trnoise step is the largest odd multiple of 5 ps at or below a fifth of the corner's latch time constant (55 ps at tt), and the trrandom step is 1.41 times that, so that both forms fall alike with frequency (runs/noise_step.txt). A bench using them delays its clock by half the trnoise step, so that no noise sample falls on a clock edge.
+Each source has a trnoise form, for the full bench, and a trrandom form of the same density, for signoff, because trrandom repeats under the seed (it also restarts at `reset`, runs/noise_repeat.txt). The trnoise step is the largest odd multiple of 5 ps at or below a fifth of the corner's latch time constant (55 ps at tt, runs/noise_sources.md), and the trrandom step is 1.41 times that, so that both forms fall alike with frequency (runs/noise_step.txt). A bench using them delays its clock by half the trnoise step, so that no noise sample falls on a clock edge.
 
-tests/test_noise_sources.py runs every static case at tt on the schematic in .noise and in a transient with its sized source, and requires the two variances to agree within 15%, every case to fail at half power, and the two forms to agree within four combined standard errors. runs/noise_sources.md gives the sizes and the same checks at the seven corners, where every case is within 15% (0.861 to 1.050).
+tests/test_noise_sources.py runs every static case at tt on the schematic in .noise and in a transient with its sized source, and requires the two variances to agree within 15%, every case to fail at half power, and the two forms to agree within four combined standard errors. runs/noise_sources.md gives the sizes and the same checks at the seven corners, where every case is within 15% (0.897 to 1.050).
 
 ## 7 Guard-ring check
 

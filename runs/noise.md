@@ -26,7 +26,7 @@ Each device is copied from the schematic netlist, so the cases follow the sizing
 
 The check runs every case once in .noise and once in a transient with its sized source, with the device silent. Each case's output net is held by a noiseless load (a controlled source as conductance, a capacitor and a dc current that keeps the bias) whose time constant stands for the path's bandwidth. This is half the integration window for the gate cases, the measured latch time constant for the latch cases, and the switch's own resistance on 100 fF for the reset cases. The variance of 1 us of transient is compared with the integral of the .noise density from 1 MHz to half the sample rate, within the 15% of the requirement. The upper limit is needed because the kit's short-circuit drain noise rises above 10 GHz. MI1 at the balanced latch has 8.3 times its 1 GHz density at 100 GHz, and its case integrated to 1 THz gave 1.28 times its integral to 10 GHz, all of it in a band to which no decision responds (trial runs on the schematic at tt, not kept). Its standard error comes from the spread of the variances of twenty equal parts.
 
-At the seven corners every case of both forms is within 15%, between 0.861 and 1.050 of the .noise figure, and the two forms of each case agree within 2.7 combined standard errors (runs/noise_sources.md). tests/test_noise_sources.py holds the same check at tt on the schematic netlist, each case of each form as its own test, with the trnoise transient 2 us long because trnoise does not repeat. The same tests require every case to fail with the sources at half power, the forms to agree within four combined standard errors, the FIA drain density to be within 15% of 2q(Ip + In) and the reset switch density within 30% of 4kT gds. The switch gives 0.79 of 4kT gds in the kit's model (runs/noise_model.md).
+At the seven corners every case of both forms is within 15%, between 0.897 and 1.050 of the .noise figure, and the two forms of each case agree within 2.3 combined standard errors (runs/noise_sources.md). tests/test_noise_sources.py holds the same check at tt on the schematic netlist, each case of each form as its own test, with the trnoise transient 2 us long because trnoise does not repeat. The same tests require every case to fail with the sources at half power, the forms to agree within four combined standard errors, the FIA drain density to be within 15% of 2q(Ip + In) and the reset switch density within 30% of 4kT gds. The switch gives 0.79 of 4kT gds in the kit's model (runs/noise_model.md).
 
 ## 4 Sample step
 
@@ -36,7 +36,7 @@ The step of a corner is therefore the largest odd multiple of 5 ps at or below a
 
 ## 5 Cost
 
-runs/noise_timing.txt times one decision of the offset bench (two clock periods, read 8 ns after the second edge) on the extracted netlist at tt with the eleven sources, pinned to one core. The noiseless decision takes 1.25 s (median of three runs). With trnoise over both periods it takes 4.28 s, and with trrandom from 3 ns before the second edge 2.50 s, so the noise costs about 0.1 s for each nanosecond during which it runs, with 3.8 times the time points of the noiseless decision for trnoise and 2.1 times for trrandom.
+runs/noise_timing.txt times one decision of the offset bench (two clock periods, read 8 ns after the second edge) on the extracted netlist at tt with the eleven sources, pinned to one core. The noiseless decision takes 0.95 s (median of three runs). With trnoise over both periods at 55 ps it takes 2.85 s, and with trrandom at 75 ps from 3 ns before the second edge 1.55 s, so the noise costs about 0.06 s for each nanosecond during which it runs, with 3.8 times the time points of the noiseless decision for trnoise and 1.7 times for trrandom.
 
 ## 6 Repeatability
 
