@@ -87,8 +87,9 @@ for none), what covers it and its state.
        sources (runs/noise.md).
      - tests/test_noise_sources.py (every case within 15% of .noise at tt,
        every case failing at half power); runs/noise_sources.md (the seven
-       corners); spec row noise when its bench is built
-     - sources built and checked; the noise row has no bench yet
+       corners); spec row noise (130.8 to 213.9 uV at the seven corners,
+       runs/noise_bench.txt)
+     - met at every corner
    * - R6
      - high
      - trnoise does not repeat, so a noise figure near the limit flips
@@ -99,9 +100,10 @@ for none), what covers it and its state.
        reset (runs/noise_repeat.txt).
      - tests/test_noise_sources.py (the forms agree within four combined
        standard errors in every case at tt); runs/noise_sources.md (within
-       2.3 at the seven corners)
-     - sources built and checked; the repeatability of the noise row needs
-       its bench
+       2.3 at the seven corners); the short bench gives the same figures in
+       signoff and in runs/noise_bench.txt, and its trrandom figure at tt
+       lies 2.1 combined errors from the trnoise full form (runs/noise_bench.md)
+     - met
    * - R7
      - high
      - A breakpoint at every trnoise step multiplies the time points by 40.
@@ -112,17 +114,19 @@ for none), what covers it and its state.
        noisy decision on the extracted netlist at tt takes 2.85 s with
        trnoise and 1.55 s with trrandom from 3 ns before the decision edge,
        against 0.95 s without noise (runs/noise_timing.txt).
-     - runs/noise_timing.txt; the CI time on 2 cores with the noise bench is
-       still to be recorded
-     - step chosen and timed; the bench and its CI time are later work
+     - runs/noise_timing.txt; runs/noise_bench.txt (the short bench takes
+       at most 84 s a corner on one core); the CI time on 2 cores is in
+       runs/noise_bench.md
+     - met
    * - R8
      - medium
      - The half-width fault moves the noise by only about 12%, so it survives
        a design with margin.
      - The prediction goes into the fault entry. A surviving fault stays as a
        listed miss.
-     - fault half_width
-     - not built
+     - fault half_width (at most 297.6 uV at the seven corners against the
+       450 uV limit, runs/noise_faults.md)
+     - survives, listed in signoff/pending
    * - R9
      - medium
      - A fixed ±15 mV ramp clips samples near the offset limit.

@@ -232,7 +232,7 @@ def parser():
     bench = commands.add_parser("measure", help="run the full benches")
     bench.add_argument("build_dir", metavar="BUILD_DIR")
     bench.add_argument("--benches", type=_name_list("benches"), default=["offset"],
-                       help="benches to run (default offset)")
+                       help="benches to run: offset, noise (default offset)")
     bench.add_argument("--corners", type=_name_list("corners"), default=["tt"],
                        help="corners of the specification (default tt)")
     bench.add_argument("--vdd", type=_number_list("vdd"), default=None,

@@ -131,6 +131,17 @@ def test_sizes_come_from_the_sizing(tmp_path, write_sizing):
     assert "sky130_fd_pr__cap_mim_m3_1 w 9.0 l 9.0" in script
 
 
+def test_small_reservoir_is_reached_by_a_jog(tmp_path, write_sizing):
+    # Cres at a quarter of its area is the planted noise fault, and its
+    # contact strip no longer spans the rbot track.
+    def change(sizing):
+        sizing["capacitor"]["CRES"] = {"w": 5.0, "l": 5.0}
+    folder = tmp_path / "fia"
+    result = layout(folder, "--sizing", write_sizing(change))
+    assert result.returncode == 0, result.stderr
+    assert "sky130_fd_pr__cap_mim_m3_1 w 5.0 l 5.0" in (folder / "fia_comparator.tcl").read_text()
+
+
 # ---------------------------------------------------------------- symmetry
 
 @pytest.fixture(scope="module")

@@ -233,6 +233,8 @@ def test_ramp_agrees_with_the_search_on_a_stand_in(tmp_path):
     ["measure", "build/fia", "--netlist", "schematic", "--param", "cloadm=1a"],
     ["measure", "build/fia", "--netlist", "schematic", "--param", "vdd=1.0"],
     ["measure", "build/fia", "--kit", "nokit"],
+    ["measure", "build/fia", "--benches", "noise", "--netlist", "schematic",
+     "--param", "cloadn=1a"],
 ])
 def test_bad_measure_input_gives_one_line(odela, arguments):
     assert one_line_error(odela(*arguments))
@@ -328,3 +330,27 @@ def test_report_gives_the_sigma_at_each_level():
     text = measure.offset_report([corner], {"tt": samples}, "x", "45", [1, 2], {})
     assert "| 0.90 V | 6.364 |" in text
     assert "| 0.30 to 0.90 V | 4.000 ± 4.000 |" in text
+
+
+# ---------------------------------------------------------------- noise report
+
+def noise_results():
+    from types import SimpleNamespace
+    from odela.measure import decisions, probit
+    steps = [probit.Step(-3e-4, 10, 1), probit.Step(0.0, 10, 5), probit.Step(3e-4, 10, 9)]
+    outcome = decisions.Outcome(-4e-5, float("nan"), probit.fit(steps), steps, 3)
+    return {"tt": (outcome, SimpleNamespace(step=55e-12), SimpleNamespace(read_after=3.1e-9))}
+
+
+def test_noise_report_gives_each_corner_or_its_failure(tmp_path):
+    corners = spice.load_corners()
+    report = measure.noise_report([corners["tt"], corners["ss"]], noise_results(),
+                                  "extracted (x)", "45")
+    fit = noise_results()["tt"][0].fit
+    assert f"| tt | {fit.sigma * 1e6:.1f} | {fit.sigma_error * 1e6:.1f} |" in report
+    assert "| ss | failed |" in report
+    table = measure.noise_table([corners["tt"]], noise_results(), "x")
+    assert table.splitlines()[1:] == ["tt,x,-0.3000,10,1", "tt,x,0.0000,10,5",
+                                      "tt,x,0.3000,10,9"]
+    assert measure.noise_plot(tmp_path / "noise.png", [corners["tt"]], noise_results(),
+                              "x").is_file()

@@ -1064,9 +1064,16 @@ class Layout:
                 self.box("metal4", stack_x - 33, track + 33, stack_x + 33, middle - WIRE4_HALF)
                 self.box("metal4", stack_x - 33, middle - WIRE4_HALF, x + shape.plate[0] + 20, middle + WIRE4_HALF)
             else:
-                if not y + shape.strip[1] + WIRE4_HALF <= track <= y + shape.strip[3] - WIRE4_HALF:
-                    raise LayoutError(f"the {net} track misses the contact strip of {CAP_CENTRE}")
-                self.box("metal4", x + shape.strip[0] - 16, track - WIRE4_HALF, stack_x + 33, track + WIRE4_HALF)
+                # A plate too short for the track is reached by a jog up or
+                # down the stack, as the top plate is.
+                low, high = y + shape.strip[1] + WIRE4_HALF, y + shape.strip[3] - WIRE4_HALF
+                if low > high:
+                    raise LayoutError(f"the contact strip of {CAP_CENTRE} is too short for a wire")
+                level = min(max(track, low), high)
+                if level != track:
+                    self.box("metal4", stack_x - 33, min(track, level) - WIRE4_HALF,
+                             stack_x + 33, max(track, level) + WIRE4_HALF)
+                self.box("metal4", x + shape.strip[0] - 16, level - WIRE4_HALF, stack_x + 33, level + WIRE4_HALF)
 
     def place_labels(self, ranges):
         for port in self.circuit.ports:

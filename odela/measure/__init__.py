@@ -12,9 +12,9 @@ from pathlib import Path
 from odela import netlist as schematic
 from odela import spice
 from odela.kit import OdelaError
-from odela.measure import offset
+from odela.measure import decisions, offset
 
-BENCHES   = ("offset",)
+BENCHES   = ("offset", "noise")
 EXTRACTED = Path("build") / "extracted" / f"{schematic.CELL}.spice"
 PARAMETER = re.compile(r"^([A-Za-z_]\w*)=([-+]?[0-9.]+(?:[eE][-+]?\d+)?[a-zA-Z]*)$")
 
@@ -253,6 +253,116 @@ def measure_offset(corners, samples, seed, jobs, netlist, label, params, out,
     return written
 
 
+# ---------------------------------------------------------------- noise
+
+def noise_report(corners, results, label, version):
+    lines = ["# Noise of fia_comparator", "",
+             f"Netlist: {label}. ngspice {version}. Nominal devices, i-Vcm "
+             f"{decisions.VCM:g} V.",
+             "Full form: trnoise sources sized for each corner, "
+             f"{decisions.FULL_STEP * 1e3:g} mV steps over "
+             f"±{decisions.FULL_SPAN * 1e3:g} mV about the noiseless trip point, "
+             "each step one transient of consecutive clock periods after a first "
+             "period that is not counted.", "",
+             "The table below gives the fitted sigma of the Gaussian CDF with its "
+             "standard error, the fitted centre and the noiseless trip point, in uV.", "",
+             "| Corner | Sigma | Error | Centre | Trip point | Steps | Decisions | "
+             "Unresolved | Source step | Read after edge |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        if corner.name not in results:
+            lines.append(f"| {corner.name} | failed | | | | | | | | |")
+            continue
+        outcome, point, timing = results[corner.name]
+        fit = outcome.fit
+        lines.append(f"| {corner.name} | {fit.sigma * 1e6:.1f} | {fit.sigma_error * 1e6:.1f} | "
+                     f"{fit.mu * 1e6:.1f} | {outcome.trip * 1e6:.1f} | {fit.steps} | "
+                     f"{fit.decisions} | {outcome.unresolved} | "
+                     f"{point.step * 1e12:.0f} ps | {timing.read_after * 1e9:.2f} ns |")
+    lines += ["", "Unresolved decisions had |lp - ln| under half the supply when read; "
+              "their sign is still the decision."]
+    return "\n".join(lines) + "\n"
+
+
+def noise_table(corners, results, label):
+    buffer = io.StringIO()
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(["corner", "netlist", "dvin_mv", "decisions", "ones"])
+    for corner in corners:
+        if corner.name not in results:
+            continue
+        for step in results[corner.name][0].steps:
+            writer.writerow([corner.name, label, f"{step.level * 1e3:.4f}", step.trials,
+                             step.ones])
+    return buffer.getvalue()
+
+
+def noise_plot(path, corners, results, label):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    shown = [corner for corner in corners if corner.name in results]
+    if not shown:
+        return None
+    figure, axis = pyplot.subplots(figsize=(6.0, 4.0))
+    for index, corner in enumerate(shown):
+        outcome = results[corner.name][0]
+        colour = f"C{index}"
+        levels = [step.level for step in outcome.steps]
+        axis.plot([level * 1e3 for level in levels],
+                  [step.ones / step.trials for step in outcome.steps], "o", ms=3,
+                  color=colour, label=f"{corner.name}, sigma "
+                                      f"{outcome.fit.sigma * 1e6:.0f} uV")
+        dense = [levels[0] + (levels[-1] - levels[0]) * k / 400 for k in range(401)]
+        axis.plot([level * 1e3 for level in dense],
+                  [outcome.fit.probability(level) for level in dense], "-", lw=1,
+                  color=colour)
+    # Far from the trip point every step is 0 or 1, so the plot shows six
+    # fitted sigmas about each centre.
+    low  = min(results[c.name][0].fit.mu - 6 * results[c.name][0].fit.sigma for c in shown)
+    high = max(results[c.name][0].fit.mu + 6 * results[c.name][0].fit.sigma for c in shown)
+    axis.set_xlim(low * 1e3, high * 1e3)
+    axis.set_xlabel("dVin (mV)")
+    axis.set_ylabel("P(1)")
+    axis.set_title(f"fia_comparator noise, {label}", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+    return path
+
+
+def measure_noise(corners, jobs, netlist, label, schematic_netlist, out, program):
+    version = spice.version(program)
+    results, failures = {}, []
+    for corner in corners:
+        try:
+            results[corner.name] = decisions.full(
+                corner, netlist, out / "runs" / "noise" / corner.name,
+                schematic=schematic_netlist, program=program, jobs=jobs,
+                progress=lambda line: print(line, flush=True))
+        except OdelaError as error:
+            failures.append(f"{corner.name}: {error}")
+            print(f"noise {corner.name}: failed, {error}", flush=True)
+            continue
+        fit = results[corner.name][0].fit
+        print(f"noise {corner.name}: sigma {fit.sigma * 1e6:.1f} uV "
+              f"+- {fit.sigma_error * 1e6:.1f} uV", flush=True)
+
+    written = [schematic.write_atomic(out / "noise.csv", noise_table(corners, results, label)),
+               schematic.write_atomic(out / "noise.md",
+                                      noise_report(corners, results, label, version))]
+    plot = noise_plot(out / "noise.png", corners, results, label)
+    if plot:
+        written.append(plot)
+    if failures:
+        raise OdelaError(f"{len(failures)} of {len(corners)} noise runs failed, "
+                         f"the first {failures[0]}")
+    return written
+
+
 # ---------------------------------------------------------------- command
 
 def measure(build_dir, benches, corners, samples, seed, jobs, netlist="extracted",
@@ -269,8 +379,14 @@ def measure(build_dir, benches, corners, samples, seed, jobs, netlist="extracted
     program = spice.ngspice()
     out = Path(out) if out is not None else Path(build_dir) / "measure"
 
+    if params and "noise" in benches:
+        raise OdelaError("--param sets the offset bench only; run the noise bench without it")
+
     written = []
     if "offset" in benches:
         written += measure_offset(corners, samples, seed, jobs, path, label,
                                   params or {}, out, program)
+    if "noise" in benches:
+        written += measure_noise(corners, jobs, path, label,
+                                 Path(build_dir) / f"{schematic.CELL}.spice", out, program)
     return written

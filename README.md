@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-ODELA sizes, lays out and characterises a low-noise dynamic comparator in SKY130 low-threshold devices at a 1.2 V supply. The comparator is a floating inverter amplifier (FIA) preamp, fed from a switched reservoir capacitor, driving a clocked latch. The sizing is committed as design/fia_comparator.toml, and the schematic netlist and the Magic layout are both generated from it into build/fia. `odela lut` sweeps the kit's transistors into gm/ID, ft and noise tables (doc/lut.rst). A hand model of gain, noise, offset, energy, delay and area reads those tables, gives the sizer its starting point and is checked against simulation. `odela measure` characterises the extracted netlist over corners and mismatch, so far with the offset bench.
+ODELA sizes, lays out and characterises a low-noise dynamic comparator in SKY130 low-threshold devices at a 1.2 V supply. The comparator is a floating inverter amplifier (FIA) preamp, fed from a switched reservoir capacitor, driving a clocked latch. The sizing is committed as design/fia_comparator.toml, and the schematic netlist and the Magic layout are both generated from it into build/fia. `odela lut` sweeps the kit's transistors into gm/ID, ft and noise tables (doc/lut.rst). A hand model of gain, noise, offset, energy, delay and area reads those tables, gives the sizer its starting point and is checked against simulation. `odela measure` characterises the extracted netlist over corners and mismatch with the offset and noise benches.
 
 ## 2 Set-up
 
@@ -38,7 +38,7 @@ The commands that exist so far are listed below. Every command takes `--jobs` (d
 | `odela layout BUILD_DIR [--sizing FILE] [--force]` | BUILD_DIR/fia_comparator.gds, .mag, .lef |
 | `odela lut DEVICE... [--vdd 1.2] [--l 0.35,0.5,1.0] [--w ...] [--vsb ...] [--step 0.025] [--corners tt,ss,ff,sf,fs] [--out build/lut]` | OUT/DEVICE/CORNER.npz, one table for each device and corner |
 | `odela model [--sizing FILE] [--corner tt] [--vdd 1.2] [--vcm 0.6] [--lut build/lut]` | the hand model's figures, on stdout |
-| `odela measure BUILD_DIR [--benches offset] [--corners tt] [--vdd V,...] [--mc 30] [--netlist extracted] [--param NAME=VALUE] [--out DIR]` | OUT/offset.csv, offset.md and offset.png (default BUILD_DIR/measure) |
+| `odela measure BUILD_DIR [--benches offset,noise] [--corners tt] [--vdd V,...] [--mc 30] [--netlist extracted] [--param NAME=VALUE] [--out DIR]` | OUT/offset.csv, offset.md and offset.png, and OUT/noise.csv, noise.md and noise.png (default BUILD_DIR/measure) |
 
 `make lut` runs `odela lut` for nfet_01v8_lvt, pfet_01v8_lvt and nfet_01v8 (the device of MRN) at lengths 0.35, 0.5 and 1.0 um, which `odela model` needs. The table format and its checks are given in doc/lut.rst. `odela layout` refuses a sizing other than design/fia_comparator.toml unless `--force` is given. The committed netlist design/fia_comparator.spice must equal the built one and is regenerated with `make design/fia_comparator.spice`.
 
@@ -77,7 +77,27 @@ Each source has a trnoise form, for the full bench, and a trrandom form of the s
 
 tests/test_noise_sources.py runs every static case at tt on the schematic in .noise and in a transient with its sized source, and requires the two variances to agree within 15%, every case to fail at half power, and the two forms to agree within four combined standard errors. runs/noise_sources.md gives the sizes and the same checks at the seven corners, where every case is within 15% (0.897 to 1.050).
 
-## 7 Guard-ring check
+## 7 Noise bench
+
+The noise figure is the sigma of a Gaussian CDF fitted to the probability of a 1 at steps of dVin about the trip point, at i-Vcm 0.6 V and with nominal devices. odela/measure/decisions.py takes the decisions and odela/measure/probit.py fits them by maximum likelihood with scipy, with the standard errors of the inverse Fisher information. A fit fails when every decision is alike, when the decisions switch cleanly between two steps (sigma below the step), when P(1) falls as dVin rises, or when a decision record is garbled or missing.
+
+Each decision is a transient of two clock periods of the offset bench, with the clock delayed by half the trnoise step. The first period only warms the circuit up, and the sources start 1.5 ns before the second rising edge, more than three time constants of a reset switch on its node. The decision is the sign of lp − ln eight latch time constants after the latch enable edge, and never later than 8 ns after the edge. In runs/noise_read_tt.txt, runs/noise_read_ss_1v08.txt and runs/noise_read_ff_1v32.txt no sign read after seven time constants differed from the sign at 8 ns in 180 decisions, and one read after five did. The largest step is 200 ps outside the noise, where the first period leaves the same state as at 50 ps, and the sample step of the sources bounds every step inside it.
+
+signoff runs the short form as `[[bench]] noise`, the command benches/noise.py, once for each corner on the extracted netlist. It sizes the trrandom sources for the corner (section 6), finds the noiseless trip point by bisection inside ±10 mV to 10 uV, and takes 24 decisions at the trip point plus −1.5, −0.75, −0.25, 0.25, 0.75 and 1.5 times 300 uV. The sigma fitted to those places 72 more at ±1.0, ±1.6 and ±2.2 times it, about where a decision carries most information on sigma, and the figure is the fit of all 96. No `reset` is given between the transients, because reset starts the trrandom sequence again. The bench prints the figures below.
+
+| Figure | Meaning |
+|---|---|
+| irn_uv | sigma of the fitted CDF in uV, the figure of the noise and noise_stretch rows |
+| irn_error_uv | its standard error |
+| mu_uv | centre of the fitted CDF |
+| trip_uv | noiseless trip point |
+| coarse_uv | sigma of the first 24 decisions, which places the other 72 |
+| decisions | decisions fitted |
+| unresolved | decisions whose lp − ln was under half the supply when read; the sign still counts |
+
+The full form is `odela measure --benches noise`, with trnoise sources, 200 decisions at every 0.2 mV step from −7 to +7 mV about the noiseless trip point, each step one transient of 201 consecutive clock periods of which the first is not counted. It writes OUT/noise.md, noise.csv and noise.png, the last a plot of P(1) with the fitted CDF.
+
+## 8 Guard-ring check
 
 signoff does not judge guard rings, so the project checks them itself. `make check-guard` runs `python -m odela.layout.guard_check` on build/fia/fia_comparator.gds with the rules in design/fia_comparator.guard.toml, and CI runs it after the build. Each rule names a group, and the group is found on the layout itself as every transistor of the given polarity whose gate reaches one of the given nets through the port labels. A ring passes when all of the following hold:
 
@@ -89,13 +109,13 @@ signoff does not judge guard rings, so the project checks them itself. `make che
 
 The check prints one line for each ring and a summary line. It exits with 1 when a ring fails and with 2 when it cannot run (a missing or unreadable GDS or rules file, or an unknown kit). The planted fault tests/faults/guard_ring_deleted.patch leaves out the ring of the FIA PMOS pair, and signoff requires the check to fail on it. runs/guard_check.md records the check on the built comparator and on that fault.
 
-## 8 Sign-off
+## 9 Sign-off
 
 A design is signed off only when the last line of `signoff run signoff/comparator.toml` (or `make signoff`) is `SIGNOFF PASS`. The file signoff/pending lists every row that is still open, with its reason.
 
-## 9 Results
+## 10 Results
 
-The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted layout of the repaired sizing, from runs/repair.md and, for the offset rows, from the seven-corner run of runs/offset_corners.md. Rows that are missed or have no bench yet are listed in signoff/pending.
+The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted layout of the repaired sizing, from runs/repair.md, for the offset rows from the seven-corner run of runs/offset_corners.md, and for the noise rows from the short noise bench of runs/noise_bench.txt, which signoff reproduces. Rows that are missed or have no bench yet are listed in signoff/pending.
 
 | Row | Limit | Worst figure | Corner | State |
 |---|---|---|---|---|
@@ -103,10 +123,13 @@ The runs under runs/ hold the recorded figures. The table below gives the rows o
 | delay | 5 ns | 4.76 ns | ss_1v08 | met |
 | energy | 1 pJ | 0.730 pJ | ff_1v32 | met |
 | area | 600 um² | 591.05 um² | | met |
-| noise | 450 uV | no bench | | open |
+| noise | 450 uV | 213.9 ± 32.9 uV | sf | met |
 | offset_sigma | 6 mV | 3.89 mV | ss_1v08 | met |
 | offset_shift (ten rows) | ±1.5 mV | −2.95 mV (0.6 to 0.9 V) | sf | met at tt in signoff, missed at sf |
+| noise_stretch (stretch) | 300 uV | 213.9 ± 32.9 uV | sf | met |
 | kickback (stretch) | 2 mV | 105 mV | ff_1v32 | missed |
+
+At tt the short noise bench gives 139.6 ± 22.4 uV and the full form 189.8 ± 9.3 uV, and 18 other seeds of the short form average 188.8 uV (runs/noise_bench.md). The hand model gives 427.4 uV there, because its latch term is a fixed starting value, which stands in signoff/pending. The figure of merit E sigma² at tt is 1.92e-20 J V² with the full form's sigma and the tran bench's 0.534 pJ. The two planted noise faults survive: with the FIA pair at half width the row reaches 297.6 uV and with Cres at a quarter 269.5 uV, both under 450 uV (runs/noise_faults.md), and they stand in signoff/pending.
 
 The FIA gain at the latch enable edge is 5.10 at tt and i-Vcm 0.6 V, but it falls to 0.573 at sf and 0.9 V (runs/repair.md), which stands in signoff/pending. signoff holds the offset rows on their 30 samples at tt only. At sf the four shift rows that end at i-Vcm 0.9 V miss (runs/offset_corners.md), which stands in signoff/pending as odela:offset_all_corners.
 
