@@ -143,4 +143,4 @@ The hand model follows the clock buffers, the reservoir and the FIA in time on t
 
 At the other corners the model misses 25% at three of eighteen points, all at i-Vcm 0.3 V (runs/model_corners.txt), which stand in signoff/pending.
 
-CI (`.ci/run`) passed in 16 min 16 s on 2 cores with the static noise cases among the tests (runs/noise.md), of which the sign-off takes 616 s and the tests 250 s. It took 15 min 6 s with the offset bench (runs/offset.md). It took 7 min 59 s with the tables (runs/lut.md). It took 3 min 16 s at the repair (runs/repair.md) and 24 min 37 s before it (runs/guard_check.md).
+CI (`.ci/run`) passed in 29 min 47 s on 2 cores with the noise bench and its two faults (runs/noise_bench.md), of which the sign-off takes 1423 s and the tests 266 s. It took 16 min 16 s with the static noise cases among the tests (runs/noise.md). It took 15 min 6 s with the offset bench (runs/offset.md). It took 7 min 59 s with the tables (runs/lut.md). It took 3 min 16 s at the repair (runs/repair.md) and 24 min 37 s before it (runs/guard_check.md).

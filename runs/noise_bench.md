@@ -65,3 +65,7 @@ The table below sets the hand model's noise terms at tt (runs/noise_faults.md) b
 The model's total is 2.25 times the bench. Its latch term is a fixed 2 mV at the latch input over the gain of 4.871. If the model's FIA and reset terms hold, they give 118.6 uV together, and the latch referred to the input is about 148 uV in the bench, about a third of the model's latch term. This stands in signoff/pending as odela:model_noise.
 
 The figure of merit E sigma² at tt, with the energy of 0.534 pJ per decision from the tran bench on the extracted netlist (runs/repair.md), is 0.534 pJ x (189.8 uV)² = 1.92e-20 J V² from the full form, and 1.04e-20 J V² from the short form's 139.6 uV.
+
+## 7 CI time
+
+`bash .ci/run` on a fresh clone of commit 23d0622 with CI=true, an empty HOME, a bare environment (PATH and PDK_ROOT only) and `taskset -c 0,1` printed CI passed after 1787 s in its steps (29 min 47 s). The tests took 266 s (397 passed) and the sign-off 1423 s, of which spec took 866 s with the noise row at seven corners and faults 556 s with the two noise faults. The sign-off printed SIGNOFF OPEN, open on the two surviving noise faults only, and its noise figures equal those of runs/noise_bench.txt.
