@@ -39,8 +39,15 @@ set num_threads=1
 * edges are breakpoints of their source, so they need no smaller step.
 set tstep = 20p
 
+* Each transient stops half a step past 70 ns. Once the circuit is quiet
+* ngspice takes full steps, and on the schematic their rounded sum ends
+* 1.9e-21 s short of a stop that lies on the step grid. That sliver of a
+* last step does not converge, so the run aborted with "timestep too small".
+let tstop = 70n + $tstep/2
+set tstop = "$&tstop"
+
 * ---------------------------------------------------------------- +1 mV at 0.6 V
-tran $tstep 70n
+tran $tstep $tstop
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let vdiff = v(outp)-v(outn)
 meas tran tclk_p when v(clk)=$&half rise=3
@@ -75,7 +82,7 @@ set energy_p = $&energy_p
 * ---------------------------------------------------------------- -1 mV at 0.6 V
 alterparam dvin=-1m
 reset
-tran $tstep 70n
+tran $tstep $tstop
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let vdiff = v(outn)-v(outp)
 meas tran tclk_n when v(clk)=$&half rise=3
@@ -95,7 +102,7 @@ set energy_n = $&energy_n
 alterparam dvin=1m
 alterparam vcm=0.3
 reset
-tran $tstep 70n
+tran $tstep $tstop
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran tlat_030 when v(xdut.latb)=$&half fall=3
 let vx = v(xdut.xp)-v(xdut.xn)
@@ -118,7 +125,7 @@ print gain_int_030
 * ---------------------------------------------------------------- +1 mV at 0.9 V
 alterparam vcm=0.9
 reset
-tran $tstep 70n
+tran $tstep $tstop
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran tlat_090 when v(xdut.latb)=$&half fall=3
 let vx = v(xdut.xp)-v(xdut.xn)
@@ -142,7 +149,7 @@ print gain_int_090
 alterparam vcm=0.6
 alterparam rin=10k
 reset
-tran $tstep 70n
+tran $tstep $tstop
 meas tran inp_dc find v(inp_s) at=50n
 meas tran inn_dc find v(inn_s) at=50n
 meas tran inp_hi max v(inp) from=50n to=70n

@@ -21,6 +21,9 @@ RUN_TIMEOUT = 1800                                          # s
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
+# ngspice goes on after an aborted transient and can still exit 0
+ABORT  = re.compile(r"(?i)timestep too small|simulation\(s\) aborted")
+
 # File name parts of the kit's resistor and capacitor corners
 RC_PARAMETERS = {"nominal": "nom", "high": "high", "low": "low"}
 RC_RESCAP     = {"nominal": "typical", "high": "high", "low": "low"}
@@ -178,8 +181,8 @@ def figures(output):
 def run(deck, folder, program=None, timeout=RUN_TIMEOUT):
     """Run one deck in batch in its own folder, with one thread.
 
-    The deck and its log are kept in the folder. A run that exits non-zero
-    or is stopped raises an error naming its log.
+    The deck and its log are kept in the folder. A run that exits non-zero,
+    aborts a transient or is stopped raises an error naming its log.
     """
     program = program or ngspice()
     folder  = Path(folder)
@@ -199,6 +202,9 @@ def run(deck, folder, program=None, timeout=RUN_TIMEOUT):
     log.write_text(output)
     if done.returncode != 0:
         raise OdelaError(f"ngspice failed (exit {done.returncode}), see {log}")
+    aborted = ABORT.search(output)
+    if aborted:
+        raise OdelaError(f"ngspice aborted a transient ({aborted.group(0)}), see {log}")
     return Result(folder, output, figures(done.stdout))
 
 

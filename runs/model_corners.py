@@ -48,17 +48,11 @@ def bench(corner, vdd):
     if missing:
         sys.exit(f"the tran bench at {corner} {vdd} V gave no {', '.join(missing)}")
 
-    # On the schematic ngspice stops each transient at its stop time with
-    # "timestep too small", and exits 1 when the last transient does. The
-    # gain figures lie before that time, so only that error is let through.
-    errors = [line for line in (done.stdout + done.stderr).splitlines()
-              if re.search(r"(?i)error|too small|aborted", line)
-              and not re.search(r"Timestep too small; time = 7e-08|tran simulation\(s\) aborted|"
-                                r"incomplete or empty netlist", line)]
     printed = done.stdout + done.stderr
-    if errors or (done.returncode != 0 and "Timestep too small; time = 7e-08" not in printed):
+    errors = [line for line in printed.splitlines()
+              if re.search(r"(?i)error|too small|aborted", line)]
+    if errors or done.returncode != 0:
         sys.exit(f"the tran bench at {corner} {vdd} V failed: {(errors or ['exit'])[0]}")
-    figures["stopped_at_end"] = printed.count("Timestep too small; time = 7e-08")
     return figures
 
 
@@ -71,11 +65,8 @@ def main():
 
     print("Hand model against benches/tran.sp on the schematic, 27 C, nominal MIM.")
     print()
-    print("Every transient that ngspice stopped at 70 ns with 'timestep too small' is")
-    print("counted in the last column (of five transients in the bench).")
-    print()
     header = ("corner", "VDD", "i-Vcm", "T_int bench", "T_int model", "gain bench",
-              "gain model", "model/bench", "stopped")
+              "gain model", "model/bench")
     print("  ".join(f"{name:>11}" for name in header))
     for (corner, vdd), figures in zip(CORNERS, measured):
         for vcm, tag in POINTS.items():
@@ -86,7 +77,7 @@ def main():
             gain  = figures[f"gain_int_{tag}"]
             row = (corner, f"{vdd:g} V", f"{vcm:.1f} V", f"{t_int * 1e9:.3f} ns",
                    f"{own['t_int'] * 1e9:.3f} ns", f"{gain:.3f}", f"{fixed['gain']:.3f}",
-                   f"{fixed['gain'] / gain:.3f}", str(figures["stopped_at_end"]))
+                   f"{fixed['gain'] / gain:.3f}")
             print("  ".join(f"{item:>11}" for item in row))
 
 

@@ -19,6 +19,7 @@ SIZING  = ROOT / "design" / "fia_comparator.toml"
 BENCH   = ROOT / "benches" / "tran.sp"
 NETLIST = ROOT / "build" / "fia" / "fia_comparator.spice"
 FIGURE  = re.compile(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)")
+ABORT   = re.compile(r"(?i)error|timestep too small|aborted")
 TABLES  = ROOT / "build" / "lut"
 MODEL_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8")
 
@@ -104,11 +105,12 @@ def one_line_error(result):
             and "Traceback" not in result.stderr)
 
 
-def run_tran_bench(folder, needed, body=None, title="tran bench at tt"):
-    """Run the tran bench on the built schematic at tt with the kit models.
+def run_tran_bench(folder, needed, body=None, title="tran bench at tt", corner="tt"):
+    """Run the tran bench on the built schematic with the kit models.
 
     body replaces the bench text after its title line. The run fails when
-    ngspice, the kit, the netlist or any needed figure is missing.
+    ngspice, the kit, the netlist or any needed figure is missing, and when
+    ngspice exits with an error or aborts a transient.
     """
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
@@ -122,15 +124,17 @@ def run_tran_bench(folder, needed, body=None, title="tran bench at tt"):
         body = BENCH.read_text().split("\n", 1)[1]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text((combined / "spinit").read_text())
-    (folder / "bench.sp").write_text(f"* {title}\n.lib {combined}/sky130.lib.spice tt\n"
+    (folder / "bench.sp").write_text(f"* {title}\n.lib {combined}/sky130.lib.spice {corner}\n"
                                      f".include {NETLIST}\n{body}")
     done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True,
                           text=True, timeout=900)
     figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
     missing = [name for name in needed if name not in figures]
-    if done.returncode != 0 or missing:
+    log = done.stdout + done.stderr
+    errors = [line for line in log.splitlines() if ABORT.search(line)]
+    if done.returncode != 0 or missing or errors:
         pytest.fail(f"{title} gave no {', '.join(missing) or 'clean exit'}:\n"
-                    + (done.stdout + done.stderr)[-3000:])
+                    + "\n".join(errors[:3]) + "\n" + log[-3000:])
     return figures
 
 

@@ -271,6 +271,8 @@ def test_missing_schematic_fails(odela, tmp_path):
 @pytest.mark.parametrize("body, message", [
     ("echo 'Circuit: nothing'\n", "printed no vos_030_mv"),
     ("echo 'vos_mv = 1'\nexit 1\n", "exit 1"),
+    ("echo 'doAnalyses: TRAN:  Timestep too small; time = 2.9e-08'\necho 'vos_mv = 1'\n",
+     "aborted a transient"),
 ])
 def test_run_without_figures_names_its_log(odela, tmp_path, body, message):
     folder = fake_ngspice(tmp_path / "bin", body)

@@ -9,6 +9,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import run_tran_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "tran.sp"
@@ -50,3 +51,17 @@ def test_no_decision_leaves_no_delay(tmp_path):
     figures, log = run_bench("tran_standin_stuck.spice", tmp_path)
     assert "delay_ns" not in figures, log
     assert "energy_pj" in figures or "Error" in log
+
+
+# ---------------------------------------------------------------- schematic at ss
+def bench_figures():
+    text = BENCH.read_text()
+    measured = re.findall(r"(?m)^meas tran (\w+)", text)
+    printed = [name for line in re.findall(r"(?m)^print (.+)$", text) for name in line.split()]
+    return sorted(set(measured + printed))
+
+
+def test_schematic_bench_at_ss_ends_cleanly(tmp_path):
+    names = bench_figures()
+    assert {"delay_ns", "energy_pj", "gain_int_090", "kickback_mv", "sense"} <= set(names)
+    run_tran_bench(tmp_path, names, title="tran bench on the schematic at ss", corner="ss")
