@@ -69,7 +69,7 @@ def probe_control():
                   f"meas tran tlat_{tag} when v(xdut.latb)=$&half fall=3"]
         for node in ("stop", "sbot", "rtop", "rbot", "xp", "xn"):
             lines.append(f"meas tran {node}_pre_{tag} find v(xdut.{node}) at={PRESET}")
-        for node in ("stop", "sbot", "xp", "xn"):
+        for node in ("stop", "sbot", "rtop", "rbot", "xp", "xn"):
             lines.append(f"meas tran {node}_lat_{tag} find v(xdut.{node}) at=$&tlat_{tag}")
         for label, (name, kind) in FIA.items():
             for param in PARAMS:
