@@ -365,3 +365,60 @@ for none), what covers it and its state.
      - tests/test_model_gain.py (gain within 25% at three i-Vcm, latch
        enable within 10%); tests/test_lut.py
      - fixed
+   * - C1
+     - medium
+     - On the schematic every transient of the tran bench aborted at its
+       70 ns stop with "timestep too small" on an input source branch, and
+       at ss ngspice exited with 1 (review of the repair). Once the circuit
+       is quiet ngspice takes 20 ps steps, whose rounded sum ends 1.9e-21 s
+       short of a stop on that grid. That sliver of a last step does not
+       converge. Of 51 stops from 69.95 to 70.05 ns at ss, the two on the
+       grid whose sum rounded that way (69.96 and 70.00 ns) aborted and the
+       others ended cleanly with the same gain (runs/tran_stop.txt).
+     - Each transient stops half a largest step past 70 ns (70.01 ns), off
+       the step grid. Every transient at the seven corners now ends
+       cleanly with the same figures as before (runs/model_corners.txt).
+       An odela run that aborts a transient fails even when ngspice exits
+       with 0.
+     - tests/test_tran_bench.py (schematic at ss, exit 0, every figure
+       printed, no abort in the log); tests/test_measure.py (an aborted
+       transient fails odela measure)
+     - fixed
+   * - C2
+     - high
+     - The floating domain must sit at a common mode that follows i-Vcm,
+       and it takes the charge for that move from XP and XN. On the
+       schematic the output common mode at the latch enable edge falls by
+       0.27 to 0.34 V from i-Vcm 0.3 to 0.9 V at the seven corners. Before
+       CLK rises stop is preset to 0.37 to 1.09 V, following i-Vcm, but
+       sbot is held within 55 mV of VSS at every point, so at 0.9 V it must
+       rise by 0.22 to 0.31 V and at 0.3 V fall by 0.15 to 0.22 V. At the
+       latch enable edge the FIA PMOS is in triode at 0.3 V at tt, ff, fs
+       and ff_1v32 (down to 150 mV below saturation at fs) and the FIA NMOS
+       at 0.9 V at sf, within 30 mV of it at four more corners, and the
+       gain is below 5 at 17 of 21 points, least 1.50 at fs and 0.3 V
+       (runs/cm_base.txt). A charge balance from the tables gives the
+       island 2.8 to 9.1 fC at 0.3 V and 18 to 22 fC at 0.9 V, and the
+       output level at 0.6 V within 0.03 V at every corner, but only 42 to
+       73% of the schematic's swing, because endpoint means of the table
+       capacitances do not follow the FIA devices through triode. With the
+       extracted wiring of the domain nets the same balance gives 72 to 105%
+       of the extracted swing (runs/cm_cause.txt).
+     - Four variants were tried on the schematic (section 3), and the
+       chosen one is laid out and signed off in the next work item.
+     - runs/cm_base.txt; runs/cm_cause.txt; section 3
+     - open (odela:gain_int)
+   * - C3
+     - high
+     - The tran bench takes its delay at i-Vcm 0.6 V only. Run at 0.3 V,
+       the committed schematic takes 5.45 ns at ss_1v08, against 3.06 ns at
+       0.6 V and the 5 ns of the delay row, before the 1.7 ns that its
+       layout adds at 0.6 V (runs/cm_base.txt, section 2). The PMOS latch
+       inputs see the high output common mode that the domain's draw leaves
+       at 0.3 V (C2).
+     - The common-mode study measures the delay at i-Vcm 0.3, 0.6 and
+       0.9 V for every variant (section 3). The bench is to hold the delay
+       row at the worst of the three when the chosen variant is laid out,
+       because the committed design would fail it now.
+     - runs/cm_base.txt and the variant records of section 3
+     - open (odela:delay_all_vcm)

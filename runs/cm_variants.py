@@ -87,6 +87,68 @@ def tran_deck(corner, netlist):
             + spice.header(corner) + f".include {netlist}\n" + body)
 
 
+def delay_deck(corner, netlist, level):
+    """The two decisions of the tran bench, moved to another i-Vcm."""
+    body = (ROOT / "benches/tran.sp").read_text().split("\n", 1)[1]
+    first = body.index("* ---------------------------------------------------------------- +1 mV at 0.3 V")
+    last  = body.index("* ---------------------------------------------------------------- figures")
+    body = body[:first] + body[last:]
+    body = body.replace("\n.control\n", f"\n.param vdd = {corner.vdd:g}\n.param vcm = {level:g}\n.control\n", 1)
+    return (f"* tran decisions at {corner.name} and i-Vcm {level:g} V for the common-mode study\n"
+            + spice.header(corner) + f".include {netlist}\n" + body)
+
+
+MEMORY_CONTROL = """\
+.control
+set num_threads=1
+foreach sign 1 -1
+  alterparam swing = $sign
+  reset
+  tran 20p 70.01n
+  let half = 0.5*v(vdd)[length(v(vdd))-1]
+  let vx = v(xdut.xp)-v(xdut.xn)
+  meas tran vx_reset find vx at=49.9n
+  meas tran outp_end find v(outp) at=59n
+  meas tran outn_end find v(outn) at=59n
+  let third = $sign
+  let wins = ((outp_end gt half)*(outn_end lt half)*(third gt 0)) + ((outn_end gt half)*(outp_end lt half)*(third lt 0))
+  let vx_mv = vx_reset*1e3
+  if $sign = 1
+    set wins_p = "$&wins"
+    set vx_p = "$&vx_mv"
+  else
+    set wins_n = "$&wins"
+    set vx_n = "$&vx_mv"
+  end
+end
+let memory_wins_p = $wins_p
+let memory_wins_n = $wins_n
+let memory_vx_p = $vx_p
+let memory_vx_n = $vx_n
+print memory_wins_p
+print memory_wins_n
+print memory_vx_p
+print memory_vx_n
+.endc
+.end
+"""
+
+
+def memory_deck(corner, netlist):
+    """Third decision of +-1 mV after two of -+50 mV, at i-Vcm 0.6 V."""
+    circuit = PROBE_CIRCUIT.format(vdd=f"{corner.vdd:g}")
+    for name, pin, sign in (("VP", "INP", "+"), ("VN", "INN", "-")):
+        line = f"{name:<4} {pin:<5} 0 {{vcm{sign}dvin/2}}"
+        if line not in circuit:
+            sys.exit(f"probe circuit lacks {line!r}")
+        other = "-" if sign == "+" else "+"
+        level = (f"pwl(0 {{vcm{other}25m*swing}} 45n {{vcm{other}25m*swing}} "
+                 f"45.05n {{vcm{sign}0.5m*swing}})")
+        circuit = circuit.replace(line, f"{name:<4} {pin:<5} 0 {level}")
+    return (f"* decision after an opposite one at {corner.name}\n" + spice.header(corner)
+            + f".include {netlist}\n.param swing = 1\n" + circuit + MEMORY_CONTROL)
+
+
 def probe_deck(corner, netlist):
     return (f"* common-mode probe at {corner.name}\n" + spice.header(corner)
             + f".include {netlist}\n" + PROBE_CIRCUIT.format(vdd=f"{corner.vdd:g}")
@@ -106,7 +168,13 @@ def check_netlist(path):
 def run_corner(corner, netlist, folder):
     tran  = spice.run(tran_deck(corner, netlist), folder / corner.name / "tran")
     probe = spice.run(probe_deck(corner, netlist), folder / corner.name / "probe")
-    return {**tran.figures, **probe.figures}
+    edges = {}
+    for tag in ("030", "090"):
+        found = spice.run(delay_deck(corner, netlist, LEVELS[tag]), folder / corner.name / f"delay_{tag}")
+        edges[f"delay_ns_{tag}"] = found.figures.get("delay_ns", float("nan"))
+        edges[f"sense_{tag}"] = found.figures.get("sense", float("nan"))
+    memory = spice.run(memory_deck(corner, netlist), folder / corner.name / "memory")
+    return {**tran.figures, **probe.figures, **edges, **memory.figures}
 
 
 def run_sample(seed, netlist, folder, bench, corner):
@@ -160,13 +228,26 @@ def report(netlist, corners, measured, trips):
     print()
     print("2. Figures of each corner")
     print()
-    head = ("corner", "sense", "delay_ns", "energy_pj", "kickback_mv", "xcm 0.9 - 0.3")
+    print("Sense and delay at i-Vcm 0.6 V come from the bench, at 0.3 and 0.9 V from its")
+    print("two decisions (+1 and -1 mV) run at that i-Vcm. A delay of nan is no decision.")
+    print("After an opposite decision, a third decision of +1 mV follows two of -50 mV,")
+    print("and one of -1 mV two of +50 mV, at i-Vcm 0.6 V with the input stepped 5 ns")
+    print("before the edge. Its sense is 1 when both third decisions are right, and XP - XN")
+    print("is read 0.1 ns before the edge of the +1 mV decision.")
+    print()
+    head = ("corner", "sense", "delay_ns", "energy_pj", "kickback_mv", "xcm 0.9 - 0.3",
+            "sense 0.3 V", "delay_ns 0.3 V", "sense 0.9 V", "delay_ns 0.9 V",
+            "sense after opposite", "XP - XN at reset mV")
     print("| " + " | ".join(head) + " |")
     print("|" + "---|" * len(head))
     for corner, figures in zip(corners, measured):
         row = (corner.name, f"{figures['sense']:g}", f"{figures['delay_ns']:.3f}",
                f"{figures['energy_pj']:.4f}", f"{figures['kickback_mv']:.1f}",
-               f"{figures['xcm_090'] - figures['xcm_030']:+.3f}")
+               f"{figures['xcm_090'] - figures['xcm_030']:+.3f}",
+               f"{figures['sense_030']:g}", f"{figures['delay_ns_030']:.3f}",
+               f"{figures['sense_090']:g}", f"{figures['delay_ns_090']:.3f}",
+               f"{figures['memory_wins_p'] * figures['memory_wins_n']:g}",
+               f"{figures['memory_vx_p']:+.3f}")
         print("| " + " | ".join(row) + " |")
     print()
     print(f"3. Trip points at {MC_CORNER}, mismatch seeds {SEEDS[0]} to {SEEDS[-1]}")
