@@ -17,7 +17,9 @@ R10 come from that review. Rows S1 to S3 are cases from a second reading of
 the plan, rows D1 to D7 were found while the first cut was simulated and
 extracted, and row D8 while the offset bench was built. Rows F1 and F2 come
 from the review of the first cut and its repair. Row F3 comes from the gm/ID
-tables and the hand model built on them.
+tables and the hand model built on them. Rows C1 to C3 come from the work
+on the FIA's common mode, section 3 compares its variants on the schematic,
+and section 4 gives the review of the chosen variant before its layout.
 Every figure names the run that gave it.
 
 2 Findings
@@ -422,3 +424,198 @@ for none), what covers it and its state.
        because the committed design would fail it now.
      - runs/cm_base.txt and the variant records of section 3
      - open (odela:delay_all_vcm)
+
+3 Common-mode variants
+======================
+
+Each variant was built as a hand-written copy of the committed schematic
+under runs/cm_variants/, with every existing instance kept in its place, so
+that the eight mismatch samples draw the same devices. Each attempt was run
+with ``python3 runs/cm_variants.py NETLIST`` at the seven corners and
+i-Vcm 0.3, 0.6 and 0.9 V, with the offset search at sf on seeds 1 to 8. The
+table below gives the best attempt of each variant from
+``python3 runs/cm_summary.py``, beside the committed design. The worst delay
+is the largest over the seven corners and three i-Vcm, and every attempt
+shown decides a +1 mV input right after two decisions of -50 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 10 8 8 12 9 9 9 12
+
+   * - Variant
+     - Least gain_int
+     - gain_int tt, 0.6 V
+     - Points below 5
+     - xcm swing tt
+     - Worst delay
+     - Energy ff_1v32
+     - Kickback tt
+     - Sigma sf, 0.9 V
+     - Record
+   * - committed (kick from ckb, reset to VSS)
+     - 1.50 (fs, 0.3 V)
+     - 5.59
+     - 17
+     - -0.323 V
+     - 5.45 ns (ss_1v08, 0.3 V)
+     - 0.542 pJ
+     - 85.3 mV
+     - 6.64 mV
+     - runs/cm_base.txt
+   * - larger integration capacitance, attempt 1 of 3
+     - 1.19 (fs, 0.3 V)
+     - 3.54
+     - 21
+     - -0.205 V
+     - 6.62 ns (ss_1v08, 0.3 V)
+     - 0.566 pJ
+     - 84.3 mV
+     - 6.23 mV
+     - runs/cm_intcap.md
+   * - charge sharing from split NMOS drains (design review R1), attempt 3
+       of 3
+     - 2.93 (ss_1v08, 0.3 V)
+     - 6.13
+     - 12
+     - -0.167 V
+     - 3.08 ns (ss_1v08, 0.3 V)
+     - 0.539 pJ
+     - 117.5 mV
+     - 5.57 mV
+     - runs/cm_share.md
+   * - reset to a clocked replica level, attempt 3 of 3
+     - 2.92 (ss_1v08, 0.9 V)
+     - 7.32
+     - 9
+     - -0.220 V
+     - 3.11 ns (ss_1v08, 0.3 V)
+     - 0.637 pJ
+     - 85.8 mV
+     - 5.44 mV
+     - runs/cm_replica.md
+   * - outputs reset to the inputs, attempt 3 of 3
+     - 5.65 (ss_1v08, 0.3 V)
+     - 9.78
+     - 0
+     - +0.477 V
+     - 3.07 ns (ss_1v08, 0.9 V)
+     - 0.525 pJ
+     - 112.6 mV
+     - 4.83 mV
+     - runs/cm_follow.md
+
+A larger integration capacitance shrinks the swing but lowers the gain at
+every point and lengthens the delay. Charge sharing and the replica level
+each roughly double the least gain and shrink the swing by a third to a
+half, but the swing that remains still puts the FIA PMOS in triode at
+i-Vcm 0.3 V (fs, and ff and ff_1v32 for the replica level) and the FIA
+NMOS at 0.9 V (ss_1v08, and ff and sf for charge sharing). The share level is partly set by the charge that MXP and MXN sink
+while the join gate is already on, and the join gate drops up to 145 mV of
+FIA current during integration. The replica level moves with the supply
+(a slope of about 0.7) while the best level hardly does, and without an
+equaliser it carried 17 mV of the last decision into the next at ss_1v08.
+
+3.1 Chosen variant
+------------------
+
+The variant to lay out is the reset of the outputs to the inputs
+(runs/cm_variants/follow_3.spice). While CLK is low, transmission gates
+connect XP to INP and XN to INN (MXP and MXN at 4 um on clkb, with added
+PMOS MYP and MYN at 4 um on ckb). Each FIA device then presets its source
+node from an output that sits at the input level, so stop and sbot start
+around i-Vcm and the domain's move no longer draws on XP and XN. The
+outputs start at the centre of the FIA's saturation window at every i-Vcm.
+The kick capacitors shrink to 2 um and move to latb, which pulls XP and XN
+down at the latch enable edge for the PMOS latch inputs, and the latch
+enable comes later (MCK2P and MCK2N at L = 0.55 um).
+
+It is the only variant with gain_int above 5 at all 21 points and above 8
+at tt and 0.6 V. Every FIA device is saturated at the latch enable edge
+with at least 144 mV to spare, the worst delay on the schematic is 3.07 ns,
+the energy at ff_1v32 falls to 0.525 pJ, the offset sigma at sf and 0.9 V
+on the same eight samples falls from 6.64 to 4.83 mV, and it frees
+19.4 um² of MIM area for 5.4 um² of added gate area. Its costs are a load
+on the inputs (a mean of 72 to 331 nA per input at tt, which depends on the
+last decision by up to 49 nA) and a kickback of 113 mV at tt against
+85 mV, both in runs/cm_follow.md. The kickback stretch row is missed by
+both designs.
+
+4 Review of the chosen variant
+==============================
+
+The chosen variant was given to a fresh reviewer with the requirements,
+section 1 of the plan, its schematic and its figures, and nothing else.
+The reviewer ran about forty transients of its own, which were not kept.
+The table below gives each finding with the figures of
+``python3 runs/cm_review.py`` (runs/cm_review.txt), which reruns its
+failing cases on the committed design, the chosen variant (follow_3) and a
+trial fix (follow_4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 15 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+     - State
+   * - V1
+     - high for the flash slice
+     - The kickback at the CLK edge moves the trip point when an input is
+       fed through a resistance, as a ladder tap is. With 1 and 2 kOhm in
+       series with INN at tt and i-Vcm 0.6 V the trip point moves by -1.25
+       and -3.97 mV. The committed design moves by +5.41 and +10.24 mV in
+       the same case, so the variant is better, but the tap resistance of
+       a ladder that varies along it bows the INL. Most of the kick comes
+       from the FIA's own charge when the reservoir connects, not from the
+       input switches.
+     - The flash slice must drive its taps from a low resistance or
+       buffer them, and its bench must carry the tap resistance. The
+       offset and kickback benches of the block still drive the inputs
+       from ideal sources.
+     - runs/cm_review.txt, section 1
+     - open (odela:tap_resistance)
+   * - V2
+     - medium
+     - At ss, 1.08 V and -40 C the input gates run near threshold at a
+       mid-level input. After two decisions of -175 mV, XP - XN is still
+       -9.60 mV at the end of the reset and a +1 mV decision goes the wrong
+       way. After a +1 mV history it is right. The committed design makes
+       no decision within 7.5 ns at that crossing at all.
+     - A clear of XP and XN to VSS while clkd is still high after CLK
+       falls (follow_4, series NMOS pairs of 4 um on clkd and clkb) removes
+       the history (+0.82 mV, right), but the input gates are on during
+       the clear, and the mean input current at tt rises from 80 to 328 nA
+       to 1304 to 1725 nA. Its gates also load the latch enable delay, so
+       the latch enable came 1.6 ns after the edge at tt instead of 0.7 ns
+       (runs/cm_follow.md, section 6). The clear is therefore to be built
+       with the layout from its own buffered pulse, with the input gates
+       held off during it, and the slow and cold crossing is to be run
+       then.
+     - runs/cm_review.txt, sections 2 and 3
+     - open (odela:reset_history_cold)
+   * - V3
+     - low
+     - While CLK is low, current flows from the signal input to the tap
+       through the FIA and the floating domain. At ff, 1.08 V and 85 C,
+       with the tap fed through 2 kOhm and the signal 350 mV away, the tap
+       is off by up to +2.30 mV at 0.775 V before CLK rises, against
+       0.03 mV for the committed design. Fifteen comparators on one ladder
+       add their currents.
+     - The flash slice is to hold its ladder resistance low enough and to
+       run the whole ladder at the fast and hot crossing.
+     - runs/cm_review.txt, section 4
+     - open (odela:tap_resistance)
+   * - V4
+     - medium
+     - Each period the reset recharges XP and XN from the inputs. The mean
+       input current at tt is 80 to 328 nA per input, against 2 to 3 nA for
+       the committed design, and INN draws about 40 nA more than INP after
+       a positive decision, so the load depends on the last decision.
+     - Accepted for the block, because the current is set by the
+       integration capacitance at 50 MHz. The flash slice must budget it
+       in its ladder current.
+     - runs/cm_review.txt, section 3
+     - open (odela:tap_resistance)

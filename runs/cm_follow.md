@@ -88,3 +88,10 @@ The following hazards were found. They are given for attempt 3 unless another at
 ## 5 What was run
 
 Each attempt was run once, whole, by the common-mode runner at its seven corners with the offset search at sf on seeds 1 to 8. The side checks of section 3 were run as stated there. The noise bench, a Monte Carlo of more than eight seeds, the crossings, the extracted layout and signoff were not run, and no layout was drawn. The reset samples kT/C noise on a smaller integration capacitance than before, which the noise bench has not measured.
+
+
+## 6 Trial clear after the review
+
+The review of the chosen attempt 3 found that at ss, 1.08 V and -40 C the reset leaves enough of a -175 mV history to turn a +1 mV decision (doc/design_review.rst, section 4, V2). runs/cm_variants/follow_4.spice adds to attempt 3 a clear of XP and XN to VSS through series NMOS pairs of 4 um (gates clkd and clkb), which conduct for the latch enable delay after CLK falls. `python3 runs/cm_review.py` (runs/cm_review.txt) shows that the clear removes the history at that crossing (XP - XN of +0.82 mV before the edge, and the right decision), but that the input gates, still on during the clear, raise the mean input current at tt from 80 to 328 nA to 1304 to 1725 nA.
+
+The clear also loads clkd, the node of the small latch enable delay (MCK2P and MCK2N at 0.42 um). In the tran bench on the schematic (a run of `python3 runs/cm_variants.py runs/cm_variants/follow_4.spice --out FOLDER`, whose report stopped on the missing probe figures) the latch enable came 1.6 ns after the edge at tt instead of 0.7 ns, the delay at ss_1v08 grew to 4.16 ns, and at ss, sf and ss_1v08 the third latch enable fell after the probe's 52 ns window. Attempt 4 is therefore not a usable fix. A clear needs its own buffered pulse, and the input gates must be held off while it conducts.
