@@ -4,12 +4,12 @@
 # ----------------------------------------------------------------------------
 # Usage: python3 runs/cm_cause.py [TABLES] > runs/cm_cause.txt
 # Runs the probe of runs/cm_variants.py on build/fia/fia_comparator.spice at
-# the seven corners, then estimates by hand the charge that the floating
+# the seven corners, then estimates from a charge balance what the floating
 # domain (rtop, stop, rbot, sbot) takes from XP and XN between the preset
-# before CLK rises and the latch enable edge. Each island capacitance to a
-# fixed node comes from the odela lut tables of the corner's process, as the
-# mean of its values at the two bias points, and the extracted wiring of the
-# domain nets from runs/net_caps.txt. TABLES defaults to build/lut.
+# before CLK rises and the latch enable edge. Each capacitance comes from the
+# odela lut tables of the corner's process, as the mean of its values at the
+# two bias points, and the extracted wiring of the domain nets from
+# runs/net_caps.txt. TABLES defaults to build/lut.
 
 import sys
 import tempfile

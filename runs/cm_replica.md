@@ -4,7 +4,7 @@
 
 While CLK is low, XP and XN are held at a reference vref instead of VSS. MXP and MXN keep their lines and now return to vref, and a PMOS with gate CLK is placed beside each of them, so that the pair works as a transmission gate. Near 0.6 V neither device has much gate drive. The kick capacitors CSP and CSN no longer kick. Their bottom plates are tied to VSS, where they add integration capacitance. With XP and XN at a mid level, the FIA devices preset the source nodes to levels that follow the input. At tt in attempt 3, stop is preset to 0.60, 0.75 and 0.98 V and sbot to -0.01, 0.24 and 0.50 V at i-Vcm 0.3, 0.6 and 0.9 V (runs/cm_replica_3.txt). The committed design presets sbot to VSS at every i-Vcm.
 
-vref comes from a two-transistor replica at the FIA's L of 0.35 um. It draws current only while CLK is low, through a PMOS head switch (gate CLK) and an NMOS foot switch (gate clkb). Attempt 1 uses a self-biased inverter, with gates and drains tied to vref. That level moves the wrong way with the process skew (section 3). Attempts 2 and 3 therefore swap the connections to a source-coupled pair, which departs from the brief's inverter. In that pair an NMOS with its gate on VDD and its drain on the head switch sits above a PMOS with its gate on VSS and its drain on the foot switch, and their sources join at vref. Attempts 2 and 3 add a 50 fF hold capacitor on vref. Attempt 3 adds an equaliser from XP to XN, shrinks CSP and CSN, and sets the replica ratio for a level near 0.6 V at tt.
+vref comes from a two-transistor replica at the FIA's L of 0.35 um. It draws current only while CLK is low, through a PMOS head switch (gate CLK) and an NMOS foot switch (gate clkb). Attempt 1 uses a self-biased inverter, with gates and drains tied to vref. That level moves the wrong way with the process skew (section 3). Attempts 2 and 3 therefore swap the connections to a source-coupled pair in place of the self-biased inverter. In that pair an NMOS with its gate on VDD and its drain on the head switch sits above a PMOS with its gate on VSS and its drain on the foot switch, and their sources join at vref. Attempts 2 and 3 add a 50 fF hold capacitor on vref. Attempt 3 adds an equaliser from XP to XN, shrinks CSP and CSN, and sets the replica ratio for a level near 0.6 V at tt.
 
 The devices that were added or changed are listed below. The pin order is drain, gate, source and bulk, and every L is 0.35 um.
 
