@@ -26,7 +26,7 @@ The table below sets the model beside the tran bench on the schematic at tt, at 
 
 At the other corners the model holds 25% at 15 of 18 further points. It misses at i-Vcm 0.3 V at fs, ff and ff_1v32, where it gives 1.5 to 1.9 times the bench (runs/model_corners.txt). The closest pass is sf at 0.9 V, at 0.756 of the bench. At fs and 0.3 V its output common mode is 0.593 V against 0.684 V in the bench, so the bench's FIA PMOS sits deeper in triode. These points stand in signoff/pending as odela:model_corners.
 
-The same run found that ngspice stops every transient of the tran bench on the schematic at its 70 ns stop time with "timestep too small", and at ss it then exits with status 1. The extracted runs of signoff do not show it. This stands in signoff/pending as odela:tran_schematic_stop.
+The same run found that ngspice stops every transient of the tran bench on the schematic at its 70 ns stop time with "timestep too small", and at ss it then exits with status 1. The extracted runs of signoff do not show it. It stood in signoff/pending as odela:tran_schematic_stop until each transient was made to stop half a step past 70 ns (runs/tran_stop.txt).
 
 ## 3 CI
 
