@@ -548,8 +548,8 @@ section 1 of the plan, its schematic and its figures, and nothing else.
 The reviewer ran about forty transients of its own, which were not kept.
 The table below gives each finding with the figures of
 ``python3 runs/cm_review.py`` (runs/cm_review.txt), which reruns its
-failing cases on the committed design, the chosen variant (follow_3) and a
-trial fix (follow_4).
+failing cases on the committed design, the chosen variant (follow_3) and
+two trial fixes (follow_4 and follow_5).
 
 .. list-table::
    :header-rows: 1
@@ -590,10 +590,12 @@ trial fix (follow_4).
        the clear, and the mean input current at tt rises from 80 to 328 nA
        to 1304 to 1725 nA. Its gates also load the latch enable delay, so
        the latch enable came 1.6 ns after the edge at tt instead of 0.7 ns
-       (runs/cm_follow.md, section 6). The clear is therefore to be built
-       with the layout from its own buffered pulse, with the input gates
-       held off during it, and the slow and cold crossing is to be run
-       then.
+       (runs/cm_follow.md, section 6). A clear from its own pulse with the
+       input gates held off during it (follow_5) decides right after either
+       history, but recharging XP and XN from VSS raises the mean input
+       current to 0.90 to 2.78 uA and the kickback at tt to 343 mV. No fix
+       is taken yet. The history stays open with the slow and cold
+       crossing, which the next work item runs on the laid-out variant.
      - runs/cm_review.txt, sections 2 and 3
      - open (odela:reset_history_cold)
    * - V3

@@ -4,11 +4,11 @@
 # ----------------------------------------------------------------------------
 # Usage: python3 runs/cm_review.py > runs/cm_review.txt
 # Runs the cases of the review of runs/cm_variants/follow_3.spice on the
-# schematic, beside the committed design and the cleared reset of
-# runs/cm_variants/follow_4.spice: the trip point with a resistor in series
-# with INN, a decision after a history of -175 mV at the slow and cold
-# crossing, the mean input current, and the tap error at the fast and hot
-# crossing at low supply.
+# schematic, beside the committed design and the two cleared resets of
+# runs/cm_variants/follow_4.spice and follow_5.spice: the trip point with a
+# resistor in series with INN, a decision after a history of -175 mV at the
+# slow and cold crossing, the mean input current, and the tap error at the
+# fast and hot crossing at low supply.
 
 import re
 import sys
@@ -22,7 +22,8 @@ from odela import spice                                        # noqa: E402
 
 DESIGNS = {"committed": ROOT / "build/fia/fia_comparator.spice",
            "follow_3":  ROOT / "runs/cm_variants/follow_3.spice",
-           "follow_4":  ROOT / "runs/cm_variants/follow_4.spice"}
+           "follow_4":  ROOT / "runs/cm_variants/follow_4.spice",
+           "follow_5":  ROOT / "runs/cm_variants/follow_5.spice"}
 SCRATCH = Path("/tmp/odela_cm_review")
 
 CIRCUIT = """\

@@ -95,3 +95,6 @@ Each attempt was run once, whole, by the common-mode runner at its seven corners
 The review of the chosen attempt 3 found that at ss, 1.08 V and -40 C the reset leaves enough of a -175 mV history to turn a +1 mV decision (doc/design_review.rst, section 4, V2). runs/cm_variants/follow_4.spice adds to attempt 3 a clear of XP and XN to VSS through series NMOS pairs of 4 um (gates clkd and clkb), which conduct for the latch enable delay after CLK falls. `python3 runs/cm_review.py` (runs/cm_review.txt) shows that the clear removes the history at that crossing (XP - XN of +0.82 mV before the edge, and the right decision), but that the input gates, still on during the clear, raise the mean input current at tt from 80 to 328 nA to 1304 to 1725 nA.
 
 The clear also loads clkd, the node of the small latch enable delay (MCK2P and MCK2N at 0.42 um). In the tran bench on the schematic (a run of `python3 runs/cm_variants.py runs/cm_variants/follow_4.spice --out FOLDER`, whose report stopped on the missing probe figures) the latch enable came 1.6 ns after the edge at tt instead of 0.7 ns, the delay at ss_1v08 grew to 4.16 ns, and at ss, sf and ss_1v08 the third latch enable fell after the probe's 52 ns window. Attempt 4 is therefore not a usable fix. A clear needs its own buffered pulse, and the input gates must be held off while it conducts.
+
+runs/cm_variants/follow_5.spice gives the clear its own pulse, clr = NOR(CLK, latb), on single 4 um NMOS devices, and holds the input gates off until it ends, with en = NOR(CLK, latbb) on MXP and MXN and its inverse on MYP and MYN (fourteen devices more than attempt 3). At the slow and cold crossing it decides right after either history (runs/cm_review.txt, section 2), and the input current no longer depends on the last decision (INP and INN within 4 nA of each other). But each reset now recharges XP and XN from VSS, so the mean input current at tt is 0.90 to 2.78 uA and grows with i-Vcm (section 3). On the common-mode runner (runs/cm_follow_5.txt) the gain stays above 5 at every point (least 5.55), but the kickback at tt rises to 343 mV, the energy at ff_1v32 to 0.648 pJ and the worst delay to 3.57 ns at ss_1v08 and 0.9 V. Attempt 5 is not chosen either, and the history at the slow and cold crossing stays open.
+
