@@ -540,6 +540,19 @@ last decision by up to 49 nA) and a kickback of 113 mV at tt against
 85 mV, both in runs/cm_follow.md. The kickback stretch row is missed by
 both designs.
 
+Both schematics were also run at the 48 crossings of process, supply, MIM
+corner and temperature (-40, 27 and 85 C) with ``python3 runs/cm_crossings.py``
+(runs/cm_crossings.txt). The committed design makes no decision at four of
+them (ss and sf at -40 C and 1.08 V) and takes more than 5 ns at five more,
+up to 10.39 ns at sf, 1.32 V, MIM high and -40 C, where the outputs read
+9 ns after the edge have not decided yet and the sense reads 0. Its least
+gain over the crossings is 0.25.
+The chosen variant decides right at every crossing and i-Vcm, with a least
+gain of 3.26, a worst delay of 4.70 ns (sf, 1.08 V, MIM low, -40 C) and a
+largest energy of 0.826 pJ (fs, 1.32 V, MIM high, 85 C). Those last two come
+before the 1.7 ns and 0.19 pJ that the committed layout added, so its
+layout must be held against the cold delay and the hot energy.
+
 4 Review of the chosen variant
 ==============================
 
