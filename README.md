@@ -131,7 +131,7 @@ The runs under runs/ hold the recorded figures. The table below gives the rows o
 
 At tt the short noise bench gives 139.6 ± 22.4 uV and the full form 189.8 ± 9.3 uV, and 18 other seeds of the short form average 188.8 uV (runs/noise_bench.md). The hand model gives 427.4 uV there, because its latch term is a fixed starting value, which stands in signoff/pending. The figure of merit E sigma² at tt is 1.92e-20 J V² with the full form's sigma and the tran bench's 0.534 pJ. The two planted noise faults survive: with the FIA pair at half width the row reaches 297.6 uV and with Cres at a quarter 269.5 uV, both under 450 uV (runs/noise_faults.md), and they stand in signoff/pending.
 
-The FIA gain at the latch enable edge is 5.10 at tt and i-Vcm 0.6 V, but it falls to 0.573 at sf and 0.9 V (runs/repair.md), which stands in signoff/pending. The floating domain takes the charge for its move with i-Vcm from the FIA outputs, so their common mode falls by 0.27 to 0.34 V from i-Vcm 0.3 to 0.9 V on the schematic (runs/cm_cause.txt). Of four variants tried on the schematic, the reset of the outputs to the inputs gives a gain of 5.65 to 10.83 at the 21 points of seven corners and three i-Vcm, against 1.50 to 6.91 for the committed design, and it is the one chosen for layout (doc/design_review.rst, section 3, and runs/cm_follow.md). On the schematic the committed design takes 5.45 ns at ss_1v08 and i-Vcm 0.3 V (runs/cm_base.txt), which the tran bench at 0.6 V does not see, and this stands in signoff/pending as odela:delay_all_vcm. signoff holds the offset rows on their 30 samples at tt only. At sf the four shift rows that end at i-Vcm 0.9 V miss (runs/offset_corners.md), which stands in signoff/pending as odela:offset_all_corners.
+The FIA gain at the latch enable edge is 5.10 at tt and i-Vcm 0.6 V, but it falls to 0.573 at sf and 0.9 V (runs/repair.md), which stands in signoff/pending. The floating domain takes the charge for its move with i-Vcm from the FIA outputs, so their common mode falls by 0.27 to 0.34 V from i-Vcm 0.3 to 0.9 V on the schematic (runs/cm_cause.txt). Of four variants tried on the schematic, the reset of the outputs to the inputs gives a gain of 5.65 to 10.83 at the 21 points of seven corners and three i-Vcm, against 1.50 to 6.91 for the committed design, and it is the one chosen for layout (doc/design_review.rst, section 3, and runs/cm_follow.md). On the schematic the committed design takes 5.45 ns at ss_1v08 and i-Vcm 0.3 V (runs/cm_base.txt), which the tran bench at 0.6 V does not see, and this stands in signoff/pending as odela:delay_all_vcm. At the 48 crossings of process, supply, MIM corner and temperature from -40 to 85 C the committed schematic makes no decision or takes more than 5 ns at 9, and the chosen variant decides within 4.70 ns at all of them before layout (runs/cm_crossings.txt), which stands in signoff/pending as odela:crossings_temperature. signoff holds the offset rows on their 30 samples at tt only. At sf the four shift rows that end at i-Vcm 0.9 V miss (runs/offset_corners.md), which stands in signoff/pending as odela:offset_all_corners.
 
 The hand model follows the clock buffers, the reservoir and the FIA in time on the gm/ID tables. The table below sets its gain beside the tran bench on the schematic at tt, at the bench's latch enable (runs/model_gain.txt). The agreement required is 25%.
 
