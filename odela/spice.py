@@ -24,6 +24,9 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 # ngspice goes on after an aborted transient and can still exit 0
 ABORT  = re.compile(r"(?i)timestep too small|simulation\(s\) aborted")
 
+# A deck's own reason for quitting, as the benches echo it
+REASON = re.compile(r"^(?:odela )?error: (.+)$")
+
 # File name parts of the kit's resistor and capacitor corners
 RC_PARAMETERS = {"nominal": "nom", "high": "high", "low": "low"}
 RC_RESCAP     = {"nominal": "typical", "high": "high", "low": "low"}
@@ -201,7 +204,10 @@ def run(deck, folder, program=None, timeout=RUN_TIMEOUT):
     output = done.stdout + done.stderr
     log.write_text(output)
     if done.returncode != 0:
-        raise OdelaError(f"ngspice failed (exit {done.returncode}), see {log}")
+        reasons = [match.group(1) for line in done.stdout.splitlines()
+                   if (match := REASON.match(line.strip()))]
+        reason = f": {reasons[0]}" if reasons else ""
+        raise OdelaError(f"ngspice failed (exit {done.returncode}){reason}, see {log}")
     aborted = ABORT.search(output)
     if aborted:
         raise OdelaError(f"ngspice aborted a transient ({aborted.group(0)}), see {log}")

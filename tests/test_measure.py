@@ -271,6 +271,10 @@ def test_missing_schematic_fails(odela, tmp_path):
 @pytest.mark.parametrize("body, message", [
     ("echo 'Circuit: nothing'\n", "printed no vos_030_mv"),
     ("echo 'vos_mv = 1'\nexit 1\n", "exit 1"),
+    ("echo 'error: no trip point within 100 mV at i-Vcm 0.3 V'\nexit 1\n",
+     "exit 1): no trip point within 100 mV at i-Vcm 0.3 V"),
+    ("echo 'odela error: 1 at the lower end of the bracket'\nexit 1\n",
+     "exit 1): 1 at the lower end of the bracket"),
     ("echo 'doAnalyses: TRAN:  Timestep too small; time = 2.9e-08'\necho 'vos_mv = 1'\n",
      "aborted a transient"),
 ])

@@ -39,7 +39,7 @@ Note that the runner reads xcm and the device regions at the latb half-swing poi
 
 ## 3 Checks outside the runner
 
-The runner measures delay, energy and kickback at i-Vcm 0.6 V only, and it has no measure of reset settling or of the mean input current. These were run with scratch scripts in /tmp/follow that build decks from odela.spice.header and the runner's own probe circuit. The scripts and their outputs are not part of the project.
+When these attempts were first run, the runner measured delay, energy and kickback at i-Vcm 0.6 V only, and it had no measure of reset settling or of the mean input current. The checks of this section were run with scratch scripts in /tmp/follow that build decks from odela.spice.header and the runner's own probe circuit, and those scripts and their outputs are not part of the project. The delays at i-Vcm 0.3 and 0.9 V of the table below are now printed by the runner itself (section 2 of runs/cm_follow_1.txt to runs/cm_follow_3.txt, the same to the last digit), and the mean input current of attempt 3 is rerun in runs/cm_review.txt, section 3, with a +1 mV history, which gives 80 to 328 nA. The reset settling, the energy at 0.3 V and the kickback split rest on the scratch runs alone.
 
 The delay of benches/tran.sp with its common mode moved to 0.3 and 0.9 V was run at all seven corners for each netlist. The table below gives the corners that matter (delay in ns).
 
