@@ -104,6 +104,11 @@ alterparam vcm=0.3
 reset
 tran $tstep $tstop
 let half = 0.5*v(vdd)[length(v(vdd))-1]
+let vdiff = v(outp)-v(outn)
+meas tran tclk_p_030 when v(clk)=$&half rise=3
+meas tran tdec_p_030 when vdiff=$&half rise=last
+meas tran outp_p_030 find v(outp) at=59n
+meas tran outn_p_030 find v(outn) at=59n
 meas tran tlat_030 when v(xdut.latb)=$&half fall=3
 let vx = v(xdut.xp)-v(xdut.xn)
 meas tran vx_030 find vx at=$&tlat_030
@@ -121,12 +126,37 @@ let vcmx = (v(xdut.xp)+v(xdut.xn))/2
 meas tran xcm_030 find vcmx at=$&tlat_030
 let gain_int_030 = vx_030/1m
 print gain_int_030
+let delay_p_030 = (tdec_p_030-tclk_p_030)*1e9
+let wins_p_030 = (outp_p_030 gt half)*(outn_p_030 lt half)
+set delay_p_030 = $&delay_p_030
+set wins_p_030 = $&wins_p_030
+
+* ---------------------------------------------------------------- -1 mV at 0.3 V
+alterparam dvin=-1m
+reset
+tran $tstep $tstop
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+let vdiff = v(outn)-v(outp)
+meas tran tclk_n_030 when v(clk)=$&half rise=3
+meas tran tdec_n_030 when vdiff=$&half rise=last
+meas tran outp_n_030 find v(outp) at=59n
+meas tran outn_n_030 find v(outn) at=59n
+let delay_n_030 = (tdec_n_030-tclk_n_030)*1e9
+let wins_n_030 = (outn_n_030 gt half)*(outp_n_030 lt half)
+set delay_n_030 = $&delay_n_030
+set wins_n_030 = $&wins_n_030
+alterparam dvin=1m
 
 * ---------------------------------------------------------------- +1 mV at 0.9 V
 alterparam vcm=0.9
 reset
 tran $tstep $tstop
 let half = 0.5*v(vdd)[length(v(vdd))-1]
+let vdiff = v(outp)-v(outn)
+meas tran tclk_p_090 when v(clk)=$&half rise=3
+meas tran tdec_p_090 when vdiff=$&half rise=last
+meas tran outp_p_090 find v(outp) at=59n
+meas tran outn_p_090 find v(outn) at=59n
 meas tran tlat_090 when v(xdut.latb)=$&half fall=3
 let vx = v(xdut.xp)-v(xdut.xn)
 meas tran vx_090 find vx at=$&tlat_090
@@ -144,6 +174,26 @@ let vcmx = (v(xdut.xp)+v(xdut.xn))/2
 meas tran xcm_090 find vcmx at=$&tlat_090
 let gain_int_090 = vx_090/1m
 print gain_int_090
+let delay_p_090 = (tdec_p_090-tclk_p_090)*1e9
+let wins_p_090 = (outp_p_090 gt half)*(outn_p_090 lt half)
+set delay_p_090 = $&delay_p_090
+set wins_p_090 = $&wins_p_090
+
+* ---------------------------------------------------------------- -1 mV at 0.9 V
+alterparam dvin=-1m
+reset
+tran $tstep $tstop
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+let vdiff = v(outn)-v(outp)
+meas tran tclk_n_090 when v(clk)=$&half rise=3
+meas tran tdec_n_090 when vdiff=$&half rise=last
+meas tran outp_n_090 find v(outp) at=59n
+meas tran outn_n_090 find v(outn) at=59n
+let delay_n_090 = (tdec_n_090-tclk_n_090)*1e9
+let wins_n_090 = (outn_n_090 gt half)*(outp_n_090 lt half)
+set delay_n_090 = $&delay_n_090
+set wins_n_090 = $&wins_n_090
+alterparam dvin=1m
 
 * ---------------------------------------------------------------- kickback through 10 kOhm
 alterparam vcm=0.6
@@ -165,24 +215,37 @@ print kickback_mv
 
 * ---------------------------------------------------------------- figures
 * A decision that never crossed in the last period leaves its crossing in an
-* earlier one, so a delay shorter than zero is reported as no decision.
-let sense = $wins_p*$wins_n
+* earlier one, so a delay shorter than zero is reported as no decision. The
+* delay row takes the worst of both signs at the three i-Vcm.
+let sense = $wins_p*$wins_n*$wins_p_030*$wins_n_030*$wins_p_090*$wins_n_090
 print sense
 let energy_pj = ($energy_p+$energy_n)/2
 print energy_pj
 let delay_p = $delay_p
 let delay_n = $delay_n
-if delay_p lt 0
-  echo "error: OUTP-OUTN never rose through VDD/2 after the last clock edge"
-  let delay_p = no_decision_p
+let delay_p_030 = $delay_p_030
+let delay_n_030 = $delay_n_030
+let delay_p_090 = $delay_p_090
+let delay_n_090 = $delay_n_090
+* A case whose delay never got a value keeps the -1 set before it is read.
+let delay_ns = 0
+let decided = 1
+foreach case p n p_030 n_030 p_090 n_090
+  let this = -1
+  let this = delay_$case
+  if this lt 0
+    echo "error: decision $case never rose through VDD/2 after the last clock edge"
+    let decided = 0
+  end
+  let delay_ns = delay_ns + (this-delay_ns)*(this gt delay_ns)
 end
-if delay_n lt 0
-  echo "error: OUTN-OUTP never rose through VDD/2 after the last clock edge"
-  let delay_n = no_decision_n
+if decided
+  let delay_060_ns = delay_p + (delay_n-delay_p)*(delay_n gt delay_p)
+  let delay_030_ns = delay_p_030 + (delay_n_030-delay_p_030)*(delay_n_030 gt delay_p_030)
+  let delay_090_ns = delay_p_090 + (delay_n_090-delay_p_090)*(delay_n_090 gt delay_p_090)
+  print delay_ns
+  print delay_030_ns delay_060_ns delay_090_ns
 end
-let delay_ns = delay_p + (delay_n-delay_p)*(delay_n gt delay_p)
-print delay_ns
-print delay_p delay_n
 .endc
 
 .end

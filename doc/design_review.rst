@@ -20,6 +20,8 @@ from the review of the first cut and its repair. Row F3 comes from the gm/ID
 tables and the hand model built on them. Rows C1 to C3 come from the work
 on the FIA's common mode, section 3 compares its variants on the schematic,
 and section 4 gives the review of the chosen variant before its layout.
+Section 5 gives its layout, the move of CXP and CXN to latb that the layout
+needed, and the review of that change.
 Every figure names the run that gave it.
 
 2 Findings
@@ -222,8 +224,9 @@ for none), what covers it and its state.
        enable edge falls from 0.652 V at i-Vcm 0.3 V to 0.306 V at 0.9 V,
        more than the 0.32 V window in which both FIA devices stay saturated
        (runs/repair.md).
-     - tran bench gain_int_*, xcm_*; odela:gain_int
-     - open
+     - tran bench gain_int_*, xcm_*; runs/follow_layout.md
+     - fixed by the reset of the outputs to the inputs (least gain 4.75 at
+       the 21 points on the extracted netlist, runs/follow_layout.md)
    * - D4
      - low
      - The kit's sf library gives the faster NMOS and the slower PMOS (nfet
@@ -275,8 +278,9 @@ for none), what covers it and its state.
        gain at tt 5.10, but the gain at i-Vcm 0.9 V fell at every corner
        (least 0.573 at sf, runs/repair.md). Larger latch devices fail the
        area row (runs/repair_sweep.txt).
-     - spec rows delay and noise; runs/repair.md
-     - delay met; the gain trade is open (odela:gain_int)
+     - spec rows delay and noise; runs/repair.md; runs/follow_layout.md
+     - fixed (delay 4.75 ns and gain_int_060 5.83 at ss_1v08 on the
+       extracted layout of the reset to the inputs, runs/follow_layout.md)
    * - D8
      - medium
      - A decision taken straight from the operating point, with CLK low
@@ -330,7 +334,8 @@ for none), what covers it and its state.
        model of the repair gave 3.46 against 5.59 on the schematic at tt
        (runs/hand_model_tt.txt at commit 2c6f0ec), which F3 mends.
      - runs/repair.md; tran bench gain_int_*, dom_*, xcm_* at every corner
-     - delay fixed; gain open (odela:gain_int)
+     - fixed (gain_int_060 8.55 at tt and at least 5.83 at every corner,
+       runs/follow_layout.md)
    * - F2
      - medium
      - The tran bench printed at 5 ps, which is also its largest step, and a
@@ -357,15 +362,21 @@ for none), what covers it and its state.
        and corner (doc/lut.rst). The model integrates the clock buffers,
        the reservoir with its switches and the FIA in time, with every
        current and capacitance read from the tables, and the differential
-       gain along that path from gm and gds. The capacitances of each phase
-       are held at their mean over a first pass, because bias-dependent
-       capacitances let the floating reservoir drift with the solver
-       tolerance in trial runs (not kept). At tt the model gives 3.62, 4.93
-       and 2.58 against 3.21, 5.59 and 3.11 from the tran bench on the
-       schematic at i-Vcm 0.3, 0.6 and 0.9 V, and its latch enable comes
-       within 1.5% of the bench's (runs/model_gain.txt).
+       gain along that path from gm and gds. The capacitances first were
+       held at their mean over a first pass, because bias-dependent
+       capacitances had let the floating reservoir drift with the solver
+       tolerance in trial runs (not kept). With the reset to the inputs that
+       left the outputs 0.12 V low at the latch enable, while tolerances
+       from 1e-5 to 1e-8 gave the same figures within 0.05%, so the
+       capacitances now follow the state. The model also integrates the
+       latch tail, starts XP - XN at +dVin and carries the offsets of XP and
+       XN as charges. At tt it gives 7.91, 8.92 and 9.51 against 8.33, 9.31
+       and 9.74 from the tran bench on the schematic at i-Vcm 0.3, 0.6 and
+       0.9 V, and 0.83 to 1.07 of the bench at all 21 points
+       (runs/model_gain.txt, runs/model_corners.txt).
      - tests/test_model_gain.py (gain within 25% at three i-Vcm, latch
-       enable within 10%); tests/test_lut.py
+       enable within 10%); tests/test_model.py (the same figures at a
+       tighter tolerance); tests/test_lut.py
      - fixed
    * - C1
      - medium
@@ -406,10 +417,12 @@ for none), what covers it and its state.
        capacitances do not follow the FIA devices through triode. With the
        extracted wiring of the domain nets the same balance gives 72 to 105%
        of the extracted swing (runs/cm_cause.txt).
-     - Four variants were tried on the schematic (section 3), and the
-       chosen one is laid out and signed off in the next work item.
-     - runs/cm_base.txt; runs/cm_cause.txt; section 3
-     - open (odela:gain_int)
+     - Four variants were tried on the schematic (section 3). The chosen
+       one, the reset of the outputs to the inputs, is laid out with
+       CXP and CXN also on latb (section 5). On its extracted netlist the
+       least gain over the 21 points is 4.75 (ss_1v08, 0.3 V).
+     - runs/cm_base.txt; runs/cm_cause.txt; section 3; runs/follow_layout.md
+     - fixed
    * - C3
      - high
      - The tran bench takes its delay at i-Vcm 0.6 V only. Run at 0.3 V,
@@ -418,12 +431,14 @@ for none), what covers it and its state.
        layout adds at 0.6 V (runs/cm_base.txt, section 2). The PMOS latch
        inputs see the high output common mode that the domain's draw leaves
        at 0.3 V (C2).
-     - The common-mode study measures the delay at i-Vcm 0.3, 0.6 and
-       0.9 V for every variant (section 3). The bench is to hold the delay
-       row at the worst of the three when the chosen variant is laid out,
-       because the committed design would fail it now.
-     - runs/cm_base.txt and the variant records of section 3
-     - open (odela:delay_all_vcm)
+     - benches/tran.sp now takes the delay row at the worst of +1 and -1 mV
+       at i-Vcm 0.3, 0.6 and 0.9 V and the sense row at all six decisions.
+       The laid-out reset to the inputs gives 4.75 ns at ss_1v08 and 0.3 V
+       (runs/follow_layout.md).
+     - spec rows delay and sense; tests/test_tran_bench.py (stand-ins whose
+       delay is worst at each i-Vcm in turn and at the negative sign, and
+       one that never decides at 0.9 V)
+     - fixed
 
 3 Common-mode variants
 ======================
@@ -634,3 +649,139 @@ two trial fixes (follow_4 and follow_5).
        in its ladder current.
      - runs/cm_review.txt, section 3
      - open (odela:tap_resistance)
+
+5 Layout of the chosen variant
+==============================
+
+The reset of the outputs to the inputs is laid out with single-finger
+reset switches, MYP and MYN above MXP and MXN, and the reservoir switches
+moved so that rows 0 and 1 fit within rows 2 and 3 (runs/follow_layout.md).
+The cell is 593.38 um² and clean in DRC and LVS. With the studied sizing the
+delay at ss_1v08 and i-Vcm 0.9 V was 6.31 ns on the extracted netlist,
+against 3.07 ns on the schematic, because the latb kick took the outputs
+only from 0.667 to 0.570 V. CXP and CXN were then moved from VSS to latb,
+which doubles the kick for the same integration capacitance, and MCK3N was
+widened to 2 um. On the extracted netlist every row of the specification is
+met at the seven corners (delay 4.75 ns at ss_1v08 and 0.3 V, energy
+0.759 pJ at ff_1v32, least gain_int 4.75), and the offset rows at tt are met
+in signoff. Of the 30 samples at each corner, offset_sigma_030 misses at
+ss_1v08 with 6.087 mV (runs/offset_corners.md).
+
+5.1 Review of the kick on latb
+------------------------------
+
+The circuit with CXP and CXN on latb was given to a fresh reviewer with the
+requirements, the plan, its schematic, its extracted netlist and the tran
+bench figures at the seven corners, and nothing else. The reviewer ran its
+own decks on the extracted netlist, with 24 mismatch seeds at tt and
+ss_1v08, and compared a copy of the extraction with CXP and CXN on VSS.
+Those runs were not kept. Where a finding was rerun by a project script, the
+table below names that run, and where it was not, the figure is the
+reviewer's and is marked so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 15 10
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+     - State
+   * - W1
+     - high
+     - At ss, 1.08 V, MIM high and -40 C the delay is 6.91 ns, and 6.45,
+       6.73 and 6.32 ns at the three other slow and cold crossings
+       (runs/crossings_extracted.txt). At i-Vcm 0.3 V latb falls 2.26 ns
+       after CLK, XP - XN is 3.4 mV there, and the latch needs 3.3 ns more.
+       With CXP and CXN on VSS the comparator made no decision at 0.9 V at
+       that crossing (reviewer's run).
+     - None yet. MCK3N at 1 or 4 um and MCK2 at L = 0.35 um gave 6.49,
+       7.09 and 6.98 ns (reviewer's runs), so timing alone does not mend
+       it. The latch regeneration and the FIA current are to be sized at
+       this crossing by the sizer. The specification holds its rows at
+       27 C.
+     - runs/crossings_extracted.txt
+     - open (odela:crossings_temperature)
+   * - W2
+     - medium
+     - At fs, 1.32 V, MIM high and 85 C the energy is 1.094 pJ
+       (runs/crossings_extracted.txt), over 1 pJ. About 0.25 pJ of it is
+       leakage drawn late in each phase, and the two capacitors added on
+       latb cost 2 x 10.3 fF x 1.32² V² = 36 fJ (reviewer's hand
+       calculation, 1.056 pJ with CXP and CXN on VSS in its run).
+     - None yet. Listed with the crossings.
+     - runs/crossings_extracted.txt
+     - open (odela:crossings_temperature)
+   * - W3
+     - medium
+     - A resistance in series with one input moves the trip point. On the
+       extracted netlist at tt and i-Vcm 0.6 V, 1 and 2 kOhm on INN move
+       it by -0.78 and -2.07 mV (runs/follow_review.txt, section 1). The
+       reviewer found +1.95 mV with 2 kOhm on INP against +1.02 mV with
+       CXP and CXN on VSS, and +6.02 mV at ff_1v32 and 0.3 V. MSN joins the
+       reservoir on CLK while the reset gates open 128 and 255 ps later, so
+       about 100 uA flows through them at the sampling instant, and the
+       larger latb step pulls the input further through the FIA gate-drain
+       capacitance. With 10 kOhm on both inputs the move is below 0.5 mV.
+     - None for the block, whose benches drive the inputs from ideal
+       sources. Gating MSN from ckb cut the ff_1v32 case from 6.0 to
+       4.4 mV only (reviewer's run). The flash slice must bound its tap
+       resistance and its mismatch, and carry them in its bench.
+     - runs/follow_review.txt, section 1
+     - open (odela:tap_resistance)
+   * - W4
+     - medium
+     - The mean offset shift from i-Vcm 0.3 to 0.9 V at ss_1v08 was
+       -1.46 mV on 24 seeds with a standard error of 0.69 mV (reviewer's
+       run), near the 1.5 mV limit, while the shift without mismatch is
+       below 0.16 mV at every corner. On seeds 1 to 12 the sample-to-sample
+       spread of the shift was 3.20 mV against 2.58 mV with CXP and CXN on
+       VSS, and the sigma at 0.3 V 4.59 against 4.04 mV.
+     - The 30 samples of the specification at the seven corners give
+       shifts within 0.500 mV (-0.500 ± 0.749 mV at ss_1v08), but the
+       sigma at 0.3 V at ss_1v08 is 6.087 mV, over 6 mV. The dependence of
+       the offset on i-Vcm is to be reduced by the sizer (gain at low
+       i-Vcm, latch input area).
+     - runs/offset_corners.md
+     - shifts met; offset_sigma_030 at ss_1v08 open
+       (odela:offset_all_corners)
+   * - W5
+     - low
+     - After a 100 ns supply ramp at ss, 1.08 V, MIM high and -40 C, the
+       first decision at full supply is wrong, because MRP recharges Cres
+       only to 0.967 V against 1.069 V in steady state (reviewer's run).
+     - A start-up cycle count is to be given in the datasheet, or MRP
+       widened.
+     - none yet
+     - open (odela:startup)
+   * - W6
+     - low
+     - With 0.775 V against 0.425 V at the inputs each decision moves 31
+       to 33 fC through each input, 1.6 uA at 50 MHz, against 0.3 to
+       0.4 uA at 1 mV (reviewer's run). A decoupled ladder tap carries it
+       as a DC load.
+     - The flash slice sizes its ladder and decoupling against this
+       charge, not against the kickback row.
+     - none yet
+     - open (odela:tap_resistance)
+   * - W7
+     - low
+     - XP - XN already equals dVin when the reset ends, so the gain at the
+       latch enable carries a unity path that the hand model's A_V lacked,
+       14% of the figure at tt and 0.3 V.
+     - The hand model now starts XP - XN at +dVin, and holds the bench
+       within 25% at the 21 points on the schematic (0.83 to 1.07).
+     - runs/model_corners.txt; tests/test_model_gain.py
+     - fixed
+
+The reviewer also checked, without finding a fault, the trip point without
+mismatch at the seven corners and five i-Vcm (-0.27 to -0.12 mV), the
+mismatch of the capacitors on latb (0.07 mV rms through the latb step), the
+history after two decisions of +-50 or +-350 mV at tt, ss_1v08 and ff_1v32
+(within 0.08 mV), the reset kT/C noise (53 uV at the input at ss_1v08), the
+sense at 15 crossings, sbot and rbot below VSS up to 85 C, and the current
+between the inputs during the reset at 350 mV (150 nA). It did not run the
+noise bench, mismatch at other corners or at the crossings, or a flash
+ladder.

@@ -9,7 +9,6 @@ from pathlib import Path
 
 import numpy as np
 from scipy.integrate import solve_ivp
-from scipy.linalg import lu_factor, lu_solve
 
 from odela import kit, lut, netlist
 from odela.kit import OdelaError
@@ -56,7 +55,7 @@ DEFAULT_CONDITIONS = {
 VCM_POINTS = (0.3, 0.6, 0.9)
 
 KICK_CAPACITORS = ("CSP", "CSN")
-CLOCK_SWITCHES = ("MRP", "MRN", "MSP", "MSN", "MXP", "MXN")
+CLOCK_SWITCHES = ("MRP", "MRN", "MSP", "MSN", "MXP", "MXN", "MYP", "MYN")
 
 
 # ---------------------------------------------------------------- input checks
@@ -168,22 +167,50 @@ def gain(cres, dvs, n, cx_total, u_t):
 
 
 # ---------------------------------------------------------------- FIA transient on the tables
-# The clock buffers, the reservoir with its switches and the FIA are
-# integrated in time, with every current and capacitance read from the
-# tables of odela lut. The latch is present only as the load on latb and on
-# the integration nodes, with its own nodes held at their reset levels.
+# The clock buffers, the reservoir with its switches, the FIA with its reset
+# gates and the latch tail are integrated in time, with every current and
+# capacitance read from the tables of odela lut. The rest of the latch is
+# present only as a load, with its nodes held at their reset levels.
 
 TABLES      = Path("build") / "lut"
-FREE_NODES  = ("clkb", "clkd", "latb", "ckb", "rtop", "rbot", "stop", "sbot", "XP", "XN")
-HIGH_NODES  = ("VDD", "lpb", "lnb")  # held at VDD, the rest of the latch at VSS
+FREE_NODES  = ("clkb", "clkd", "latb", "ckb", "rtop", "rbot", "stop", "sbot", "XP", "XN",
+               "tail")
+HIGH_NODES  = ("VDD", "lpb", "lnb")  # held at VDD, A, B, lp and ln at VSS
 CLOCK_RISE  = 50e-12                 # s, 0 to VDD, as in the tran bench
 TOLERANCE   = 1e-6                   # V, absolute and relative, of the integration
 MAX_STEP    = 2e-12                  # s
-AVERAGE_POINTS = 41                  # capacitance samples of a first pass
+AVERAGE_POINTS = 41                  # capacitance samples of a comparison mean
 LATCH_HORIZON  = 5e-9                # s, latest latch enable looked for
 INSTANCE    = re.compile(r"^X(\w+)\s+(.*?)\s+sky130_fd_pr__(\w+)\s+(.*)$")
 PARAMETER   = re.compile(r"(\w+)=([-+0-9.eE]+)")
+CONDUCTION  = ("id", "gm", "gds", "gmb")
 FIA_SIDES   = {"XN": ("MP1", "MN1", "INP"), "XP": ("MP2", "MN2", "INN")}
+OUTPUTS     = ("XP", "XN")
+INPUT_SPLIT = {"INP": 0.5, "INN": -0.5}  # V per volt of dVin
+
+
+def device_lookup(tables, kind, corner, finger, length):
+    """Table lookup of one device, with conduction taken linear in 1/L between table lengths.
+
+    odela lut interpolates every value linearly in L. Between 0.5 and 1 um
+    that puts ID of pfet_01v8_lvt at L = 0.55 um 5.5% above the kit model
+    (0.42 um finger, tt, VSG = VSD = 1.2 V), and the latch enable delay,
+    set by MCK2P and MCK2N, early. In 1/L it comes within 1%.
+    """
+    path  = Path(tables) / kind / f"{corner}.npz"
+    table = lut.load(path)
+    found = lut.Lookup(table, finger, length, path)
+    lengths = np.asarray(table["l"], dtype=float)
+    above = int(np.searchsorted(lengths, length))
+    if above == 0 or above == len(lengths) or math.isclose(lengths[above], length):
+        return found
+
+    short, long = (lut.Lookup(table, finger, lengths[k], path) for k in (above - 1, above))
+    weight = (1 / length - 1 / lengths[above - 1]) / (1 / lengths[above] - 1 / lengths[above - 1])
+    for name in CONDUCTION:
+        k = lut.LOOKUP_VALUES.index(name)
+        found.values[..., k] = (1 - weight) * short.values[..., k] + weight * long.values[..., k]
+    return found
 
 
 def circuit(sizing):
@@ -221,7 +248,7 @@ class Transient:
         self.devices = [device for device in devices
                         if any(node in self.free for node in device["nodes"])]
         self.lookup = lut.LookupSet(
-            lut.lookup(tables, device["type"], given["corner"], device["finger"], device["l"])
+            device_lookup(tables, device["type"], given["corner"], device["finger"], device["l"])
             for device in self.devices)
         self.column  = {name: k for k, name in enumerate(lut.LOOKUP_VALUES)}
         self.sign    = np.array([-1.0 if device["type"].startswith("pfet") else 1.0
@@ -237,6 +264,11 @@ class Transient:
             if not members:
                 raise OdelaError(f"the schematic has no FIA device on {node}")
             self.side[node] = members
+
+        # devices that conduct into XP or XN, the FIA and the reset gates
+        self.output_paths = [j for j, device in enumerate(self.devices)
+                             if device["nodes"][0] in OUTPUTS
+                             or device["nodes"][2] in OUTPUTS]
 
     # ------------------------------------------------ fixed nodes
     def fixed(self, node, time, clock_low):
@@ -271,9 +303,9 @@ class Transient:
         values = self.lookup(gate - low, high - low, low - bulk) * self.fingers[:, None]
         return levels, swapped, values
 
-    def capacitance(self, state, time, clock_low):
+    def capacitance(self, state, time, clock_low, operated=None):
         """Node capacitance matrix at one state, and the couplings to driven nodes."""
-        levels, swapped, values = self.operate(state, time, clock_low)
+        levels, swapped, values = operated or self.operate(state, time, clock_low)
         column = self.column
         matrix = np.zeros((len(FREE_NODES), len(FREE_NODES)))
         driven = []
@@ -305,20 +337,18 @@ class Transient:
             couple(top, bottom, value)
         return matrix, driven
 
-    def freeze(self, state, time, clock_low):
-        """Hold the capacitances of one state for a whole phase.
-
-        Bias-dependent capacitances in C(V) dV/dt do not conserve charge,
-        and the floating reservoir then drifted with the solver tolerance,
-        so each phase integrates with the capacitances of its first state.
-        """
-        matrix, driven = self.capacitance(state, time, clock_low)
-        self.matrix  = matrix
-        self.factors = lu_factor(matrix)
-        self.driven  = driven
-
     def derivative(self, time, state, clock_low):
-        levels, swapped, values = self.operate(state, time, clock_low)
+        """Node slopes at one state, with the capacitances of that state.
+
+        Earlier forms of this model held each phase at the mean capacitances
+        of a first pass. On the reset to the inputs that put XP at 0.39 V
+        0.3 ns after the clock edge, against 0.47 V on the schematic (tt,
+        i-Vcm 0.6 V). Capacitances that follow the state give the same
+        figures at solver tolerances from 1e-5 to 1e-8.
+        """
+        operated = self.operate(state, time, clock_low)
+        levels, swapped, values = operated
+        matrix, driven = self.capacitance(state, time, clock_low, operated)
         into = np.zeros(len(FREE_NODES))
         for j, device in enumerate(self.devices):
             drain, _, source, _ = device["nodes"]
@@ -332,83 +362,87 @@ class Transient:
             if lower in self.free:
                 into[self.free[lower]] += current
 
-        for index, node, value in self.driven:
+        for index, node, value in driven:
             into[index] += value * self.fixed(node, time, clock_low)[1]
-        return lu_solve(self.factors, into), values, swapped
+        return np.linalg.solve(matrix, into), values, swapped, matrix, driven
 
     # ------------------------------------------------ differential gain
-    def _gain_rate(self, values, swapped, offsets):
-        """Rate of change of the XP and XN offsets per volt of dVin.
+    def _charge_rate(self, values, swapped, offsets):
+        """Rate of change of the XP and XN offset charges per volt of dVin.
 
-        A device in its forward sense takes gm from the node as its gate
-        rises. Turned round, with the integration node as its source, it
-        gives gm and loads the node with gm + gds + gmb.
+        Each device that conducts into XP or XN is linearised about its own
+        operating point, with its higher side in NMOS sense as the drain,
+        and the inputs move by half of dVin each. The reset gates therefore
+        hold XP and XN at the inputs until they open.
         """
-        column, rates = self.column, []
-        for node, sense in (("XP", -0.5), ("XN", 0.5)):
-            drive = load = 0.0
-            for j in self.side[node]:
-                gm = values[j, column["gm"]]
-                if swapped[j]:
-                    drive += gm
-                    load  += gm + values[j, column["gds"]] + values[j, column["gmb"]]
-                else:
-                    drive -= gm
-                    load  += values[j, column["gds"]]
-            index = self.free[node]
-            offset = offsets[0 if node == "XP" else 1]
-            rates.append((drive * sense - load * offset) / self.matrix[index, index])
-        return rates
+        column = self.column
+        offset = dict(INPUT_SPLIT, XP=offsets[0], XN=offsets[1])
+        into = dict.fromkeys(OUTPUTS, 0.0)
+        for j in self.output_paths:
+            drain, gate, source, bulk = (offset.get(node, 0.0) for node in self.devices[j]["nodes"])
+            names = self.devices[j]["nodes"][0], self.devices[j]["nodes"][2]
+            if swapped[j]:
+                drain, source = source, drain
+                names = names[::-1]
+            row = values[j]
+            current = (row[column["gm"]] * (gate - source)
+                       + row[column["gds"]] * (drain - source)
+                       + row[column["gmb"]] * (bulk - source))
+            if names[0] in into:
+                into[names[0]] -= current
+            if names[1] in into:
+                into[names[1]] += current
+        return [into[node] for node in OUTPUTS]
+
+    def _input_charge(self, driven):
+        """Charge that the input offsets hold on XP and XN through their couplings."""
+        rows = [self.free[node] for node in OUTPUTS]
+        held = np.zeros(len(OUTPUTS))
+        for index, node, value in driven:
+            if node in INPUT_SPLIT and index in rows:
+                held[rows.index(index)] += value * INPUT_SPLIT[node]
+        return rows, held
+
+    def charges(self, offsets, matrix, driven):
+        rows, held = self._input_charge(driven)
+        return matrix[np.ix_(rows, rows)] @ np.asarray(offsets, dtype=float) - held
+
+    def offsets(self, charges, matrix, driven):
+        """XP and XN offsets per volt of dVin from their charges at one capacitance matrix."""
+        rows, held = self._input_charge(driven)
+        return np.linalg.solve(matrix[np.ix_(rows, rows)], np.asarray(charges) + held)
 
     # ------------------------------------------------ runs
     def reset(self):
         """Node levels at the end of the clock low time."""
         start = np.zeros(len(FREE_NODES))
-        for node in ("clkb", "latb", "rtop", "stop"):
+        for node in ("clkb", "latb", "rtop", "stop", "tail"):
             start[self.free[node]] = self.vdd
-        self.freeze(start, 0.0, True)
-        for last in (False, True):
-            solved = solve_ivp(lambda time, state: self.derivative(time, state, True)[0],
-                               (0.0, self.t_reset), start, method="BDF",
-                               rtol=TOLERANCE, atol=TOLERANCE, dense_output=not last)
-            if not solved.success:
-                raise OdelaError(f"the reset phase did not integrate: {solved.message}")
-            if not last:
-                self.average(solved, True)
+        for node in OUTPUTS:
+            start[self.free[node]] = self.vcm
+        solved = solve_ivp(lambda time, state: self.derivative(time, state, True)[0],
+                           (0.0, self.t_reset), start, method="BDF",
+                           rtol=TOLERANCE, atol=TOLERANCE)
+        if not solved.success:
+            raise OdelaError(f"the reset phase did not integrate: {solved.message}")
         return solved.y[:, -1]
 
     def compare(self, t_end=None, start=None):
         """Integrate from the clock edge to t_end after its VDD/2 crossing.
 
         Without t_end the run ends where latb falls through VDD/2, or fails
-        at LATCH_HORIZON. A first pass holds the capacitances of the edge,
-        and the second holds their mean over the first pass, taken at
-        AVERAGE_POINTS times.
+        at LATCH_HORIZON. The XP and XN offsets are carried as charges,
+        because the gates of MI1 and MI2 take a share of them as the latch
+        inputs turn on while latb falls, and an offset carried as a voltage
+        would not follow that. The mean capacitances over the run are held
+        afterwards for the node figures.
         """
         start = self.reset() if start is None else start
-        self.freeze(start, 0.0, False)
-        first = self._compare(t_end, start)
-        self.average(first.solved, False)
-        return self._compare(t_end, start)
-
-    def average(self, solved, clock_low):
-        """Hold the mean capacitances over a first solution at AVERAGE_POINTS times."""
-        times = np.linspace(solved.t[0], solved.t[-1], AVERAGE_POINTS)
-        matrices = [self.capacitance(solved.sol(time)[:len(FREE_NODES)], time, clock_low)
-                    for time in times]
-        self.matrix  = sum(matrix for matrix, _ in matrices) / len(matrices)
-        self.factors = lu_factor(self.matrix)
-        totals = {}
-        for _, driven in matrices:
-            for index, node, value in driven:
-                totals[(index, node)] = totals.get((index, node), 0.0) + value / len(matrices)
-        self.driven = [(index, node, value) for (index, node), value in totals.items()]
-
-    def _compare(self, t_end, start):
 
         def rate(time, state):
-            change, values, swapped = self.derivative(time, state[:-2], False)
-            return np.concatenate([change, self._gain_rate(values, swapped, state[-2:])])
+            change, values, swapped, matrix, driven = self.derivative(time, state[:-2], False)
+            offsets = self.offsets(state[-2:], matrix, driven)
+            return np.concatenate([change, self._charge_rate(values, swapped, offsets)])
 
         latb = self.free["latb"]
 
@@ -417,15 +451,25 @@ class Transient:
         enable.direction = -1
         enable.terminal  = t_end is None
 
+        # the reset leaves XP - XN at dVin
+        matrix, driven = self.capacitance(start, 0.0, False)
+        held = self.charges([INPUT_SPLIT["INP"], INPUT_SPLIT["INN"]], matrix, driven)
+
         edge = CLOCK_RISE / 2
         end  = LATCH_HORIZON if t_end is None else _positive(t_end, "t_int")
-        solved = solve_ivp(rate, (0.0, edge + end),
-                           np.concatenate([start, [0.0, 0.0]]), method="BDF",
-                           rtol=TOLERANCE, atol=TOLERANCE, dense_output=True, max_step=MAX_STEP,
-                           events=enable)
+        solved = solve_ivp(rate, (0.0, edge + end), np.concatenate([start, held]),
+                           method="BDF", rtol=TOLERANCE, atol=TOLERANCE, dense_output=True,
+                           max_step=MAX_STEP, events=enable)
         if not solved.success:
             raise OdelaError(f"the comparison phase did not integrate: {solved.message}")
+        self.average(solved)
         return Trajectory(self, solved, edge)
+
+    def average(self, solved):
+        """Hold the mean capacitance matrix over a comparison at AVERAGE_POINTS times."""
+        times = np.linspace(solved.t[0], solved.t[-1], AVERAGE_POINTS)
+        self.matrix = sum(self.capacitance(solved.sol(time)[:len(FREE_NODES)], time, False)[0]
+                          for time in times) / len(times)
 
 
 class Trajectory:
@@ -441,9 +485,13 @@ class Trajectory:
     def at(self, t_int):
         """Figures at t_int after the clock edge."""
         transient, free, column = self.transient, self.transient.free, self.transient.column
-        state = self.solved.sol(self.edge + t_int)
+        time  = self.edge + t_int
+        state = self.solved.sol(time)
         nodes = {node: float(state[index]) for node, index in free.items()}
-        _, swapped, values = transient.operate(state[:-2], self.edge + t_int, False)
+        operated = transient.operate(state[:-2], time, False)
+        _, swapped, values = operated
+        matrix, driven = transient.capacitance(state[:-2], time, False, operated)
+        offsets = transient.offsets(state[-2:], matrix, driven)
 
         pmos = [j for j in transient.side["XN"] + transient.side["XP"]
                 if transient.sign[j] < 0]
@@ -452,7 +500,7 @@ class Trajectory:
         current = float(sum(values[j, column["id"]] for j in pmos))
         return {
             "t_int":       t_int,
-            "gain":        float(state[-2] - state[-1]),
+            "gain":        float(offsets[0] - offsets[1]),
             "nodes":       nodes,
             "res":         nodes["rtop"] - nodes["rbot"],
             "domain":      nodes["stop"] - nodes["sbot"],
@@ -584,7 +632,8 @@ def switched_charge(sizing, vdd, c_load):
     """Charge drawn from VDD for the latch and outputs, and for the clock.
 
     Every non-FIA gate is taken as charged once per decision, with one
-    output load, and each kick capacitor Cs as charged to VDD by the clock.
+    output load, and each kick capacitor Cs as charged to VDD by latb
+    while the reset gates hold its other plate at the input.
     """
     charge = {"latch": c_load * vdd, "clock": 0.0}
     for name in _section(sizing, "device"):

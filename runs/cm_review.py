@@ -144,7 +144,7 @@ def run(design, corner, vcm, control, name):
     return spice.run(deck(design, corner, vcm, control), SCRATCH / f"{name}_{design}").output
 
 
-def main():
+def main(command="python3 runs/cm_review.py", compared=("committed", "follow_3")):
     corners = spice.load_corners(ROOT / spice.LIMITS)
     tt = corners["tt"]
     cold = spice.Corner("ss_1v08_m40", "ss", 1.08, -40.0, "high", "high")
@@ -153,14 +153,14 @@ def main():
 
     with ThreadPoolExecutor(max_workers=4) as pool:
         trips = {design: pool.submit(run, design, tt, 0.6, TRIP.format(resistances=resistances), "trip")
-                 for design in ("committed", "follow_3")}
+                 for design in compared}
         memory = {design: pool.submit(run, design, cold, 0.6, MEMORY, "memory") for design in DESIGNS}
         current = {(design, vcm): pool.submit(run, design, tt, vcm, CURRENT, f"current_{vcm}")
                    for design in DESIGNS for vcm in (0.3, 0.6, 0.9)}
         taps = {(design, vcm): pool.submit(run, design, hot, vcm, TAP.format(tap=vcm), f"tap_{vcm}")
-                for design in ("committed", "follow_3") for vcm in (0.425, 0.775)}
+                for design in compared for vcm in (0.425, 0.775)}
 
-        print("python3 runs/cm_review.py on the schematic netlists below")
+        print(f"{command} on the netlists below")
         for design, path in DESIGNS.items():
             print(f"  {design}: {path.relative_to(ROOT)}")
         print()

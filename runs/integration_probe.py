@@ -47,7 +47,7 @@ FIA     = {"mp1a": PFET, "mp1b": PFET, "mn1a": NFET, "mn1b": NFET,
 HALF_A  = ("mp1a", "mn1a", "mp2a", "mn2a")
 PROBED  = ("id", "gm", "gds", "vgs", "vds", "vbs", "vth", "vdsat")
 SWITCH  = {"msp": PFET, "msn": NFET}
-DRAINS  = {"mp1a": PFET, "mp1b": PFET, "mn1a": NFET, "mn1b": NFET, "mxn": NFET}
+DRAINS  = {"mp1a": PFET, "mp1b": PFET, "mn1a": NFET, "mn1b": NFET, "mxn": NFET, "myn": PFET}
 XN_SIDE = ("mp1a", "mp1b", "mn1a", "mn1b")
 
 NODES = {
@@ -188,7 +188,7 @@ def charge_deck(vcm, amplitude):
     instants["latch"] = "tlat"
     for name, expression in instants.items():
         lines.append(f"let at_{name} = {expression}")
-        for node in ("xn", "xp", "stop", "sbot"):
+        for node in ("xn", "xp", "stop", "sbot", "latb"):
             lines.append(f"meas tran {node}_{name} find v(xdut.{node}) at=$&at_{name}")
 
     # channel current into XN, PMOS minus NMOS
@@ -314,7 +314,7 @@ def node_charge(vcm, pulse, reference):
     names = ["tclk", "tlat", "charge", "channel_end", "c_cxn", "c_csn"]
     names += [f"capbd_{name}" for name in DRAINS]
     instants = ["start", "end"] + [f"later{index}" for index in range(len(PULSE_LATER))] + ["latch"]
-    names += [f"{node}_{instant}" for node in ("xn", "xp", "stop", "sbot") for instant in instants]
+    names += [f"{node}_{instant}" for node in ("xn", "xp", "stop", "sbot", "latb") for instant in instants]
     with_pulse = require(pulse, names)
     without = require(reference, names)
 
@@ -329,11 +329,15 @@ def node_charge(vcm, pulse, reference):
     # part is taken back out before dividing by the step.
     returned = without["channel_end"] - with_pulse["channel_end"]
     c_end = charge / dv_end
-    c_net = (charge - returned) / dv_end
+
+    # CXN and CSN sit on latb, whose driver lets it follow a short pulse a
+    # little, so the charge they would hold with latb still is added back.
+    held = (with_pulse["c_cxn"] + with_pulse["c_csn"]) * step("latb", "end")
+    c_net = (charge - returned + held) / dv_end
     junctions = sum(with_pulse[f"capbd_{name}"] for name in DRAINS)
     return {"vcm": vcm, "charge": charge, "returned": returned, "dv_end": dv_end,
             "dv_later": [step("xn", f"later{index}") for index in range(len(PULSE_LATER))],
-            "dv_latch": step("xn", "latch"), "c_end": c_end, "c_net": c_net,
+            "dv_latch": step("xn", "latch"), "c_end": c_end, "c_net": c_net, "held": held,
             "xp_end": step("xp", "end"), "stop_end": step("stop", "end"),
             "sbot_end": step("sbot", "end"),
             "cxn": with_pulse["c_cxn"], "csn": with_pulse["c_csn"], "junctions": junctions,
@@ -438,8 +442,9 @@ def report(state, figures, charges):
                      f"{probe['junctions'] * 1e15:.2f}", f"{probe['rest'] * 1e15:.2f}",
                      f"{probe['c_net'] * 1e15:.2f}"])
     out += ["The pulse capacitance covers every capacitance on XN to a node held by a source "
-            "or a large capacitance: CXN, CSN (ckb is driven by MCK4), the drain junctions and "
-            "gate-drain capacitances of MP1A, MP1B, MN1A, MN1B and MXN, and the gate of the "
+            "or a large capacitance: CXN and CSN (to latb, driven by MCK3, with the charge that "
+            "latb's move takes from them added back), the drain junctions and "
+            "gate-drain capacitances of MP1A, MP1B, MN1A, MN1B, MXN and MYN, and the gate of the "
             "latch input MI2. The schematic holds no wiring. The parts that the simulator "
             "reports directly at the pulse end are split out of the net capacitance below, "
             "and the remainder is the gate-drain and MI2 gate part.", "",

@@ -7,7 +7,8 @@
 # corner and supply of the specification (nominal MIM and resistors, the
 # schematic holding no wiring), then the hand model at the bench's latch
 # enable for i-Vcm 0.3, 0.6 and 0.9 V. TABLES is the odela lut folder
-# (default build/lut, all five corners).
+# (default build/lut, all five corners). Two benches run at a time, each
+# ngspice on one thread.
 
 import os
 import re
@@ -27,6 +28,21 @@ FIGURE   = re.compile(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)")
 POINTS   = {0.3: "030", 0.6: "060", 0.9: "090"}
 CORNERS  = (("tt", 1.2), ("ss", 1.2), ("ff", 1.2), ("sf", 1.2), ("fs", 1.2),
             ("ss", 1.08), ("ff", 1.32))
+WORKERS  = 2
+SOURCES  = ("odela", "benches", "design/fia_comparator.toml")
+
+
+def source(script, tables):
+    """First line of a record, naming the commit and whether the tree differs from it."""
+
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True,
+                              text=True).stdout.strip()
+
+    head  = git("rev-parse", "--short", "HEAD") or "an unknown commit"
+    state = (f"the working tree of {head} (odela, benches or the sizing modified)"
+             if git("status", "--porcelain", "--", *SOURCES) else f"commit {head}")
+    return f"python3 runs/{script} on {state}, with the tables in {tables}"
 
 
 def bench(corner, vdd):
@@ -60,9 +76,10 @@ def main():
     tables = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/lut"
     with open(ROOT / "design/fia_comparator.toml", "rb") as handle:
         sizing = tomllib.load(handle)
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         measured = list(pool.map(lambda case: bench(*case), CORNERS))
 
+    print(source("model_corners.py", tables) + ", every transient ending without error")
     print("Hand model against benches/tran.sp on the schematic, 27 C, nominal MIM.")
     print()
     header = ("corner", "VDD", "i-Vcm", "T_int bench", "T_int model", "gain bench",

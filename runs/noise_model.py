@@ -30,9 +30,10 @@ thermal = model.K_B * kelvin
 gate  = by_name["INP"]
 fia   = math.sqrt(gate.density / point.t_int)
 
-# Reset: the switch's density over the 4kT g of a channel at rest scales kT/C
-switch = by_name["MXP"]
-share  = switch.density / (4 * thermal * switch.figures["MXP.gds"])
+# Reset: the gate's density over the 4kT g of its channels at rest scales kT/C
+halves = [by_name[name] for name in ("MXP", "MYP")]
+share  = (sum(half.density for half in halves)
+          / (4 * thermal * sum(half.figures[f"{half.name}.gds"] for half in halves)))
 reset  = math.sqrt(share * thermal / cx) / gain
 
 # Latch: the input pair alone, referred to its gates over 1/(4 tau)
@@ -55,7 +56,8 @@ print("|---|---|---|---|")
 print(f"| FIA | {figures['noise']['fia'] * 1e6:.1f} uV | {fia * 1e6:.1f} uV | both gate "
       f"sources of {gate.density ** 0.5 * 1e9:.2f} nV/sqrt(Hz), integrated over t_int |")
 print(f"| reset | {figures['noise']['reset'] * 1e6:.1f} uV | {reset * 1e6:.1f} uV | kT/Cx "
-      f"scaled by the switch density over 4kT gds ({share:.3f}), over the model's gain |")
+      f"scaled by the density of both halves of the reset gate over 4kT of their gds "
+      f"({share:.3f}), over the model's gain |")
 print(f"| latch | {figures['noise']['latch'] * 1e6:.1f} uV | {latch_input / gain * 1e6:.1f} uV "
       f"| the input pair alone at the balanced latch, {pair.density ** 0.5 * 1e12:.2f} "
       f"pA/sqrt(Hz) over gm {gm * 1e6:.1f} uS, over 1/(4 tau) and the model's gain |")

@@ -10,12 +10,13 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from odela import spice
+from odela import model, spice
 from odela.measure import noise
 
 NETLIST = Path(sys.argv[1] if len(sys.argv) > 1 else "build/extracted/fia_comparator.spice")
 OUT     = Path("build/runs/noise_sources")
 FORMS   = ("trnoise", "trrandom")
+WORKERS = 3
 
 
 def corner_run(corner):
@@ -23,8 +24,7 @@ def corner_run(corner):
     started = time.time()
     point, latch, cases, sources = noise.size_sources(corner, NETLIST, folder / "size")
     devices = noise.instances(noise.SCHEMATIC)
-    loads = [noise.load(case, source, point.t_int / 2, point.tau)
-             for case, source in zip(cases, sources)]
+    loads = noise.check_loads(cases, sources, point)
     checks = {form: noise.check(corner, devices, cases, sources, loads, form,
                                 folder / form, step=point.step)
               for form in FORMS}
@@ -32,7 +32,7 @@ def corner_run(corner):
 
 
 corners = list(spice.load_corners().values())
-with ThreadPoolExecutor(max_workers=4) as pool:
+with ThreadPoolExecutor(max_workers=WORKERS) as pool:
     done = list(pool.map(corner_run, corners))
 
 print("# Noise sources at the seven corners\n")
@@ -97,5 +97,23 @@ for corner, point, latch, sources, checks, seconds in done:
             beyond.append(first.name)
     print(f"| {corner.name} | " + " | ".join(cells) + f" | {', '.join(beyond) or 'none'} |")
 
-print("\nRun times, sizing and both checks, four corners at a time: "
+print("\n## 5 Reset gates\n")
+print("The table below gives each half of the reset gates at its static case, closed with "
+      "its node and input at i-Vcm, as gds, gate overdrive over the threshold with body "
+      "effect, and density over 4kT gds. Both sides are alike, so XP alone is shown.\n")
+print("| Corner | MXP gds | MXP overdrive | MXP / 4kT gds | MYP gds | MYP overdrive | "
+      "MYP / 4kT gds | gate gds |")
+print("|---|---|---|---|---|---|---|---|")
+for corner, point, latch, sources, checks, seconds in done:
+    kelvin = corner.temp + model.KELVIN
+    found = {source.name: source for source in sources}
+    cells, total = [], 0.0
+    for name in ("MXP", "MYP"):
+        gds = found[name].figures[f"{name}.gds"]
+        total += gds
+        cells += [f"{gds * 1e6:.1f} uS", f"{found[name].overdrive * 1e3:.0f} mV",
+                  f"{found[name].density / (4 * model.K_B * kelvin * gds):.3f}"]
+    print(f"| {corner.name} | " + " | ".join(cells) + f" | {total * 1e6:.1f} uS |")
+
+print(f"\nRun times, sizing and both checks, {WORKERS} corners at a time: "
       + ", ".join(f"{corner.name} {seconds:.0f} s" for corner, *_, seconds in done) + ".")

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs", "ss_1v08", "ff_1v32"]
-FIGURES = ["sense", "delay_ns", "energy_pj", "kickback_mv", "gain_int_030", "gain_int_060", "gain_int_090",
+FIGURES = ["sense", "delay_ns", "delay_030_ns", "delay_060_ns", "delay_090_ns", "energy_pj", "kickback_mv", "gain_int_030", "gain_int_060", "gain_int_090",
            "dom_030", "dom_060", "dom_090", "xcm_030", "xcm_060", "xcm_090",
            "rtop_max_030", "rtop_max_090", "rbot_min_030", "rbot_min_090",
            "stop_max_090", "sbot_min_030", "sbot_max_090"]
@@ -30,6 +30,8 @@ def main(folder):
     if missing:
         raise SystemExit(f"no run.log for {', '.join(missing)} under {folder}")
 
+    print(f"python3 runs/tran_table.py {folder}")
+    print()
     print("| Figure | " + " | ".join(CORNERS) + " |")
     print("|---|" + "---|" * len(CORNERS))
     for name in FIGURES:

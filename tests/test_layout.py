@@ -15,7 +15,9 @@ import pytest
 from conftest import ROOT, SIZING
 from odela.layout import circuit as circuit_module
 from odela.layout import geometry
-from odela.layout.cell import MIRROR_DEVICES, MIRROR_NETS, Layout
+from odela.layout import cell
+from odela.layout.cell import MIRROR_DEVICES, MIRROR_NETS, SPLIT_NETS, Layout
+from odela.layout.errors import LayoutError
 
 PORTS = ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
 
@@ -222,3 +224,34 @@ def test_unequal_mirror_devices_fail(tmp_path, write_sizing):
     result = layout(tmp_path / "fia", "--sizing", write_sizing(change))
     assert one_line_error(result)
     assert "MI1" in result.stderr and "MI2" in result.stderr
+
+
+def test_split_tracks_are_mirrored_halves(drawn):
+    for index, nets in SPLIT_NETS.items():
+        row = next(row for row in drawn.rows if row.index == index)
+        for net in nets:
+            (first, a0, a1), (second, b0, b1) = sorted(row.tracks[net], key=lambda segment: segment[1])
+            assert first == second
+            assert a1 < drawn.axis < b0
+            assert (a0, a1) == (2 * drawn.axis - b1, 2 * drawn.axis - b0)
+
+
+def test_split_track_needs_mirrored_pins(drawn):
+    row = next(row for row in drawn.rows if row.index in SPLIT_NETS)
+    axis = drawn.axis
+    assert drawn.split_span(row, "ckb", [axis - 800, axis + 800]) == (axis - 800 - 46, axis - 800 + 46)
+    with pytest.raises(LayoutError, match="no mirrored pins"):
+        drawn.split_span(row, "ckb", [axis - 800, axis + 810])
+    with pytest.raises(LayoutError, match="no mirrored pins"):
+        drawn.split_span(row, "ckb", [axis + 800])
+    with pytest.raises(LayoutError, match="meet at the axis"):
+        drawn.split_span(row, "ckb", [axis - 20, axis + 20])
+
+
+def test_jumper_pin_beyond_its_reach_fails(drawn, monkeypatch):
+    monkeypatch.setattr(cell, "JUMPER_REACH", 0)
+    again = Layout(drawn.circuit)
+    again.floorplan_fets()
+    again.shapes = drawn.shapes
+    with pytest.raises(LayoutError, match="beyond the stub"):
+        again.build()

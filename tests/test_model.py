@@ -150,7 +150,9 @@ def test_reset_leaves_the_reservoir_charged(reset_and_run):
     transient, start, _ = reset_and_run
     level = dict(zip(model.FREE_NODES, start))
     assert level["rtop"] - level["rbot"] == pytest.approx(1.2, abs=5e-3)
-    assert level["XP"] == pytest.approx(0.0, abs=5e-3)
+    # the reset gates hold XP and XN at the inputs, i-Vcm 0.6 V, no longer at VSS
+    assert level["XP"] == pytest.approx(0.6, abs=5e-3)
+    assert level["XN"] == pytest.approx(0.6, abs=5e-3)
     assert level["clkb"] == pytest.approx(1.2, abs=5e-3)
 
     # The FIA PMOS has drained stop towards i-Vcm plus its threshold.
@@ -172,6 +174,18 @@ def test_comparison_rises_to_the_latch_enable(reset_and_run):
     assert late["nodes"]["latb"] == pytest.approx(0.6, abs=1e-3)
     assert late["switch_drop"] == pytest.approx(late["res"] - late["domain"], abs=1e-9)
     assert late["current"] > 0 and late["gm_id_n"] > 0 and late["gm_id_p"] > 0
+
+
+def test_comparison_holds_at_a_tighter_tolerance(sizing, tables, monkeypatch):
+    # The capacitances follow the state, so the floating domain must not
+    # drift with the solver tolerance.
+    given = model.conditions(t_int=0.85e-9)
+    loose = model.integration(sizing, given, tables)
+    monkeypatch.setattr(model, "TOLERANCE", model.TOLERANCE / 100)
+    tight = model.integration(sizing, given, tables)
+    assert tight["gain"] == pytest.approx(loose["gain"], rel=2e-3)
+    for key in ("res", "domain", "xcm"):
+        assert tight[key] == pytest.approx(loose[key], abs=1e-3)
 
 
 def test_weak_inversion_gain_is_far_above_the_transient(sizing, tables):

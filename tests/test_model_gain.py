@@ -49,16 +49,18 @@ def test_latch_enable_within_a_tenth_of_the_bench(bench, committed, tables):
     assert hand == pytest.approx(_t_int(bench, "060"), rel=0.1)
 
 
-# Figures of runs/integration_probe.txt on the schematic at tt, i-Vcm 0.6 V:
-# XN node 43.0 fF by charge injection, stop 0.715 V at the clock edge, and at
-# the latch enable (0.662 ns) a domain of 0.998 V, outputs at 0.557 V and
-# 30.96 uA through the FIA PMOS.
-PROBE_060 = {"cx": 43.0e-15, "stop_reset": 0.715, "domain": 0.998, "xcm": 0.557,
-             "current": 30.96e-6}
+# Figures of the integration probe decks on the schematic at tt, i-Vcm 0.6 V
+# (runs/model_gain.txt, section 2): XN node 32.7 fF by charge injection, stop
+# 0.747 V at the clock edge, and at the latch enable (0.915 ns) a domain of
+# 0.969 V, outputs at 0.159 V and 29.13 uA through the FIA PMOS. The values
+# of runs/integration_probe.txt belong to the reset of XP and XN to VSS, and
+# these replace them for the reset to the inputs with CXP and CXN on latb.
+PROBE_060 = {"t_int": 0.915e-9, "cx": 32.67e-15, "stop_reset": 0.747, "domain": 0.969,
+             "xcm": 0.159, "current": 29.13e-6}
 
 
 def test_model_nodes_follow_the_schematic_probe(committed, tables):
-    given = model.conditions(corner="tt", vdd=1.2, vcm=0.6, t_int=0.662e-9)
+    given = model.conditions(corner="tt", vdd=1.2, vcm=0.6, t_int=PROBE_060["t_int"])
     hand  = model.integration(committed, given, tables)
     assert hand["cx"] == pytest.approx(PROBE_060["cx"], rel=0.25)
     assert hand["current"] == pytest.approx(PROBE_060["current"], rel=0.25)

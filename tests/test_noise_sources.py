@@ -18,10 +18,14 @@ from odela.measure import noise
 # long enough that a chance miss of the 15% limit lies beyond four errors.
 LENGTH = {"trnoise": 2e-6, "trrandom": 1e-6}
 
-# Cases that miss the 15% limit at tt on the schematic, kept as listed misses
-KNOWN_MISSES = {"trnoise": (), "trrandom": ()}
+# Cases that miss the 15% limit or the 4kT gds check at tt on the schematic,
+# kept as listed misses. At vds = 0 the PMOS reset halves give 0.62 of 4kT gds
+# and the NMOS halves 0.79, because the kit's holistic channel noise (tnoimod
+# 1) departs from 4kT gds at rest. Their sources follow .noise.
+KNOWN_MISSES = {"trnoise": (), "trrandom": (), "4kT gds": ("MYP", "MYN")}
 
-NAMES = ("INP", "INN", "MXP", "MXN", "MH", "MI1", "MI2", "MLPP", "MLPN", "MLNP", "MLNN")
+NAMES = ("INP", "INN", "MXP", "MYP", "MXN", "MYN", "MH", "MI1", "MI2", "MLPP", "MLPN",
+         "MLNP", "MLNN")
 
 
 # ---------------------------------------------------------------- fixtures
@@ -33,8 +37,7 @@ def sized(tmp_path_factory):
     point, latch, cases, sources = noise.size_sources(corner, NETLIST, folder / "size",
                                                       schematic=NETLIST)
     devices = noise.instances(NETLIST)
-    loads = [noise.load(case, source, point.t_int / 2, point.tau)
-             for case, source in zip(cases, sources)]
+    loads = noise.check_loads(cases, sources, point)
     return SimpleNamespace(corner=corner, folder=folder, point=point, latch=latch,
                            cases=cases, sources=sources, devices=devices, loads=loads)
 
@@ -75,16 +78,45 @@ def test_fia_drain_noise_is_shot_noise(sized):
     current = sum(abs(value) for key, value in source.figures.items()
                   if key.endswith(".id"))
     assert source.figures["drain_density"] == pytest.approx(
-        2 * 1.602176634e-19 * current, rel=0.15)
+        2 * 1.602176634e-19 * current, rel=0.15, abs=0)
     assert source.density * source.figures["gm_total"] ** 2 == pytest.approx(
-        source.figures["drain_density"], rel=0.1)
+        source.figures["drain_density"], rel=0.1, abs=0)
 
 
-def test_reset_switch_noise_is_channel_thermal_noise(sized):
-    source = sized.sources[2]
+@pytest.mark.parametrize("name", noise.SWITCHES)
+def test_reset_switch_noise_is_channel_thermal_noise(sized, name):
+    source = {source.name: source for source in sized.sources}[name]
     kelvin = sized.corner.temp + model.KELVIN
-    assert source.density == pytest.approx(
-        4 * model.K_B * kelvin * source.figures["MXP.gds"], rel=0.3)
+    thermal = 4 * model.K_B * kelvin * source.figures[f"{name}.gds"]
+    if name in KNOWN_MISSES["4kT gds"]:
+        pytest.xfail(f"listed miss: {name} at {source.density / thermal:.3f} of 4kT gds")
+    assert source.density == pytest.approx(thermal, rel=0.3, abs=0)
+
+
+def test_reset_gates_join_each_node_to_its_input(sized):
+    found = {source.name: source for source in sized.sources}
+    levels = {case.name: case.levels for case in sized.cases}
+    for node, pin, halves in (("XP", "INP", ("MXP", "MYP")), ("XN", "INN", ("MXN", "MYN"))):
+        for name in halves:
+            source = found[name]
+            assert (source.plus, source.minus, source.channel) == (node, pin, pin)
+            assert levels[name][node] == levels[name][pin] == sized.point.vcm
+        assert {found[name].gate for name in halves} == {"clkb", "ckb"}
+
+
+def test_reset_half_is_loaded_by_the_rest_of_its_gate(sized):
+    found = {case.name: load for case, load in zip(sized.cases, sized.loads)}
+    figures = {source.name: source.figures for source in sized.sources}
+    for first, second in (("MXP", "MYP"), ("MYP", "MXP"), ("MXN", "MYN"), ("MYN", "MXN")):
+        assert found[first].conductance == figures[second][f"{second}.gds"]
+        assert found[first].capacitance == noise.CHECK_CAPACITANCE
+
+
+def test_reset_sources_follow_their_own_gates(sized):
+    found = {source.name: source for source in sized.sources}
+    text = "\n".join(noise.source_lines([found["MXP"], found["MYP"]], "trrandom"))
+    assert "BN_mxp xdut.xp INP I = " in text and "(v(xdut.clkb)-v(INP))" in text
+    assert "BN_myp xdut.xp INP I = " in text and "(v(INP)-v(xdut.ckb))" in text
 
 
 def test_inner_nets_exist(sized):

@@ -16,6 +16,7 @@ from .geometry import UNIT, fet_key, fet_parameters, mim_parameters, um
 MIRROR_NETS = [("XP", "XN"), ("INP", "INN"), ("A", "B"), ("lp", "ln"), ("lpb", "lnb"), ("OUTP", "OUTN")]
 MIRROR_DEVICES = [
     ("MXP",   "MXN"),
+    ("MYP",   "MYN"),
     ("MI1",   "MI2"),
     ("MRA",   "MRB"),
     ("MLPN",  "MLPP"),
@@ -46,10 +47,10 @@ def mirror_net(net):
 # entry is an ABBA pair with a dummy at each end and a closed tap ring.
 PAIRS = [
     {"kinds":     ("n", "p"),
-     "left_end":  [("MCK1N", "MCK1P"), ("MSN", None)],
-     "half":      [("MXP", None)],
+     "left_end":  [("MCK1N", "MCK1P"), ("MSN", "MSP")],
+     "half":      [("MXP", "MYP")],
      "centre":    [(("ring", ["MN1A", "MN2A", "MN2B", "MN1B"]), ("ring", ["MP1A", "MP2A", "MP2B", "MP1B"]))],
-     "right_end": [(None, "MRP"), ("MRN", "MSP")]},
+     "right_end": [("MRN", "MRP")]},
     {"kinds":     ("p", "n"),
      "left_end":  [],
      "half":      [("MB2NP", "MB2NN"), ("MB1NP", "MB1NN"), ("MLPN", "MLNN"), ("MI1", "MRA"), (None, "MRLN")],
@@ -97,17 +98,24 @@ TRACK_PRIORITY = {1: [("XP", "XN"), ("INP", "INN")], 3: [("lp", "ln")]}
 # indices next to differential tracks instead.
 SHORT_NETS = ("clkd", "latb")
 
+# ckb reaches the reset gates of row 1 on one short track each side, each
+# fed by its own trunk, which keeps the track clear of the FIA crossovers.
+SPLIT_NETS = {1: ("ckb",)}
+
 # Trunks left of the axis from the inside out, mirrored on the right side.
 # They clear the clock columns at the centre, which differ left and right.
-TRUNKS = [("ckb", 820), ("VSS", 964), ("XP", 1108)]
-TRUNK_ROWS = {"XP": (1, 2), "XN": (1, 2), "ckb": (2,), "VSS": ()}
-TRUNK_RAILS = {"VSS": 3}
+TRUNKS = [("latb", 820), ("ckb", 964), ("XP", 1108)]
+TRUNK_ROWS = {"XP": (1, 2), "XN": (1, 2), "ckb": (1, 2), "latb": (2,)}
 
 # clkb climbs from row 1 to row 2 on a metal2 jumper across the shared rail
 # at its first pin in row 1, where both rows give it the track next to the
 # rail. Its other row 1 pins are linked to row 0, so the row 1 track is a
 # stub at the left end, clear of the crossovers.
 JUMPERS = {"clkb": (1, 2)}
+
+# Unlinked pins of a jumper net within this reach of the jumper join its
+# stub (the gate of MSP, next to MCK1P).
+JUMPER_REACH = 400
 
 # Capacitors over the upper rows, left stack from the top down. The right
 # stack is its mirror. CRES is centred on the axis over the FIA rows.
@@ -515,10 +523,6 @@ class Layout:
         for net, offset in TRUNKS:
             self.trunks.append((net, self.axis - offset))
             self.trunks.append((mirror_net(net), self.axis + offset))
-        rail_net_of = {row.index: row.rail_net for row in self.rows}
-        for net, index in TRUNK_RAILS.items():
-            if rail_net_of[index] != net:
-                raise LayoutError(f"trunk {net} lands on the rail of row {index}, which carries another net")
 
         # CRES leaves its plates through stacks on the rtop and rbot tracks.
         shape = self.mim_shape(CAP_CENTRE)
@@ -561,9 +565,10 @@ class Layout:
                 points.setdefault(net, []).append(x)
         for net, (low, high, x) in self.jumpers.items():
             if row.index == low:
-                if any(at != x and (low, at, net) not in self.linked for at in points.get(net, [])):
-                    raise LayoutError(f"jumper net {net} has unlinked pins in row {low}")
-                points[net] = [x]
+                loose = [at for at in points.get(net, []) if at != x and (low, at, net) not in self.linked]
+                if any(at - x > JUMPER_REACH for at in loose):
+                    raise LayoutError(f"jumper net {net} has unlinked pins in row {low} beyond the stub")
+                points[net] = [x] + loose
             if row.index == high:
                 points.setdefault(net, []).append(x)
         landing = {net for net, _ in self.trunks if row.index in TRUNK_ROWS.get(net, ())}
@@ -619,10 +624,17 @@ class Layout:
 
             groups = []
             done = set()
+            split = set()
             for net in sorted(spans):
                 if net in done:
                     continue
                 other = mirror_net(net)
+                if net in SPLIT_NETS.get(row.index, ()):
+                    spans[net] = self.split_span(row, net, points[net])
+                    split.add(net)
+                    groups.append((net,))
+                    done.add(net)
+                    continue
                 if other == net:
                     x0, x1 = spans[net]
                     jumper = net in self.jumpers and self.jumpers[net][0] == row.index
@@ -674,6 +686,9 @@ class Layout:
                     need = {step: [outer] for step in range(1, gap)}
                     need[0] = [(a0, 2 * self.axis - a0)]
                     need[gap] = [(2 * self.axis - a1, a1)]
+                elif group[0] in split:
+                    x0, x1 = spans[group[0]]
+                    need = {0: [(x0, x1), (2 * self.axis - x1, 2 * self.axis - x0)]}
                 else:
                     need = {0: [spans[net] for net in group]}
 
@@ -713,6 +728,8 @@ class Layout:
                     for step in range(1, gap):
                         row.shields.append((index + step, outer[0], axis - SHIELD_CLEAR))
                         row.shields.append((index + step, axis + SHIELD_CLEAR, outer[1]))
+                elif group[0] in split:
+                    row.tracks[group[0]] = [(index,) + interval for interval in need[0]]
                 else:
                     for net in group:
                         row.tracks[net] = [(index,) + spans[net]]
@@ -733,6 +750,17 @@ class Layout:
                     for x, _, _ in self.row_pins(row)[net]:
                         if abs(x - self.axis) < CROSS_STEP + 60:
                             raise LayoutError(f"pin of {net} sits on the crossover of row {row.index}")
+
+    def split_span(self, row, net, xs):
+        """Left half of a track drawn as two mirrored segments."""
+        left = [x for x in xs if x < self.axis]
+        right = [2 * self.axis - x for x in xs if x > self.axis]
+        if not left or sorted(left) != sorted(right):
+            raise LayoutError(f"split net {net} of row {row.index} has no mirrored pins on both sides")
+        x0, x1 = min(left) - TRACK_END, max(left) + TRACK_END
+        if x1 + TRACK_GAP > self.axis:
+            raise LayoutError(f"the halves of split net {net} meet at the axis in row {row.index}")
+        return x0, x1
 
     @staticmethod
     def free(occupied, index, intervals):
@@ -857,8 +885,6 @@ class Layout:
             for index in TRUNK_ROWS.get(net, ()):
                 row = rows[index]
                 ys.append(row.track_y(self.segment_at(row, net, x)[0]))
-            if net in TRUNK_RAILS:
-                ys.append(rows[TRUNK_RAILS[net]].rail)
             ranges.append((net, x, min(ys), max(ys)))
         return ranges
 
@@ -1008,11 +1034,6 @@ class Layout:
             for index in TRUNK_ROWS.get(net, ()):
                 row = rows[index]
                 self.via2(x, row.track_y(self.segment_at(row, net, x)[0]))
-            if net in TRUNK_RAILS:
-                y = rows[TRUNK_RAILS[net]].rail
-                self.via1(x, y)
-                self.via2(x, y)
-                self.box("metal2", x - 38, y - 38, x + 38, y + 38)
 
     def draw_caps(self):
         trunk = {(net, x < self.axis): x for net, x in self.trunks}

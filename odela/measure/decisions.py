@@ -19,11 +19,11 @@ from odela.measure import noise, offset, probit
 
 VCM = 0.6                                                   # V, i-Vcm of the row
 
-# The sources start LEAD before the measured edge, more than three time
-# constants of a reset switch on its node at every corner (about 0.4 ns at
-# ss_1v08), so the reset noise on XP and XN has settled when it is sampled.
-# The first clock period runs without noise and only warms the circuit up.
-LEAD = 1.5e-9                                               # s
+# The sources start LEAD before the measured edge, three time constants of
+# the reset gates on XP and XN at ss_1v08 (1.58 ns there, runs/reset_tau.txt),
+# so the reset noise has settled when it is sampled. The first clock period
+# runs without noise and only warms the circuit up.
+LEAD = 5.0e-9                                               # s
 
 # A decision is the sign of lp - ln, read READ_TAUS latch time constants
 # after the latch enable edge and never later than the offset bench reads,

@@ -45,8 +45,10 @@ INSTANCE   = "xdut"
 GATE_PATHS = {"INP": ("MP1A", "MP1B", "MN1A", "MN1B"),
               "INN": ("MP2A", "MP2B", "MN2A", "MN2B")}
 
-# The reset switches of XP and XN, closed while CLK is low
-SWITCHES = ("MXP", "MXN")
+# Halves of the transmission gates that reset XP to INP and XN to INN while
+# CLK is low. Each half has its own source and conduction factor, because
+# clkb and ckb switch one inverter delay apart.
+SWITCHES = ("MXP", "MYP", "MXN", "MYN")
 
 # Latch devices that conduct during a decision
 LATCH = ("MH", "MI1", "MI2", "MLPP", "MLPN", "MLNP", "MLNN")
@@ -331,11 +333,12 @@ def cases(devices, bias, latch):
         output = devices[names[0]].drain
         found.append(Case(pin, "gate", names, fia, output))
 
-    # Closed reset switch with no charge left on the node
+    # Closed reset gate with the node settled to its input
     for name in SWITCHES:
         device = devices[name]
-        levels = {"VDD": bias.vdd, "VSS": 0.0, device.gate: bias.vdd,
-                  device.drain: 0.0, device.source: 0.0}
+        closed = 0.0 if device.pfet else bias.vdd
+        levels = {"VDD": bias.vdd, "VSS": 0.0, device.gate: closed,
+                  device.drain: bias.vcm, device.source: bias.vcm}
         found.append(Case(name, "switch", (name,), levels, device.drain))
 
     held = {"VDD": bias.vdd, "VSS": 0.0, "XP": bias.xcm, "XN": bias.xcm, "latb": 0.0,
@@ -647,17 +650,18 @@ SPECTRUM          = (1e5, 1e12, 40)                         # Hz, Hz, points a d
 @dataclass(frozen=True)
 class Load:
     capacitance: float          # F
-    conductance: float          # S, zero for a switch case
+    conductance: float          # S, the rest of the gate for a switch case
     current:     float          # A drawn from the output to keep its bias
 
 
-def load(case, source, tau_int, tau_latch):
-    """The output load of one case in the check."""
+def load(case, source, tau_int, tau_latch, shunt=0.0):
+    """The output load of one case in the check. shunt is the conductance of
+    the other halves of a reset gate on the same node."""
     gds = sum(value for key, value in source.figures.items() if key.endswith(".gds")
               and key.split(".")[0] in case.devices)
     current = source.figures["output_current"]
     if case.kind == "switch":
-        return Load(CHECK_CAPACITANCE, 0.0, 0.0)
+        return Load(CHECK_CAPACITANCE, shunt, 0.0)
     if case.kind == "gate":
         capacitance, tau = CHECK_CAPACITANCE, tau_int
     else:
@@ -668,6 +672,25 @@ def load(case, source, tau_int, tau_latch):
         raise OdelaError(f"the {case.name} case cannot reach a {tau * 1e12:.0f} ps "
                          f"time constant")
     return Load(capacitance, conductance, current)
+
+
+def check_loads(all_cases, sources, bias):
+    """Loads of every case of one corner.
+
+    A reset half is checked with the other half of its gate as a noiseless
+    conductance, so that its node settles at the gate's time constant as in
+    the comparator. Alone, the NMOS half at ss_1v08 (1.1 uS) would give its
+    node a 90 ns time constant, too long for 1 us of transient to measure.
+    """
+    conductance = {case.name: source.figures[f"{case.name}.gds"]
+                   for case, source in zip(all_cases, sources) if case.kind == "switch"}
+    node = {case.name: case.output for case in all_cases if case.kind == "switch"}
+    found = []
+    for case, source in zip(all_cases, sources):
+        shunt = sum(value for name, value in conductance.items()
+                    if name != case.name and node[name] == case.output)
+        found.append(load(case, source, bias.t_int / 2, bias.tau, shunt))
+    return found
 
 
 def check_deck(corner, devices, all_cases, sources, loads, form, power=1.0,
@@ -800,7 +823,7 @@ def check(corner, devices, all_cases, sources, loads, form, folder,
 
 def agree(first, second, spread=4.0):
     """Two measured variances of one case agree within spread combined
-    standard errors. Four keep a chance failure of eleven cases at once
+    standard errors. Four keep a chance failure of thirteen cases at once
     below one in a thousand."""
     if first.name != second.name:
         raise OdelaError(f"cannot compare the {first.name} case with the {second.name} case")

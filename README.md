@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-ODELA sizes, lays out and characterises a low-noise dynamic comparator in SKY130 low-threshold devices at a 1.2 V supply. The comparator is a floating inverter amplifier (FIA) preamp, fed from a switched reservoir capacitor, driving a clocked latch. The sizing is committed as design/fia_comparator.toml, and the schematic netlist and the Magic layout are both generated from it into build/fia. `odela lut` sweeps the kit's transistors into gm/ID, ft and noise tables (doc/lut.rst). A hand model of gain, noise, offset, energy, delay and area reads those tables, gives the sizer its starting point and is checked against simulation. `odela measure` characterises the extracted netlist over corners and mismatch with the offset and noise benches.
+ODELA sizes, lays out and characterises a low-noise dynamic comparator in SKY130 low-threshold devices at a 1.2 V supply. The comparator is a floating inverter amplifier (FIA) preamp, fed from a switched reservoir capacitor, driving a clocked latch. While the clock is low, transmission gates reset the FIA outputs to the inputs, so the floating domain starts at the input common mode, and the integration capacitors step the outputs down when the latch is enabled, which gives the PMOS latch inputs their gate drive at a high input common mode. The sizing is committed as design/fia_comparator.toml, and the schematic netlist and the Magic layout are both generated from it into build/fia. `odela lut` sweeps the kit's transistors into gm/ID, ft and noise tables (doc/lut.rst). A hand model of gain, noise, offset, energy, delay and area reads those tables, gives the sizer its starting point and is checked against simulation. `odela measure` characterises the extracted netlist over corners and mismatch with the offset and noise benches.
 
 ## 2 Set-up
 
@@ -68,20 +68,21 @@ ngspice devices are silent in a transient, so the noise benches add one white so
 | Source | Placed | Stands for |
 |---|---|---|
 | INP, INN | added to the bench's input source at that pin | the FIA inverter the pin drives, referred to its gates |
-| MXP, MXN | XP or XN to VSS | the reset switch of the integration node |
+| MXP, MYP | XP to INP, drain to source of each device | the NMOS and PMOS halves of the gate that resets XP to INP |
+| MXN, MYN | XN to INN, drain to source of each device | the NMOS and PMOS halves of the gate that resets XN to INN |
 | MH, MI1, MI2, MLPP, MLPN, MLNP, MLNN | drain to source of the device | the latch devices that conduct during a decision |
 
-Each corner first runs one noiseless decision at i-Vcm 0.6 V and dVin 1 mV on the netlist under test. The FIA cases take stop, sbot, XP and XN halfway between the CLK edge and the latch enable edge, and the latch cases the balanced operating point of the latch with its head on and its inputs at the integration common mode of the enable edge. Every device is copied from the schematic netlist and held at those levels, and its thermal density comes from .noise. A channel source is a behavioural current scaled by the square root of its device's gm shape over the static value, so it is silent while its device is off.
+Each corner first runs one noiseless decision at i-Vcm 0.6 V and dVin 1 mV on the netlist under test. The FIA cases take stop, sbot, XP and XN halfway between the CLK edge and the latch enable edge, and the latch cases the balanced operating point of the latch with its head on and its inputs at the integration common mode of the enable edge. Every device is copied from the schematic netlist and held at those levels, and its thermal density comes from .noise. Each reset half is held closed with its node and its input at i-Vcm, and is checked with the other half of its gate as a noiseless load. With the ideal input sources of the benches, a reset source placed to the input acts as one placed to VSS. A channel source is a behavioural current scaled by the square root of its device's gm shape over the static value, so it is silent while its device is off.
 
 Each source has a trnoise form, for the full bench, and a trrandom form of the same density, for signoff, because trrandom repeats under the seed (it also restarts at `reset`, runs/noise_repeat.txt). The trnoise step is the largest odd multiple of 5 ps at or below a fifth of the corner's latch time constant (55 ps at tt, runs/noise_sources.md), and the trrandom step is 1.41 times that, so that both forms fall alike with frequency (runs/noise_step.txt). A bench using them delays its clock by half the trnoise step, so that no noise sample falls on a clock edge.
 
-tests/test_noise_sources.py runs every static case at tt on the schematic in .noise and in a transient with its sized source, and requires the two variances to agree within 15%, every case to fail at half power, and the two forms to agree within four combined standard errors. runs/noise_sources.md gives the sizes and the same checks at the seven corners, where every case is within 15% (0.897 to 1.050).
+tests/test_noise_sources.py runs every static case at tt on the schematic in .noise and in a transient with its sized source, and requires the two variances to agree within 15%, every case to fail at half power, and the two forms to agree within four combined standard errors. The PMOS reset halves give only 0.623 of 4kT gds at tt, because the kit's noise model puts their drain noise below 4kT gds even at zero VDS, so their hand check stands as a listed miss of the test while the sources follow .noise. runs/noise_sources.md gives the sizes and the same checks at the seven corners, where every case is within 15% (0.870 to 1.103).
 
 ## 7 Noise bench
 
 The noise figure is the sigma of a Gaussian CDF fitted to the probability of a 1 at steps of dVin about the trip point, at i-Vcm 0.6 V and with nominal devices. odela/measure/decisions.py takes the decisions and odela/measure/probit.py fits them by maximum likelihood with scipy, with the standard errors of the inverse Fisher information. A fit fails when every decision is alike, when the decisions switch cleanly between two steps (sigma below the step), when P(1) falls as dVin rises, or when a decision record is garbled or missing.
 
-Each decision is a transient of two clock periods of the offset bench, with the clock delayed by half the trnoise step. The first period only warms the circuit up, and the sources start 1.5 ns before the second rising edge, more than three time constants of a reset switch on its node. The decision is the sign of lp − ln eight latch time constants after the latch enable edge, and never later than 8 ns after the edge. In runs/noise_read_tt.txt, runs/noise_read_ss_1v08.txt and runs/noise_read_ff_1v32.txt no sign read after seven time constants differed from the sign at 8 ns in 180 decisions, and one read after five did. The largest step is 200 ps outside the noise, where the first period leaves the same state as at 50 ps, and the sample step of the sources bounds every step inside it.
+Each decision is a transient of two clock periods of the offset bench, with the clock delayed by half the trnoise step. The first period only warms the circuit up, and the sources start 5 ns before the second rising edge, three time constants of the reset gates on XP and XN at ss_1v08 (runs/reset_tau.txt). The decision is the sign of lp − ln eight latch time constants after the latch enable edge, and never later than 8 ns after the edge. In runs/noise_read_tt.txt, runs/noise_read_ss_1v08.txt and runs/noise_read_ff_1v32.txt no sign read after seven time constants differed from the sign at 8 ns in 180 decisions, and one read after five did. The largest step is 200 ps outside the noise, where the first period leaves the same state as at 50 ps, and the sample step of the sources bounds every step inside it.
 
 signoff runs the short form as `[[bench]] noise`, the command benches/noise.py, once for each corner on the extracted netlist. It sizes the trrandom sources for the corner (section 6), finds the noiseless trip point by bisection inside ±10 mV to 10 uV, and takes 24 decisions at the trip point plus −1.5, −0.75, −0.25, 0.25, 0.75 and 1.5 times 300 uV. The sigma fitted to those places 72 more at ±1.0, ±1.6 and ±2.2 times it, about where a decision carries most information on sigma, and the figure is the fit of all 96. No `reset` is given between the transients, because reset starts the trrandom sequence again. The bench prints the figures below.
 
@@ -115,32 +116,35 @@ A design is signed off only when the last line of `signoff run signoff/comparato
 
 ## 10 Results
 
-The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted layout of the repaired sizing, from runs/repair.md, for the offset rows from the seven-corner run of runs/offset_corners.md, and for the noise rows from the short noise bench of runs/noise_bench.txt, which signoff reproduces. Rows that are missed or have no bench yet are listed in signoff/pending.
+The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted layout of the reset to the inputs, from the sign-off run recorded in runs/follow_layout.md (tran and area), runs/noise_bench.txt (noise) and the seven-corner run of runs/offset_corners.md (offset), beside the repaired design before it (runs/repair.md and the records of that time). Rows that are missed or have no bench yet are listed in signoff/pending.
 
-| Row | Limit | Worst figure | Corner | State |
-|---|---|---|---|---|
-| sense | 1 | 1 | every corner | met |
-| delay | 5 ns | 4.76 ns | ss_1v08 | met |
-| energy | 1 pJ | 0.730 pJ | ff_1v32 | met |
-| area | 600 um² | 591.05 um² | | met |
-| noise | 450 uV | 213.9 ± 32.9 uV | sf | met |
-| offset_sigma | 6 mV | 3.89 mV | ss_1v08 | met |
-| offset_shift (ten rows) | ±1.5 mV | −2.95 mV (0.6 to 0.9 V) | sf | met at tt in signoff, missed at sf |
-| noise_stretch (stretch) | 300 uV | 213.9 ± 32.9 uV | sf | met |
-| kickback (stretch) | 2 mV | 105 mV | ff_1v32 | missed |
+| Row | Limit | Repaired design | Now | Corner now | State |
+|---|---|---|---|---|---|
+| sense | 1 | 1 | 1 | every corner | met |
+| delay | 5 ns | 4.76 ns at 0.6 V only | 4.75 ns, worst of 0.3, 0.6 and 0.9 V | ss_1v08, 0.3 V | met |
+| energy | 1 pJ | 0.730 pJ | 0.759 pJ | ff_1v32 | met |
+| area | 600 um² | 591.05 um² | 593.38 um² | | met |
+| noise | 450 uV | 213.9 ± 32.9 uV | 245.0 ± 37.3 uV | ss | met |
+| offset_sigma at 0.6 V | 6 mV | 3.89 mV | 4.11 mV | ss_1v08 | met |
+| offset_sigma at 0.3 to 0.9 V | 6 mV | 12.95 mV (0.9 V) | 6.09 mV (0.3 V) | sf before, ss_1v08 now | met at tt in signoff, missed at ss_1v08 |
+| offset_shift (ten rows) | ±1.5 mV | −2.95 mV (0.6 to 0.9 V) | −0.50 mV (0.3 to 0.9 V) | sf before, ss_1v08 now | met |
+| noise_stretch (stretch) | 300 uV | 213.9 ± 32.9 uV | 245.0 ± 37.3 uV | ss | met |
+| kickback (stretch) | 2 mV | 105 mV | 176 mV | sf | missed |
 
-At tt the short noise bench gives 139.6 ± 22.4 uV and the full form 189.8 ± 9.3 uV, and 18 other seeds of the short form average 188.8 uV (runs/noise_bench.md). The hand model gives 427.4 uV there, because its latch term is a fixed starting value, which stands in signoff/pending. The figure of merit E sigma² at tt is 1.92e-20 J V² with the full form's sigma and the tran bench's 0.534 pJ. The two planted noise faults survive: with the FIA pair at half width the row reaches 297.6 uV and with Cres at a quarter 269.5 uV, both under 450 uV (runs/noise_faults.md), and they stand in signoff/pending.
+The FIA gain at the latch enable edge is 8.55 at tt and i-Vcm 0.6 V and at least 4.75 over the 21 points of seven corners and three i-Vcm (ss_1v08, 0.3 V), where the repaired design fell to 0.573 at sf and 0.9 V (runs/follow_layout.md). The layout of the studied sizing first took 6.31 ns at ss_1v08 and 0.9 V, so CXP and CXN were moved to latb beside CSP and CSN, which doubles the kick at the latch enable for the same integration capacitance (runs/follow_layout.md, section 3). That change was reviewed before its layout was committed (doc/design_review.rst, section 5). It also widens the trip-point move with a resistance in one input and the spread of the offset across i-Vcm, which stand in signoff/pending with the figures.
 
-The FIA gain at the latch enable edge is 5.10 at tt and i-Vcm 0.6 V, but it falls to 0.573 at sf and 0.9 V (runs/repair.md), which stands in signoff/pending. The floating domain takes the charge for its move with i-Vcm from the FIA outputs, so their common mode falls by 0.27 to 0.34 V from i-Vcm 0.3 to 0.9 V on the schematic (runs/cm_cause.txt). Of four variants tried on the schematic, the reset of the outputs to the inputs gives a gain of 5.65 to 10.83 at the 21 points of seven corners and three i-Vcm, against 1.50 to 6.91 for the committed design, and it is the one chosen for layout (doc/design_review.rst, section 3, and runs/cm_follow.md). On the schematic the committed design takes 5.45 ns at ss_1v08 and i-Vcm 0.3 V (runs/cm_base.txt), which the tran bench at 0.6 V does not see, and this stands in signoff/pending as odela:delay_all_vcm. At the 48 crossings of process, supply, MIM corner and temperature from -40 to 85 C the committed schematic makes no decision or takes more than 5 ns at 9, and the chosen variant decides within 4.70 ns at all of them before layout (runs/cm_crossings.txt), which stands in signoff/pending as odela:crossings_temperature. signoff holds the offset rows on their 30 samples at tt only. At sf the four shift rows that end at i-Vcm 0.9 V miss (runs/offset_corners.md), which stands in signoff/pending as odela:offset_all_corners.
+At the 48 crossings of process, supply, MIM corner and temperature from -40 to 85 C on the extracted layout (runs/crossings_extracted.txt), the delay exceeds 5 ns at the four slow and cold crossings at 1.08 V (up to 6.91 ns), where a decision after an opposite history also goes wrong, and the energy exceeds 1 pJ at fs, 1.32 V and 85 C (1.094 pJ). These stand in signoff/pending as odela:crossings_temperature and odela:reset_history_cold.
 
-The hand model follows the clock buffers, the reservoir and the FIA in time on the gm/ID tables. The table below sets its gain beside the tran bench on the schematic at tt, at the bench's latch enable (runs/model_gain.txt). The agreement required is 25%.
+The short noise bench gives 202.9 ± 31.4 uV at tt (runs/noise_bench.txt). The full form and the other seeds of runs/noise_bench.md were not rerun on this design. The hand model gives 240.6 uV at tt, with its latch term still a fixed starting value (odela:model_noise). The noise sources start 5 ns before the measured edge, three time constants of the reset gates at ss_1v08 (runs/reset_tau.txt). The two planted noise faults survive: with the FIA pair at half width the row reaches 353.6 uV and with Cres at a quarter 265.0 uV, both under 450 uV (runs/noise_faults.md), and they stand in signoff/pending.
+
+The hand model follows the clock buffers, the reservoir, the FIA and the latch tail in time on the gm/ID tables. The table below sets its gain beside the tran bench on the schematic at tt, at the bench's latch enable (runs/model_gain.txt). The agreement required is 25%.
 
 | i-Vcm | Bench | Model | Model / bench |
 |---|---|---|---|
-| 0.3 V | 3.209 | 3.615 | 1.127 |
-| 0.6 V | 5.586 | 4.932 | 0.883 |
-| 0.9 V | 3.112 | 2.580 | 0.829 |
+| 0.3 V | 8.334 | 7.909 | 0.949 |
+| 0.6 V | 9.311 | 8.918 | 0.958 |
+| 0.9 V | 9.742 | 9.505 | 0.976 |
 
-At the other corners the model misses 25% at three of eighteen points, all at i-Vcm 0.3 V (runs/model_corners.txt), which stand in signoff/pending.
+At all 21 points the model lies within 0.83 to 1.07 of the bench (runs/model_corners.txt).
 
-CI (`.ci/run`) passed in 29 min 47 s on 2 cores with the noise bench and its two faults (runs/noise_bench.md), of which the sign-off takes 1423 s and the tests 266 s. It took 16 min 16 s with the static noise cases among the tests (runs/noise.md). It took 15 min 6 s with the offset bench (runs/offset.md). It took 7 min 59 s with the tables (runs/lut.md). It took 3 min 16 s at the repair (runs/repair.md) and 24 min 37 s before it (runs/guard_check.md).
+CI (`.ci/run`) passed in CI_TIME on 2 cores with the tran bench at three i-Vcm and the noise sources started 5 ns ahead (runs/follow_ci.txt). It took 29 min 47 s with the noise bench and its two faults (runs/noise_bench.md), 16 min 16 s with the static noise cases among the tests (runs/noise.md), 15 min 6 s with the offset bench (runs/offset.md), 7 min 59 s with the tables (runs/lut.md), 3 min 16 s at the repair (runs/repair.md) and 24 min 37 s before it (runs/guard_check.md).
