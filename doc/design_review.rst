@@ -185,9 +185,11 @@ for none), what covers it and its state.
        and 1.08 V.
      - Rule for odela signoff: the offset samples run at every corner of the
        specification on the extracted netlist, and a miss exits non-zero.
-       odela measure ran them once (runs/offset_corners.md). The shift rows
-       to i-Vcm 0.9 V miss at sf (-2.73 to -2.95 mV), where the FIA gain at
-       0.9 V is 0.573 (D3).
+       odela measure ran them once on the repaired design, where the shift
+       rows to i-Vcm 0.9 V missed at sf (-2.73 to -2.95 mV) with an FIA gain
+       of 0.573 at 0.9 V (D3), and again on the reset to the inputs
+       (runs/offset_corners.md), where every shift is within 0.500 mV and
+       the sigma at i-Vcm 0.3 V misses at ss_1v08 with 6.087 mV (W4).
      - odela:offset_all_corners; runs/offset_corners.md
      - measured; odela signoff not built
    * - D1

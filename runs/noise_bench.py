@@ -19,6 +19,9 @@ CORNERS = sys.argv[2:] or ["tt", "ss", "ff", "sf", "fs", "ss_1v08", "ff_1v32"]
 OUT     = Path("build/runs/noise_bench")
 WORKERS = 3
 
+# First of the cores the runs are pinned to, to keep clear of another job.
+FIRST_CORE = int(os.environ.get("NOISE_BENCH_FIRST_CORE", "0"))
+
 ONE = """
 import sys
 from pathlib import Path
@@ -33,7 +36,7 @@ for name, value in outcome.figures().items():
 
 def run(indexed):
     index, corner = indexed
-    core = str(index % WORKERS)
+    core = str(FIRST_CORE + index % WORKERS)
     started = time.time()
     done = subprocess.run(["taskset", "-c", core, sys.executable, "-c", ONE, corner, NETLIST,
                            str(OUT / corner)], capture_output=True, text=True)

@@ -76,7 +76,7 @@ Each corner first runs one noiseless decision at i-Vcm 0.6 V and dVin 1 mV on th
 
 Each source has a trnoise form, for the full bench, and a trrandom form of the same density, for signoff, because trrandom repeats under the seed (it also restarts at `reset`, runs/noise_repeat.txt). The trnoise step is the largest odd multiple of 5 ps at or below a fifth of the corner's latch time constant (55 ps at tt, runs/noise_sources.md), and the trrandom step is 1.41 times that, so that both forms fall alike with frequency (runs/noise_step.txt). A bench using them delays its clock by half the trnoise step, so that no noise sample falls on a clock edge.
 
-tests/test_noise_sources.py runs every static case at tt on the schematic in .noise and in a transient with its sized source, and requires the two variances to agree within 15%, every case to fail at half power, and the two forms to agree within four combined standard errors. The PMOS reset halves give only 0.623 of 4kT gds at tt, because the kit's noise model puts their drain noise below 4kT gds even at zero VDS, so their hand check stands as a listed miss of the test while the sources follow .noise. runs/noise_sources.md gives the sizes and the same checks at the seven corners, where every case is within 15% (0.870 to 1.103).
+tests/test_noise_sources.py runs every static case at tt on the schematic in .noise and in a transient with its sized source, and requires the two variances to agree within 15%, every case to fail at half power, and the two forms to agree within four combined standard errors. The PMOS reset halves give only 0.623 of 4kT gds at tt, because the kit's noise model puts their drain noise below 4kT gds even at zero VDS, so their hand check stands as a listed miss of the test while the sources follow .noise. runs/noise_sources.md gives the sizes and the same checks at the seven corners, where every case is within 15% (0.896 to 1.115).
 
 ## 7 Noise bench
 

@@ -1,5 +1,7 @@
 # Transient noise sources
 
+This record describes the sources as they were built for the reset of XP and XN to VSS. The reset to the inputs replaced the MXP and MXN sources by one source on each half of the reset gates (README, section 6), whose sizes and checks are in runs/noise_sources.md.
+
 ## 1 Design
 
 ngspice devices are silent in a transient, so the noise benches add one white source for each noise path of the comparator. odela/measure/noise.py sizes them for a corner from static bias cases and writes them in two forms of the same one-sided density, trnoise for the full bench of `odela measure` and trrandom for the short bench in signoff. The table below lists the sources.
