@@ -116,7 +116,7 @@ A design is signed off only when the last line of `signoff run signoff/comparato
 
 ## 10 Results
 
-The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted layout of the reset to the inputs, from the sign-off run recorded in runs/follow_layout.md (tran and area), runs/noise_bench.txt (noise) and the seven-corner run of runs/offset_corners.md (offset), beside the repaired design before it (runs/repair.md and the records of that time). Rows that are missed or have no bench yet are listed in signoff/pending.
+The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted layout of the reset to the inputs, from the sign-off run recorded in runs/follow_layout.md (tran and area), runs/noise_bench.txt (noise) and the seven-corner run of runs/offset_corners.md (offset), beside the repaired design before it (runs/repair.md, and runs/noise_bench.txt and runs/offset_corners.md as they stood at commit 9219991). Rows that are missed or have no bench yet are listed in signoff/pending.
 
 | Row | Limit | Repaired design | Now | Corner now | State |
 |---|---|---|---|---|---|
@@ -131,7 +131,7 @@ The runs under runs/ hold the recorded figures. The table below gives the rows o
 | noise_stretch (stretch) | 300 uV | 213.9 ± 32.9 uV | 245.0 ± 37.3 uV | ss | met |
 | kickback (stretch) | 2 mV | 105 mV | 176 mV | sf | missed |
 
-The FIA gain at the latch enable edge is 8.55 at tt and i-Vcm 0.6 V and at least 4.75 over the 21 points of seven corners and three i-Vcm (ss_1v08, 0.3 V), where the repaired design fell to 0.573 at sf and 0.9 V (runs/follow_layout.md). The layout of the studied sizing first took 6.31 ns at ss_1v08 and 0.9 V, so CXP and CXN were moved to latb beside CSP and CSN, which doubles the kick at the latch enable for the same integration capacitance (runs/follow_layout.md, section 3). That change was reviewed before its layout was committed (doc/design_review.rst, section 5). It also widens the trip-point move with a resistance in one input and the spread of the offset across i-Vcm, which stand in signoff/pending with the figures.
+The FIA gain at the latch enable edge is 8.55 at tt and i-Vcm 0.6 V and at least 4.75 over the 21 points of seven corners and three i-Vcm (ss_1v08, 0.3 V), where the repaired design fell to 0.573 at sf and 0.9 V (runs/follow_layout.md). The layout of the studied sizing first took 6.31 ns at ss_1v08 and 0.9 V, so CXP and CXN were moved to latb beside CSP and CSN, which doubles the kick at the latch enable for the same integration capacitance (runs/follow_layout.md, section 3). A fresh reviewer hunted the faults of that change on a trial layout before the layout was committed (doc/design_review.rst, section 5). It also widens the trip-point move with a resistance in one input and the spread of the offset across i-Vcm, which stand in signoff/pending with the figures.
 
 At the 48 crossings of process, supply, MIM corner and temperature from -40 to 85 C on the extracted layout (runs/crossings_extracted.txt), the delay exceeds 5 ns at the four slow and cold crossings at 1.08 V (up to 6.91 ns), where a decision after an opposite history also goes wrong, and the energy exceeds 1 pJ at fs, 1.32 V and 85 C (1.094 pJ). These stand in signoff/pending as odela:crossings_temperature and odela:reset_history_cold.
 

@@ -39,11 +39,11 @@ The first layout carried the studied sizing (CXP and CXN on VSS, CSP and CSN at 
 | MCK3N at 2 um, CSP and CSN at 3 x 3 um | 4.90 (0.9 V) | 4.11 / 4.84 / 5.76 | 134 |
 | MCK3N at 2 um, CXP and CXN also on latb | 4.75 (0.3 V) | 4.75 / 5.83 / 6.73 | 139 |
 
-A larger kick capacitor adds to the integration capacitance, so it costs gain. Moving CXP and CXN to latb doubles the kick with the integration capacitance unchanged, because latb is held at VDD through the integration and both plates then act alike. It is the last row, which the committed design carries. The MIM minimum of 2 um rules out a smaller CXP with a larger CSP. The change of topology was reviewed before its layout was committed (doc/design_review.rst, section 5).
+A larger kick capacitor adds to the integration capacitance, so it costs gain. Moving CXP and CXN to latb doubles the kick with the integration capacitance unchanged, because latb is held at VDD through the integration and both plates then act alike. It is the last row, which the committed design carries. The MIM minimum of 2 um rules out a smaller CXP with a larger CSP. A fresh reviewer hunted the faults of this change of topology on a trial layout before the layout was committed (doc/design_review.rst, section 5).
 
 ## 4 Figures on the extracted netlist
 
-runs/follow_layout_tran.txt gives every figure of benches/tran.sp at the seven corners, read from the logs of `signoff run` with `python3 runs/tran_table.py`. The table below gives the rows at their worst corner beside the repaired design (runs/repair.md for the tran figures, runs/noise_bench.txt for the noise).
+runs/follow_layout_tran.txt gives every figure of benches/tran.sp at the seven corners, read from the logs of `signoff run` with `python3 runs/tran_table.py`. The table below gives the rows at their worst corner beside the repaired design (runs/repair.md for the tran figures, runs/noise_bench.txt at commit 9219991 for the noise).
 
 | Row | Limit | Repaired design | Now | Corner now |
 |---|---|---|---|---|
@@ -65,3 +65,13 @@ gain_int is the differential FIA output over dVin at the latch enable edge (latb
 The least gain is 4.75 at ss_1v08 and 0.3 V, and the least at 0.6 V is 5.83 at ss_1v08, so the aims of 3 everywhere and 5 at 0.6 V are met. The repaired design gave 0.573 at sf and 0.9 V (runs/repair.md). The gain now rises with i-Vcm, because the outputs start at the input level, where the repaired design lost its FIA NMOS to triode at 0.9 V. The kick pulls the outputs down as latb falls, so at the latch enable edge the output common mode (xcm) reads 0.09 to 0.60 V. The hand model puts the FIA NMOS out of saturation at that edge at every i-Vcm at tt (runs/hand_model_tt.txt). The regions of the extracted devices during the integration were not probed.
 
 The floating domain still passes the rails as in the repaired design: rbot falls to -0.48 V at fs and 0.3 V, and rtop rises to 1.65 V at ff_1v32 and 0.9 V, 0.33 V above its supply. The junction current at the fast and hot crossing is not measured (odela:junction_current).
+
+## 5 Offset
+
+runs/offset_corners.md gives 30 mismatch samples (seeds 1 to 30) at each of the seven corners, from `odela measure build/fia --benches offset --corners tt --mc 30 --seed 1` and `odela measure build/fia --benches offset --corners ss,ff,sf,fs --vdd 1.08,1.32 --mc 30 --seed 1`, whose two offset.csv files were joined into runs/offset_corners.csv. Both runs were made in a scratch copy of the working tree, whose build/extracted/fia_comparator.spice was byte-identical (`cmp`) to the one that `signoff extract` writes from the committed sources. The tt run took 24 min 50 s on 2 workers and the other six corners 72 min on 5 workers of a shared machine.
+
+Every shift lies within 0.500 mV of zero (the largest -0.500 ± 0.749 mV, 0.3 to 0.9 V at ss_1v08), against -2.95 mV at sf for the repaired design. The sigma at i-Vcm 0.9 V is at most 3.763 mV (sf), against 12.95 mV before (runs/offset_corners.md at commit 9219991). The sigma now grows towards i-Vcm 0.3 V, where the FIA gain is lowest, and reaches 6.087 mV at ss_1v08, over the 6 mV limit. signoff holds the tt samples, where the largest sigma is 4.773 mV at 0.3 V.
+
+## 6 Crossings
+
+runs/crossings_extracted.txt runs the tran bench and a decision after an opposite history at the 48 crossings of process (ss, ff, sf, fs), supply (1.08, 1.32 V), MIM and resistor corner (low, high) and temperature (-40, 27, 85 C) on the extracted netlist. Sense is 1 at all 48. The delay exceeds 5 ns at the four crossings of ss and sf at 1.08 V and -40 C (6.32 to 6.91 ns), where the least gain falls to 3.43 and a +-1 mV decision after two of -+50 mV goes the wrong way, with up to 13.7 mV of the history left on XP - XN. The energy exceeds 1 pJ at fs, 1.32 V and 85 C (1.034 and 1.094 pJ). The repaired schematic made no decision at all at four of these crossings (runs/cm_crossings.txt). These stand in signoff/pending.
