@@ -118,9 +118,10 @@ for none), what covers it and its state.
        noisy decision on the extracted netlist at tt takes 2.85 s with
        trnoise and 1.55 s with trrandom from 3 ns before the decision edge,
        against 0.95 s without noise (runs/noise_timing.txt).
-     - runs/noise_timing.txt; runs/noise_bench.txt (the short bench takes
-       at most 84 s a corner on one core); the CI time on 2 cores is in
-       runs/noise_bench.md
+     - runs/noise_timing.txt; runs/noise_bench.txt (with the reset to the
+       inputs and the sources started 5 ns ahead, the short bench takes
+       at most 180 s a corner on one core); the CI time on 2 cores, 53 min
+       24 s with the two noise faults, is in runs/follow_ci.txt
      - met
    * - R8
      - medium

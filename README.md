@@ -147,4 +147,4 @@ The hand model follows the clock buffers, the reservoir, the FIA and the latch t
 
 At all 21 points the model lies within 0.83 to 1.07 of the bench (runs/model_corners.txt).
 
-CI (`.ci/run`) passed in CI_TIME on 2 cores with the tran bench at three i-Vcm and the noise sources started 5 ns ahead (runs/follow_ci.txt). It took 29 min 47 s with the noise bench and its two faults (runs/noise_bench.md), 16 min 16 s with the static noise cases among the tests (runs/noise.md), 15 min 6 s with the offset bench (runs/offset.md), 7 min 59 s with the tables (runs/lut.md), 3 min 16 s at the repair (runs/repair.md) and 24 min 37 s before it (runs/guard_check.md).
+CI (`.ci/run`) passed in 53 min 24 s on 2 cores, of which the sign-off takes 2505 s and the tests 579 s, with the tran bench at three i-Vcm and the noise sources started 5 ns ahead (runs/follow_ci.txt). It took 29 min 47 s with the noise bench and its two faults (runs/noise_bench.md), 16 min 16 s with the static noise cases among the tests (runs/noise.md), 15 min 6 s with the offset bench (runs/offset.md), 7 min 59 s with the tables (runs/lut.md), 3 min 16 s at the repair (runs/repair.md) and 24 min 37 s before it (runs/guard_check.md).
