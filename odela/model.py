@@ -54,7 +54,7 @@ DEFAULT_CONDITIONS = {
 
 VCM_POINTS = (0.3, 0.6, 0.9)
 
-KICK_CAPACITORS = ("CSP", "CSN")
+KICK_NODE = "latb"                   # the capacitors on it are charged by the clock
 CLOCK_SWITCHES = ("MRP", "MRN", "MSP", "MSN", "MXP", "MXN", "MYP", "MYN")
 
 
@@ -632,16 +632,19 @@ def switched_charge(sizing, vdd, c_load):
     """Charge drawn from VDD for the latch and outputs, and for the clock.
 
     Every non-FIA gate is taken as charged once per decision, with one
-    output load, and each kick capacitor Cs as charged to VDD by latb
-    while the reset gates hold its other plate at the input.
+    output load, and every capacitor on latb (CXP, CXN, CSP and CSN) as
+    charged to VDD by latb while the reset gates hold its other plate at
+    the input.
     """
     charge = {"latch": c_load * vdd, "clock": 0.0}
     for name in _section(sizing, "device"):
         group = device_group(name)
         if group != "fia":
             charge[group] += gate_capacitance(fet(sizing, name)) * vdd
-    for name in KICK_CAPACITORS:
-        charge["clock"] += mim(sizing, name) * vdd
+    _, capacitors = circuit(sizing)
+    for top, bottom, value in capacitors:
+        if KICK_NODE in (top, bottom):
+            charge["clock"] += value * vdd
     return charge
 
 

@@ -90,6 +90,16 @@ def test_offset_from_the_pair_mismatches():
 
 # ---------------------------------------------------------------- energy, delay, area
 
+def test_clock_charge_counts_every_capacitor_on_latb(sizing):
+    # four 2 x 2 um MIM capacitors on latb, each 2 fF/um^2 over 2.15 x 2.15 um
+    gates = model.switched_charge(sizing, 1.2, 0.0)["clock"]
+    for name in ("CXP", "CXN", "CSP", "CSN"):
+        sizing["capacitor"][name]["w"] = sizing["capacitor"][name]["l"] = 4.0
+    larger = model.switched_charge(sizing, 1.2, 0.0)["clock"]
+    added = 4 * (4.15 ** 2 - 2.15 ** 2) * 1e-12 * 2.0e-3 * 1.2
+    assert larger - gates == pytest.approx(added, rel=1e-6)
+
+
 def test_energy_against_hand_value():
     # 1.2 V * (2 * 200 fF * 0.1 V + 100 fC + 50 fC) = 228 fJ
     assert model.energy(1.2, 200e-15, 0.1, 100e-15, 50e-15) == pytest.approx(228e-15, rel=1e-6)
