@@ -132,8 +132,8 @@ def test_thermal_density_matches_a_noise_run_across_a_load(small_tables, tmp_pat
     node = 1 / (1 / 10e3 + case["gds"])
     assert case["onoise_rl"] == pytest.approx(math.sqrt(4 * K_T / 10e3) * node, rel=0.01)
     channel = (case["onoise.m.xdut.msky130_fd_pr__nfet_01v8_lvt.id"] / node) ** 2
-    assert table["sth"][where] == pytest.approx(channel, rel=0.03)
-    assert table["sth_w"][where] == pytest.approx(channel / 5, rel=0.03)
+    assert table["sth"][where] == pytest.approx(channel, rel=0.03, abs=0)
+    assert table["sth_w"][where] == pytest.approx(channel / 5, rel=0.03, abs=0)
 
 
 def test_flicker_density_falls_with_gate_area(small_tables):
@@ -252,7 +252,7 @@ def test_noise_figures_must_cover_the_grid():
         for part in ("id", "1overf"):
             lines.append(f"noise1.onoise.m.x0_0.msky130_fd_pr__nfet_01v8_lvt.{part} = 2e-12")
     sth, sfl = lut._noise_values("\n".join(lines), grid)
-    assert sth[0, 0, 0, 2, 2] == pytest.approx(4e-24)
+    assert sth[0, 0, 0, 2, 2] == pytest.approx(4e-24, abs=0)
     assert sfl.shape == grid.shape
 
     with pytest.raises(OdelaError, match="no noise figure for 1 table entries, the first at L 0.35 um, W 5 um, VSB 0 V, VDS 1.2 V, VGS 1.2 V"):
@@ -302,7 +302,7 @@ def test_nan_noise_is_kept_only_where_no_drain_voltage_is_applied():
 
     # points 0 to 2 lie at VDS = 0, point 3 at VDS 0.6 V
     _, sfl = lut._noise_values(printed(2), grid)
-    assert np.isnan(sfl[0, 0, 0, 0, 2]) and sfl[0, 0, 0, 1, 0] == pytest.approx(4e-24)
+    assert np.isnan(sfl[0, 0, 0, 0, 2]) and sfl[0, 0, 0, 1, 0] == pytest.approx(4e-24, abs=0)
     with pytest.raises(OdelaError, match="nan for 1 table entries with VDS above 0"):
         lut._noise_values(printed(3), grid)
 
