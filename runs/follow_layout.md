@@ -30,7 +30,7 @@ The floorplan keeps four rows, mirrored about the axis of the FIA rings. The tab
 
 ## 3 First layout and the latch enable kick
 
-The first layout carried the studied sizing (CXP and CXN on VSS, CSP and CSN at 2 um on latb). On its extracted netlist the tran bench met every row at 27 C when the delay was taken at i-Vcm 0.6 V only (4.58 ns at ss_1v08), but with the delay taken at the worst of 0.3, 0.6 and 0.9 V it read 6.31 ns at ss_1v08 and 0.9 V, over the 5 ns limit. At that point the outputs sat at 0.667 V when latb fell and the kick took them only to 0.570 V, so the PMOS latch inputs had 0.51 V of gate drive from a 1.08 V supply. The schematic had given 3.07 ns there (runs/cm_follow.md). The three trials below were built in a scratch copy of the project with `make`, `signoff extract` and `signoff sim signoff/comparator.toml tran --corner C`, and their outputs were not kept.
+The first layout carried the studied sizing (CXP and CXN on VSS, CSP and CSN at 2 um on latb). On its extracted netlist the tran bench met every row at 27 C when the delay was taken at i-Vcm 0.6 V only (4.58 ns at ss_1v08), but with the delay taken at the worst of 0.3, 0.6 and 0.9 V it read 6.31 ns at ss_1v08 and 0.9 V, over the 5 ns limit. At that point the outputs sat at 0.667 V when latb fell and the kick took them only to 0.570 V, so the PMOS latch inputs had 0.51 V of gate drive from a 1.08 V supply. The schematic had given 3.07 ns there (runs/cm_follow.md). The first three trials below were built in a scratch copy of the project with `make`, `signoff extract` and `signoff sim signoff/comparator.toml tran --corner C`, and their outputs, like the probe of the output levels, were not kept. They cannot be rebuilt from the committed sources, because CXP and CXN on VSS need the VSS trunk that the layout generator no longer draws. The last row is the committed design (runs/follow_layout_tran.txt).
 
 | Trial | Delay ss_1v08 (ns) | gain_int ss_1v08 at 0.3 / 0.6 / 0.9 V | Kickback tt (mV) |
 |---|---|---|---|
