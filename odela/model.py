@@ -189,6 +189,21 @@ OUTPUTS     = ("XP", "XN")
 INPUT_SPLIT = {"INP": 0.5, "INN": -0.5}  # V per volt of dVin
 
 
+_TABLES = {}
+
+
+def _table(path):
+    """A table read once for each file version, because every device and run reads it."""
+    try:
+        stamp = path.stat()
+        key = (str(path.resolve()), stamp.st_mtime_ns, stamp.st_size)
+    except OSError:
+        return lut.load(path)
+    if key not in _TABLES:
+        _TABLES[key] = lut.load(path)
+    return _TABLES[key]
+
+
 def device_lookup(tables, kind, corner, finger, length):
     """Table lookup of one device, with conduction taken linear in 1/L between table lengths.
 
@@ -198,7 +213,7 @@ def device_lookup(tables, kind, corner, finger, length):
     set by MCK2P and MCK2N, early. In 1/L it comes within 1%.
     """
     path  = Path(tables) / kind / f"{corner}.npz"
-    table = lut.load(path)
+    table = _table(path)
     found = lut.Lookup(table, finger, length, path)
     lengths = np.asarray(table["l"], dtype=float)
     above = int(np.searchsorted(lengths, length))
