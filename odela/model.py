@@ -687,7 +687,8 @@ def area(sizing):
 
 # ---------------------------------------------------------------- full evaluation
 
-def evaluate(sizing, given, tables=TABLES):
+def evaluate(sizing, given, tables=TABLES, points=VCM_POINTS):
+    """Every figure at the conditions, with the operating region at each i-Vcm of points."""
     given = check_conditions(given)
     u_t   = thermal_voltage(given["temperature"])
     n     = given["n"]
@@ -715,7 +716,7 @@ def evaluate(sizing, given, tables=TABLES):
     offset["total"] = root_sum_square(*offset.values())
 
     region = {}
-    for vcm in VCM_POINTS:
+    for vcm in points:
         point = flow if math.isclose(vcm, given["vcm"]) else \
             integration(sizing, dict(given, vcm=vcm), tables)
         region[vcm] = {"nmos": point["saturated_n"], "pmos": point["saturated_p"],
