@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq, root
 
 from odela import kit, lut, netlist
 from odela.kit import OdelaError
@@ -34,9 +36,10 @@ DIFFUSION_LENGTH = 0.5e-6        # m
 RING_OVERHEAD    = 0.5
 
 # ---------------------------------------------------------------- conditions
-# Latch noise, latch time constant and slope factor are starting values of
-# the sizer, to be replaced by simulated figures. t_int None takes the
-# integration time from the latch enable of the transient.
+# The slope factor is a starting value of the sizer. t_int None takes the
+# integration time from the latch enable of the transient, and tau_latch and
+# latch_noise None take the figures of the latch at regeneration. A number
+# given for any of them overrides the derived figure.
 
 DEFAULT_CONDITIONS = {
     "corner":      "tt",
@@ -46,11 +49,13 @@ DEFAULT_CONDITIONS = {
     "n":           1.3,          # weak-inversion slope factor
     "t_int":       None,         # s, integration time before regeneration
     "t_reset":     10e-9,        # s, clock low time, reservoir recharge
-    "tau_latch":   150e-12,      # s, latch regeneration time constant
-    "latch_noise": 2.0e-3,       # V rms, latch input-referred noise
+    "tau_latch":   None,         # s, latch regeneration time constant
+    "latch_noise": None,         # V rms, latch noise at its own input
     "dvin":        1.0e-3,       # V, differential input for the delay
     "c_load":      10e-15,       # F on each output
 }
+
+OVERRIDES = ("t_int", "tau_latch", "latch_noise")
 
 VCM_POINTS = (0.3, 0.6, 0.9)
 
@@ -83,7 +88,7 @@ def check_conditions(given):
     for key in DEFAULT_CONDITIONS:
         if key == "corner":
             continue
-        if key == "t_int" and checked[key] is None:
+        if key in OVERRIDES and checked[key] is None:
             continue
         if key in ("temperature", "vcm"):
             checked[key] = _number(checked[key], key)
@@ -91,6 +96,9 @@ def check_conditions(given):
             checked[key] = _positive(checked[key], key)
     if checked["temperature"] <= -KELVIN:
         raise OdelaError("temperature is below absolute zero")
+    if not 0 < checked["vcm"] < checked["vdd"]:
+        raise OdelaError(f"i-Vcm {checked['vcm']:g} V lies outside the "
+                         f"{checked['vdd']:g} V supply")
     return checked
 
 
@@ -285,6 +293,30 @@ class Transient:
                              if device["nodes"][0] in OUTPUTS
                              or device["nodes"][2] in OUTPUTS]
 
+        # node indices, the free nodes first and the driven ones after them
+        named = {node for device in self.devices for node in device["nodes"]}
+        named |= {node for top, bottom, _ in capacitors for node in (top, bottom)}
+        self.driven_nodes = sorted(named - set(FREE_NODES))
+        self.nodes = {node: index for index, node in
+                      enumerate(FREE_NODES + tuple(self.driven_nodes))}
+        self.terminals = np.array([[self.nodes[node] for node in device["nodes"]]
+                                   for device in self.devices])
+
+        # coupled terminals of the five device capacitances, forward and swapped
+        drain, gate, source, bulk = self.terminals.T
+        self.pairs = {
+            False: (np.stack([gate, gate, drain, source, gate], axis=1),
+                    np.stack([source, drain, bulk, bulk, bulk], axis=1)),
+            True:  (np.stack([gate, gate, source, drain, gate], axis=1),
+                    np.stack([drain, source, bulk, bulk, bulk], axis=1)),
+        }
+        self.size = len(self.nodes)
+        self.mim_first  = np.array([self.nodes[top] for top, _, _ in capacitors])
+        self.mim_second = np.array([self.nodes[bottom] for _, bottom, _ in capacitors])
+        self.mim_values = np.array([value for _, _, value in capacitors])
+        self.capacitance_columns = [self.column[name] for name in
+                                    ("cgs", "cgd", "cdd", "css", "cgg")]
+
     # ------------------------------------------------ fixed nodes
     def fixed(self, node, time, clock_low):
         """Level and slope of a node that is not integrated."""
@@ -303,11 +335,22 @@ class Transient:
             return state[self.free[node]], 0.0
         return self.fixed(node, time, clock_low)
 
+    def node_levels(self, state, time, clock_low):
+        """Level and slope of every node, in the order of self.nodes."""
+        held = np.array([self.fixed(node, time, clock_low) for node in self.driven_nodes])
+        free = len(FREE_NODES)
+        levels = np.empty(self.size)
+        slopes = np.zeros(self.size)
+        levels[:free] = state[:free]
+        levels[free:], slopes[free:] = held[:, 0], held[:, 1]
+        return levels, slopes
+
     # ------------------------------------------------ devices
     def operate(self, state, time, clock_low):
         """Terminal levels and slopes, orientation and table values of every device."""
-        levels = np.array([[self.level(node, state, time, clock_low) for node in device["nodes"]]
-                           for device in self.devices])            # (device, terminal, 2)
+        node_levels, node_slopes = self.node_levels(state, time, clock_low)
+        levels = np.stack([node_levels[self.terminals], node_slopes[self.terminals]],
+                          axis=-1)                                  # (device, terminal, 2)
         drain, gate, source, bulk = (levels[:, k, 0] * self.sign for k in range(4))
 
         # Source and drain swap when the drain side is the lower one, NMOS
@@ -319,38 +362,42 @@ class Transient:
         return levels, swapped, values
 
     def capacitance(self, state, time, clock_low, operated=None):
-        """Node capacitance matrix at one state, and the couplings to driven nodes."""
+        """Node capacitance matrix at one state, and the couplings to driven nodes.
+
+        The couplings are arrays of free node, driven node (its place in
+        self.driven_nodes) and value. Every sum is taken in the order of
+        devices, then capacitors, so that the figures repeat to the last bit
+        those of a device-by-device assembly. A changed order moves the gain
+        by up to 1e-4, because the solver's Jacobian follows the rounding.
+        """
         levels, swapped, values = operated or self.operate(state, time, clock_low)
-        column = self.column
-        matrix = np.zeros((len(FREE_NODES), len(FREE_NODES)))
-        driven = []
+        cgs, cgd, cdd, css, cgg = (values[:, k] for k in self.capacitance_columns)
+        cgs, cgd = np.maximum(cgs, 0.0), np.maximum(cgd, 0.0)
+        coupled = np.stack([cgs, cgd, np.maximum(cdd - cgd, 0.0), np.maximum(css - cgs, 0.0),
+                            np.maximum(cgg - cgs - cgd, 0.0)], axis=1)
 
-        def couple(first, second, value):
-            a, b = self.free.get(first), self.free.get(second)
-            for mine, other, name in ((a, b, second), (b, a, first)):
-                if mine is None:
-                    continue
-                matrix[mine, mine] += value
-                if other is not None:
-                    matrix[mine, other] -= value
-                else:
-                    driven.append((mine, name, value))
+        forward, reverse = self.pairs[False], self.pairs[True]
+        turned = swapped[:, None]
+        first  = np.concatenate([np.where(turned, reverse[0], forward[0]).ravel(),
+                                 self.mim_first])
+        second = np.concatenate([np.where(turned, reverse[1], forward[1]).ravel(),
+                                 self.mim_second])
+        value  = np.concatenate([coupled.ravel(), self.mim_values])
 
-        for j, device in enumerate(self.devices):
-            drain, gate, source, bulk = device["nodes"]
-            if swapped[j]:
-                drain, source = source, drain
-            row = values[j]
-            cgs, cgd = max(row[column["cgs"]], 0.0), max(row[column["cgd"]], 0.0)
-            couple(gate, source, cgs)
-            couple(gate, drain, cgd)
-            couple(drain, bulk, max(row[column["cdd"]] - cgd, 0.0))
-            couple(source, bulk, max(row[column["css"]] - cgs, 0.0))
-            couple(gate, bulk, max(row[column["cgg"]] - cgs - cgd, 0.0))
+        # each coupling adds to its own diagonal and takes from the other's entry
+        size = self.size
+        index = np.stack([first * size + first, first * size + second,
+                          second * size + second, second * size + first], axis=1).ravel()
+        weight = np.stack([value, -value, value, -value], axis=1).ravel()
+        full = np.bincount(index, weight, size * size).reshape(size, size)
 
-        for top, bottom, value in self.capacitors:
-            couple(top, bottom, value)
-        return matrix, driven
+        free = len(FREE_NODES)
+        to_driven = (first < free) & (second >= free)
+        from_driven = (second < free) & (first >= free)
+        rows = np.where(to_driven, first, second)
+        columns = np.where(to_driven, second, first) - free
+        keep = to_driven | from_driven
+        return full[:free, :free], (rows[keep], columns[keep], value[keep])
 
     def derivative(self, time, state, clock_low):
         """Node slopes at one state, with the capacitances of that state.
@@ -364,21 +411,20 @@ class Transient:
         operated = self.operate(state, time, clock_low)
         levels, swapped, values = operated
         matrix, driven = self.capacitance(state, time, clock_low, operated)
-        into = np.zeros(len(FREE_NODES))
-        for j, device in enumerate(self.devices):
-            drain, _, source, _ = device["nodes"]
+        # conduction leaves the higher of drain and source
+        current = values[:, self.column["id"]]
+        drain, source = self.terminals[:, 0], self.terminals[:, 2]
+        forward = levels[:, 0, 0] >= levels[:, 2, 0]
+        higher = np.where(forward, drain, source)
+        lower  = np.where(forward, source, drain)
 
-            # conduction leaves the higher of drain and source
-            current = values[j, self.column["id"]]
-            higher, lower = ((drain, source) if levels[j, 0, 0] >= levels[j, 2, 0]
-                             else (source, drain))
-            if higher in self.free:
-                into[self.free[higher]] -= current
-            if lower in self.free:
-                into[self.free[lower]] += current
-
-        for index, node, value in driven:
-            into[index] += value * self.fixed(node, time, clock_low)[1]
+        # charge drawn through the couplings to driven nodes that move
+        rows, columns, coupled = driven
+        slopes = np.array([self.fixed(node, time, clock_low)[1] for node in self.driven_nodes])
+        index = np.concatenate([np.stack([higher, lower], axis=1).ravel(), rows])
+        weight = np.concatenate([np.stack([-current, current], axis=1).ravel(),
+                                 coupled * slopes[columns]])
+        into = np.bincount(index, weight, self.size)[:len(FREE_NODES)]
         return np.linalg.solve(matrix, into), values, swapped, matrix, driven
 
     # ------------------------------------------------ differential gain
@@ -412,10 +458,13 @@ class Transient:
     def _input_charge(self, driven):
         """Charge that the input offsets hold on XP and XN through their couplings."""
         rows = [self.free[node] for node in OUTPUTS]
-        held = np.zeros(len(OUTPUTS))
-        for index, node, value in driven:
-            if node in INPUT_SPLIT and index in rows:
-                held[rows.index(index)] += value * INPUT_SPLIT[node]
+        coupled_rows, columns, coupled = driven
+        split = np.array([INPUT_SPLIT.get(node, 0.0) for node in self.driven_nodes])
+        place = np.full(len(FREE_NODES), len(OUTPUTS))
+        place[rows] = np.arange(len(OUTPUTS))
+        chosen = (place[coupled_rows] < len(OUTPUTS)) & (split[columns] != 0)
+        held = np.bincount(place[coupled_rows[chosen]], coupled[chosen] * split[columns[chosen]],
+                           len(OUTPUTS))
         return rows, held
 
     def charges(self, offsets, matrix, driven):
@@ -549,6 +598,8 @@ def integration(sizing, given, tables=TABLES):
         t_int = run.latch_enable
 
     figures = run.at(t_int)
+    middle  = run.at(t_int / 2)
+    figures["gm_over_i"] = middle["gm_id_n"] + middle["gm_id_p"]
     free    = transient.free
     res_start = start[free["rtop"]] - start[free["rbot"]]
     figures.update({
@@ -574,13 +625,211 @@ def _saturated(row, column, transient, j, state):
     return abs(drain - source) >= row[column["vdsat"]]
 
 
+# ---------------------------------------------------------------- latch at regeneration
+# The latch is taken at its balanced point with the head on and both inputs
+# at the FIA output level of the latch enable. The output buffers' first
+# inverters load lp and ln, and the reset devices are off.
+
+LATCH_DEVICES = ("MH", "MI1", "MI2", "MLPP", "MLPN", "MLNP", "MLNN",
+                 "MRA", "MRB", "MRLP", "MRLN", "MB1PP", "MB1PN", "MB1NP", "MB1NN")
+LATCH_UNKNOWNS = ("tail", "A", "lp", "lpb")           # B, ln and lnb mirror A, lp and lpb
+LATCH_MIRROR   = {"B": "A", "ln": "lp", "lnb": "lpb"}
+LATCH_SOLVE    = 1e-9                                 # A, current balance of the solution
+
+
+def drain_noise(tables, kind, corner, finger, length):
+    """Thermal drain noise density of one finger over (VSB, VDS, VGS), A^2/Hz.
+
+    The table's density is mixed per unit width between table widths and in
+    1/L between table lengths, as the conduction of device_lookup is.
+    """
+    path  = Path(tables) / kind / f"{corner}.npz"
+    table = _table(path)
+    lengths, widths = (np.asarray(table[axis], dtype=float) for axis in ("l", "w"))
+
+    def weights(axis, value, label, inverse=False):
+        index, weight = lut._bracket(axis, value, label, path)
+        if inverse and weight:
+            low, high = axis[index], axis[index + 1]
+            weight = (1 / value - 1 / low) / (1 / high - 1 / low)
+        upper = min(index + 1, len(axis) - 1)
+        return [(index, 1 - weight), (upper, weight)]
+
+    plane = 0
+    for li, lw in weights(lengths, length, "length", inverse=True):
+        for wi, ww in weights(widths, finger, "finger width"):
+            if lw * ww:
+                plane = plane + lw * ww * table["sth"][li, wi] / widths[wi]
+    axes = tuple(np.asarray(table[axis], dtype=float) for axis in ("vsb", "vds", "vgs"))
+    grid = RegularGridInterpolator(axes, plane * finger)
+
+    def density(vsb, vds, vgs):
+        point = [min(max(value, axis[0]), axis[-1]) for value, axis in zip((vsb, vds, vgs), axes)]
+        return float(grid(point)[0])
+    return density
+
+
+class Latch:
+    """The latch of the rendered schematic at its balanced point."""
+
+    def __init__(self, sizing, given, tables=TABLES):
+        given = check_conditions(given)
+        self.vdd = given["vdd"]
+        devices, _ = circuit(sizing)
+        named = {device["name"]: device for device in devices}
+        missing = [name for name in LATCH_DEVICES if name not in named]
+        if missing:
+            raise OdelaError(f"the schematic has no latch device {', '.join(missing)}")
+        self.devices = [named[name] for name in LATCH_DEVICES]
+        self.index   = {name: j for j, name in enumerate(LATCH_DEVICES)}
+        self.lookup  = lut.LookupSet(
+            device_lookup(tables, device["type"], given["corner"], device["finger"], device["l"])
+            for device in self.devices)
+        self.noise   = [drain_noise(tables, device["type"], given["corner"], device["finger"],
+                                    device["l"]) for device in self.devices]
+        self.column  = {name: k for k, name in enumerate(lut.LOOKUP_VALUES)}
+        self.sign    = np.array([-1.0 if device["type"].startswith("pfet") else 1.0
+                                 for device in self.devices])
+        self.fingers = np.array([device["fingers"] for device in self.devices], dtype=float)
+
+    def levels(self, unknowns, xcm):
+        found = {"VDD": self.vdd, "VSS": 0.0, "latb": 0.0, "XP": xcm, "XN": xcm}
+        found.update(zip(LATCH_UNKNOWNS, unknowns))
+        found.update({node: found[mirror] for node, mirror in LATCH_MIRROR.items()})
+        return found
+
+    def operate(self, found):
+        """Orientation, table values and drain noise of every device."""
+        terminals = np.array([[found[node] for node in device["nodes"]]
+                              for device in self.devices])
+        drain, gate, source, bulk = (terminals[:, k] * self.sign for k in range(4))
+        swapped = drain < source
+        low  = np.where(swapped, drain, source)
+        high = np.where(swapped, source, drain)
+        vgs, vds, vsb = gate - low, high - low, low - bulk
+        values = self.lookup(vgs, vds, vsb) * self.fingers[:, None]
+        noise  = np.array([density(vsb[j], vds[j], vgs[j])
+                           for j, density in enumerate(self.noise)]) * self.fingers
+        return terminals, swapped, values, noise
+
+    def currents(self, found):
+        """Current into each node of LATCH_UNKNOWNS."""
+        terminals, _, values, _ = self.operate(found)
+        into = dict.fromkeys(found, 0.0)
+        for j, device in enumerate(self.devices):
+            drain, _, source, _ = device["nodes"]
+            higher, lower = ((drain, source) if terminals[j, 0] >= terminals[j, 2]
+                             else (source, drain))
+            into[higher] -= values[j, self.column["id"]]
+            into[lower]  += values[j, self.column["id"]]
+        return np.array([into[node] for node in LATCH_UNKNOWNS])
+
+    def capacitance(self, found):
+        """Nodal capacitance matrix over every node of the latch, and its node order."""
+        nodes = sorted(found)
+        place = {node: k for k, node in enumerate(nodes)}
+        terminals, swapped, values, _ = self.operate(found)
+        matrix = np.zeros((len(nodes), len(nodes)))
+        column = self.column
+        for j, device in enumerate(self.devices):
+            drain, gate, source, bulk = (place[node] for node in device["nodes"])
+            if swapped[j]:
+                drain, source = source, drain
+            row = values[j]
+            cgs, cgd = max(row[column["cgs"]], 0.0), max(row[column["cgd"]], 0.0)
+            for first, second, value in (
+                    (gate, source, cgs), (gate, drain, cgd),
+                    (drain, bulk, max(row[column["cdd"]] - cgd, 0.0)),
+                    (source, bulk, max(row[column["css"]] - cgs, 0.0)),
+                    (gate, bulk, max(row[column["cgg"]] - cgs - cgd, 0.0))):
+                matrix[first, first] += value
+                matrix[second, second] += value
+                matrix[first, second] -= value
+                matrix[second, first] -= value
+        return matrix, place
+
+    def regeneration(self, xcm, temperature=27.0):
+        """Time constant and input-referred noise of the latch, with inputs at xcm.
+
+        tau is the differential capacitance of lp over the transconductance
+        of the cross-coupled pair on it, with A, B and the tail held by the
+        head and input devices in triode. The drain noise of the conducting
+        devices of one branch is referred to the input through the gm of an
+        input device that steers the branch current in saturation, over the
+        noise bandwidth 1/(4 tau) of regeneration, and both branches add.
+        The head's noise is common to both branches and is left out.
+        """
+        found = self.balance(xcm)
+        _, _, values, noise = self.operate(found)
+        matrix, place = self.capacitance(found)
+        column = self.column
+        lp, ln = place["lp"], place["ln"]
+        capacitance = matrix[lp, lp] - matrix[lp, ln]
+
+        pmos, nmos = self.index["MLPP"], self.index["MLNP"]
+        cross = (values[pmos, column["gm"]] + values[nmos, column["gm"]]
+                 - values[pmos, column["gds"]] - values[nmos, column["gds"]])
+        if cross <= 0:
+            raise OdelaError("the cross-coupled pair has no gain at the balanced latch")
+        tau = capacitance / cross
+
+        steering = self.steering(found, values[self.index["MI1"], column["id"]])
+        branch = sum(noise[self.index[name]] for name in ("MLPP", "MLNP")) + steering["noise"]
+        input_noise = math.sqrt(2 * branch / (4 * tau)) / steering["gm"]
+        return {"levels": found, "capacitance": capacitance, "gm_cross": cross, "tau": tau,
+                "gm_input": steering["gm"], "branch_noise": branch,
+                "input_noise": input_noise}
+
+    def steering(self, found, current):
+        """gm and drain noise of MI1 carrying current in saturation at VSD = VDD/2."""
+        j = self.index["MI1"]
+        device = self.devices[j]
+        vsb = found[device["nodes"][3]] - found[device["nodes"][2]]
+        vds = self.vdd / 2
+        count = len(self.devices)
+
+        def conduct(vgs):
+            gates = np.where(np.arange(count) == j, vgs, 0.0)
+            return self.lookup(gates, np.full(count, vds), np.full(count, vsb))[j] \
+                * self.fingers[j]
+
+        def excess(vgs):
+            return conduct(vgs)[self.column["id"]] - current
+
+        if excess(self.vdd) <= 0 or excess(0.0) >= 0:
+            raise OdelaError("the latch input device cannot carry the branch current")
+        vgs = brentq(excess, 0.0, self.vdd, xtol=1e-6)
+        return {"vgs": vgs, "gm": float(conduct(vgs)[self.column["gm"]]),
+                "noise": self.noise[j](vsb, vds, vgs) * self.fingers[j]}
+
+    def balance(self, xcm):
+        """Node levels of the balanced latch, with both inputs at xcm."""
+        start = [self.vdd, self.vdd, self.vdd / 2, self.vdd / 2]
+        solved = root(lambda unknowns: self.currents(self.levels(unknowns, xcm)) * 1e6,
+                      start, method="hybr")
+        found = self.levels(solved.x, xcm)
+        if not solved.success or np.max(np.abs(self.currents(found))) > LATCH_SOLVE:
+            raise OdelaError(f"the latch found no balanced point with its inputs at "
+                             f"{xcm:.3f} V: {solved.message}")
+        return found
+
+
 # ---------------------------------------------------------------- noise
 
-def fia_noise(cres, dvs, n, u_t):
-    """Input-referred FIA thermal noise, V rms."""
-    for value, label in ((cres, "Cres"), (dvs, "dVs"), (n, "n"), (u_t, "U_T")):
+def fia_noise(cres, dvs, gm_over_i):
+    """Input-referred FIA thermal noise, V rms.
+
+    Each inverter carries the shot noise of both its devices, 2q(Ip + In) =
+    4qI, on a branch current I that draws Cres dVs from each reservoir plate
+    over the integration, and both inputs add. That gives sigma^2 =
+    4q / ((gm/I)^2 Cres dVs), four times the weak-inversion form
+    q (n U_T)^2 / (Cres dVs), which read half the noise bench with only the
+    FIA sources on (runs/noise_model.md). gm/I is the inverter's, gm of
+    both devices over the branch current.
+    """
+    for value, label in ((cres, "Cres"), (dvs, "dVs"), (gm_over_i, "gm/I")):
         _positive(value, label)
-    return math.sqrt(Q * (n * u_t) ** 2 / (cres * dvs))
+    return math.sqrt(4 * Q / (gm_over_i ** 2 * cres * dvs))
 
 
 def reset_noise(cx_total, a_v, temperature=27.0):
@@ -703,10 +952,16 @@ def evaluate(sizing, given, tables=TABLES, points=VCM_POINTS):
     dvs   = _positive(flow["dvs"], "source droop")
     cx    = flow["cx"]
 
+    # latch at regeneration, with its inputs where the integration left them
+    latch = Latch(sizing, given, tables).regeneration(flow["xcm"])
+    tau_latch   = latch["tau"] if given["tau_latch"] is None else given["tau_latch"]
+    latch_input = (latch["input_noise"] if given["latch_noise"] is None
+                   else given["latch_noise"])
+
     noise = {
-        "fia":   fia_noise(cres, dvs, n, u_t),
+        "fia":   fia_noise(cres, dvs, flow["gm_over_i"]),
         "reset": reset_noise(cx, a_v, given["temperature"]),
-        "latch": latch_noise(given["latch_noise"], a_v),
+        "latch": latch_noise(latch_input, a_v),
     }
     noise["total"] = root_sum_square(*noise.values())
 
@@ -734,8 +989,10 @@ def evaluate(sizing, given, tables=TABLES, points=VCM_POINTS):
         "offset":      offset,
         "charge":      charge,
         "energy":      energy(given["vdd"], cres, dvs, charge["latch"], charge["clock"]),
-        "delay":       delay(flow["t_int"], given["tau_latch"], given["vdd"], a_v,
-                             given["dvin"]),
+        "delay":       delay(flow["t_int"], tau_latch, given["vdd"], a_v, given["dvin"]),
+        "tau_latch":   tau_latch,
+        "latch_input_noise": latch_input,
+        "latch":       latch,
         "area":        size,
         "region":      region,
         "integration": flow,

@@ -31,15 +31,16 @@ def _fia_sizing(sizing, pmos_um2, nmos_um2):
 # Cres 200 fF, dVs 0.2 V, n 1.3, U_T 25.85 mV, Cx total 100 fF:
 #   n U_T          = 33.605 mV
 #   A_V            = 2 * 200f * 0.2 / (1.3 * 100f * 25.85m) = 8e-14 / 3.3605e-15 = 23.806
-#   sigma_in^2     = q (n U_T)^2 / (Cres dVs) = 1.8093e-22 / 4e-14 = 4.5234e-9 V^2
-#   sigma_in       = 67.26 uV
+#   sigma_in^2     = 4 q / ((gm/I)^2 Cres dVs), gm/I = 1 / (n U_T) = 29.757 /V
+#                  = 4 * 1.8093e-22 / 4e-14 = 1.8094e-8 V^2
+#   sigma_in       = 134.5 uV
 
 def test_gain_against_hand_value():
     assert model.gain(200e-15, 0.2, 1.3, 100e-15, U_T) == pytest.approx(23.806, rel=0.01)
 
 
 def test_fia_noise_against_hand_value():
-    assert model.fia_noise(200e-15, 0.2, 1.3, U_T) == pytest.approx(67.26e-6, rel=0.01)
+    assert model.fia_noise(200e-15, 0.2, 1 / (1.3 * U_T)) == pytest.approx(134.5e-6, rel=0.01)
 
 
 def test_thermal_voltage():
@@ -209,6 +210,95 @@ def test_weak_inversion_gain_is_far_above_the_transient(sizing, tables):
     assert figures["noise"]["total"] >= max(figures["noise"]["fia"], figures["noise"]["latch"])
 
 
+# ---------------------------------------------------------------- latch at regeneration
+# The noise bench on the schematic at tt, runs/latch_noise.txt: the latch
+# sources alone give 204.1 uV (error 17.1 uV) at the comparator input, and lp
+# - ln grows from 10 to 100 mV in 146.9 ps. The model's latch term sits at
+# about 0.9 of the bench and its tau at about 0.6, because the bench's growth
+# starts before the NMOS pair conducts fully. Each band leaves out half and
+# twice the model's figure.
+BENCH_LATCH_NOISE = 204.1e-6
+BENCH_LATCH_TAU   = 146.9e-12
+LATCH_NOISE_BAND  = (0.65, 1.4)
+LATCH_TAU_BAND    = (0.45, 1.0)
+
+# The same bench with only the FIA gate sources on gives 193.2 uV (error
+# 13.2 uV), and with every source on 254.6 uV (error 17.3 uV).
+BENCH_FIA_NOISE   = 193.2e-6
+BENCH_TOTAL_NOISE = 254.6e-6
+NOISE_BAND        = (0.75, 1.4)
+
+
+@pytest.fixture(scope="module")
+def evaluated(tables):
+    with open(SIZING, "rb") as handle:
+        sizing = tomllib.load(handle)
+    return model.evaluate(sizing, model.conditions(), tables, points=(0.6,))
+
+
+def _inside(value, band):
+    return band[0] < value < band[1]
+
+
+def test_latch_term_against_the_bench(evaluated):
+    ratio = evaluated["noise"]["latch"] / BENCH_LATCH_NOISE
+    assert _inside(ratio, LATCH_NOISE_BAND)
+    assert not _inside(ratio / 2, LATCH_NOISE_BAND)
+    assert not _inside(ratio * 2, LATCH_NOISE_BAND)
+
+
+@pytest.mark.parametrize("term, bench", [("fia", BENCH_FIA_NOISE), ("total", BENCH_TOTAL_NOISE)])
+def test_noise_terms_against_the_bench(evaluated, term, bench):
+    ratio = evaluated["noise"][term] / bench
+    assert _inside(ratio, NOISE_BAND)
+    assert not _inside(ratio / 2, NOISE_BAND)
+    assert not _inside(ratio * 2, NOISE_BAND)
+
+
+def test_latch_tau_against_the_bench(evaluated):
+    ratio = evaluated["tau_latch"] / BENCH_LATCH_TAU
+    assert _inside(ratio, LATCH_TAU_BAND)
+    assert not _inside(ratio / 2, LATCH_TAU_BAND)
+    assert not _inside(ratio * 2, LATCH_TAU_BAND)
+
+
+def test_latch_figures_follow_their_definition(evaluated):
+    latch = evaluated["latch"]
+    assert latch["tau"] == pytest.approx(latch["capacitance"] / latch["gm_cross"], rel=1e-12)
+    assert latch["input_noise"] == pytest.approx(
+        math.sqrt(2 * latch["branch_noise"] / (4 * latch["tau"])) / latch["gm_input"],
+        rel=1e-12)
+    assert evaluated["noise"]["latch"] == pytest.approx(
+        latch["input_noise"] / evaluated["gain"], rel=1e-12)
+    levels = latch["levels"]
+    assert levels["A"] == levels["B"] and levels["lp"] == levels["ln"]
+    assert 0 < levels["lp"] < levels["A"] < levels["tail"] < 1.2
+
+
+def test_latch_follows_its_devices(sizing, tables):
+    base = model.Latch(sizing, model.conditions(), tables).regeneration(0.15)
+    for name in ("MI1", "MI2"):
+        sizing["device"][name]["w"] *= 2
+    wider = model.Latch(sizing, model.conditions(), tables).regeneration(0.15)
+    assert wider["gm_input"] > base["gm_input"]
+    assert wider["input_noise"] < base["input_noise"]
+
+
+def test_latch_overrides_take_the_given_value(sizing, tables):
+    given = model.conditions(tau_latch=150e-12, latch_noise=2e-3)
+    figures = model.evaluate(sizing, given, tables, points=(0.6,))
+    assert figures["tau_latch"] == 150e-12
+    assert figures["noise"]["latch"] == pytest.approx(2e-3 / figures["gain"], rel=1e-12)
+    assert figures["delay"] == pytest.approx(
+        model.delay(figures["integration"]["t_int"], 150e-12, 1.2, figures["gain"], 1e-3))
+
+
+def test_latch_device_outside_the_tables_fails(sizing, tables):
+    sizing["device"]["MI2"]["l"] = 2.0
+    with pytest.raises(OdelaError, match="length 2 um lies outside the table"):
+        model.Latch(sizing, model.conditions(), tables)
+
+
 # ---------------------------------------------------------------- bad input
 
 @pytest.mark.parametrize("change, message", [
@@ -234,6 +324,9 @@ def test_bad_sizing_fails(sizing, change, message):
     (lambda given: given.update(vdd="1.2"), "number"),
     (lambda given: given.update(vdd=0.0), "positive"),
     (lambda given: given.update(latch_noise=float("nan")), "number"),
+    (lambda given: given.update(latch_noise=0.0), "positive"),
+    (lambda given: given.update(tau_latch=-1e-12), "positive"),
+    (lambda given: given.update(tau_latch="fast"), "number"),
     (lambda given: given.update(corner="nokit"), "corner"),
     (lambda given: given.update(t_int=-1e-9), "positive"),
     (lambda given: given.update(t_reset=0.0), "positive"),

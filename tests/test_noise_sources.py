@@ -204,6 +204,20 @@ def test_form_names():
         "trrandom(2 4.5e-11 2e-08 ")
 
 
+def test_source_selection():
+    gate    = noise.Source("INP", "gate", "INP", "VSS", 4e-17)
+    switch  = noise.Source("MXP", "switch", "XP", "INP", 6e-25)
+    channel = noise.Source("MH", "latch", "tail", "VDD", 2e-24)
+    chosen = noise.select([gate, switch, channel], ["latch"])
+    assert [source.name for source in chosen] == ["INP", "MH"]
+    assert chosen[0].density == 0.0 and chosen[1].density == 2e-24
+    assert noise.select([gate, switch, channel], noise.KINDS) == [gate, switch, channel]
+    assert noise.select([gate, switch], ["gate"]) == [gate]
+    for kinds in ([], ["latches"], ["gate", "nokind"]):
+        with pytest.raises(OdelaError, match="unknown source kinds"):
+            noise.select([gate, channel], kinds)
+
+
 # ---------------------------------------------------------------- statistics
 
 def test_expected_variance_of_white_noise():

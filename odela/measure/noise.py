@@ -56,6 +56,9 @@ LATCH = ("MH", "MI1", "MI2", "MLPP", "MLPN", "MLNP", "MLNN")
 # The latch with its reset devices, for the operating point at regeneration
 LATCH_CELL = LATCH + ("MRA", "MRB", "MRLP", "MRLN")
 
+# Source kinds: FIA gates, reset gates on XP and XN, latch channels
+KINDS = ("gate", "switch", "latch")
+
 DEVICE_LINE = re.compile(r"^X(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
                          r"(sky130_fd_pr__[np]fet_\w+)\s+(.*)$", re.IGNORECASE)
 OP_VALUES   = ("id", "gm", "gds", "vth", "vdsat")
@@ -588,6 +591,26 @@ def generator(source, form, step=SAMPLE_STEP, delay=0.0):
     if form == "trrandom":
         return f"trrandom(2 {step:.6g} {delay:.6g} {amplitude:.6g} 0)"
     raise OdelaError(f"unknown source form {form!r}, use trnoise or trrandom")
+
+
+def select(sources, kinds):
+    """The sources of the given kinds, for a decision with some paths silent.
+
+    A gate source of another kind is kept at zero density, because it is
+    also the bench's input driver. Other sources are left out.
+    """
+    kinds = tuple(kinds)
+    unknown = [kind for kind in kinds if kind not in KINDS]
+    if not kinds or unknown:
+        raise OdelaError(f"unknown source kinds {', '.join(unknown) or '(none given)'}, "
+                         f"use some of {' '.join(KINDS)}")
+    chosen = []
+    for source in sources:
+        if source.kind in kinds:
+            chosen.append(source)
+        elif source.kind == "gate":
+            chosen.append(source.scaled(0.0))
+    return chosen
 
 
 def source_lines(sources, form, step=SAMPLE_STEP, delay=0.0, drivers=None,
