@@ -426,10 +426,26 @@ def write_table(path, device, corner, grid, table, version):
     return path
 
 
+def check_out(out, devices, corners):
+    """Every table's folder can be written, tried before the sweep rather than after it."""
+    for device in devices:
+        folder = Path(out) / device.name
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            handle, probe = tempfile.mkstemp(prefix=".probe-", dir=folder)
+            os.close(handle)
+            os.unlink(probe)
+        except OSError as error:
+            raise OdelaError(f"cannot write tables into {folder}: {error.strerror}")
+        for corner in corners:
+            if (folder / f"{corner}.npz").is_dir():
+                raise OdelaError(f"cannot write table {folder / corner}.npz: it is a folder")
+
+
 def run(devices, corners, grid, out, jobs=1):
     """Sweep every device and corner, then put the tables in place together.
 
-    Nothing is written under out unless every run succeeded.
+    No table is written under out unless every run succeeded.
     """
     devices = [transistor(name) for name in devices]
     if not devices:
@@ -449,7 +465,7 @@ def run(devices, corners, grid, out, jobs=1):
     version = spice.version(ngspice)
 
     out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
+    check_out(out, devices, corners)
     staging = Path(tempfile.mkdtemp(prefix=".lut-", dir=out))
     try:
         tasks = [(device, corner) for device in devices for corner in corners]
