@@ -87,6 +87,7 @@ def run_layout(arguments):
 
 def _rows(figures):
     noise, offset, flow = figures["noise"], figures["offset"], figures["integration"]
+    latch = figures["latch"]
     rows = [
         ("Cres",                       figures["cres"] * 1e15,      "fF"),
         ("Cx total (XN node)",         figures["cx"] * 1e15,        "fF"),
@@ -105,6 +106,11 @@ def _rows(figures):
         ("weak-inversion gain",        figures["gain_weak"],        ""),
         ("noise FIA",                  noise["fia"] * 1e6,          "uV"),
         ("noise reset",                noise["reset"] * 1e6,        "uV"),
+        ("latch gm of the cross pair", latch["gm_cross"] * 1e6,     "uS"),
+        ("latch node capacitance",     latch["capacitance"] * 1e15, "fF"),
+        ("latch tau",                  figures["tau_latch"] * 1e12, "ps"),
+        ("latch input gm",             latch["gm_input"] * 1e6,     "uS"),
+        ("latch noise at its input",   figures["latch_input_noise"] * 1e3, "mV"),
         ("noise latch",                noise["latch"] * 1e6,        "uV"),
         ("noise total",                noise["total"] * 1e6,        "uV"),
         ("offset sigma FIA",           offset["fia"] * 1e3,         "mV"),
@@ -186,6 +192,33 @@ def run_measure(arguments):
     return 0
 
 
+# ---------------------------------------------------------------- size
+
+SIZED_CELLS = {"fia-comparator": "fia_comparator"}
+
+
+def run_size(arguments):
+    kit.check_kit(arguments.kit)
+    if arguments.cell not in SIZED_CELLS:
+        raise OdelaError(f"odela size knows the cells {', '.join(SIZED_CELLS)}, "
+                         f"not {arguments.cell!r}")
+    if arguments.trials != 0:
+        raise OdelaError("the study on simulated trials is not built yet, "
+                         "so --trials must be 0")
+    from odela import size, spec
+
+    specification = spec.load(arguments.spec)
+    if specification.cell != SIZED_CELLS[arguments.cell]:
+        raise OdelaError(f"{arguments.spec} sizes {specification.cell}, "
+                         f"not {arguments.cell}")
+    command = " ".join(["odela size", arguments.cell, "--spec", arguments.spec,
+                        "--trials", str(arguments.trials), "--seed", str(arguments.seed)])
+    for path in size.run(specification, arguments.out, arguments.seed, arguments.jobs,
+                         arguments.lut, check=not arguments.no_check, command=command):
+        print(path)
+    return 0
+
+
 # ---------------------------------------------------------------- parser
 
 def parser():
@@ -247,6 +280,19 @@ def parser():
                        help="folder of the tables (default BUILD_DIR/measure)")
     _common(bench)
     bench.set_defaults(run=run_measure)
+
+    sizer = commands.add_parser("size", help="size a cell on the hand model")
+    sizer.add_argument("cell", metavar="CELL", help="fia-comparator")
+    sizer.add_argument("--spec", default=str(Path("specs") / "comparator.toml"))
+    sizer.add_argument("--trials", type=_integer(0), default=0,
+                       help="simulated trials after the start (only 0 for now)")
+    sizer.add_argument("--out", default=str(Path("build") / "fia"))
+    sizer.add_argument("--lut", default=str(model.TABLES),
+                       help="folder of the odela lut tables (default build/lut)")
+    sizer.add_argument("--no-check", action="store_true",
+                       help="leave out the layout, extraction and tran run of the start")
+    _common(sizer)
+    sizer.set_defaults(run=run_size)
 
     hand = commands.add_parser("model", help="print the hand model's figures")
     hand.add_argument("--sizing", default=str(netlist.SIZING))

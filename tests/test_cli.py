@@ -74,3 +74,34 @@ def test_error_keeps_what_was_written(odela, tmp_path, write_sizing):
     assert one_line_error(result)
     assert (out / "fia_comparator.spice").read_text() == good
     assert [path.name for path in out.iterdir()] == ["fia_comparator.spice"]
+
+
+# ---------------------------------------------------------------- inputs refused before work
+
+@pytest.mark.parametrize("vcm, vdd", [("2", "1.2"), ("1.2", "1.2"), ("1.1", "1.08")])
+def test_model_refuses_common_mode_outside_supply(odela, tables, vcm, vdd):
+    result = odela("model", "--vcm", vcm, "--vdd", vdd)
+    assert one_line_error(result), result.stderr
+    assert "outside" in result.stderr
+    assert result.stdout == ""
+
+
+def test_model_takes_common_mode_just_inside_supply(odela, tables):
+    assert odela("model", "--vcm", "0.9").returncode == 0
+
+
+@pytest.mark.parametrize("block", ["out", "device", "table"])
+def test_lut_refuses_unwritable_folder_before_sweeping(odela, tmp_path, block):
+    out = tmp_path / "lut"
+    if block == "out":
+        out.write_text("a file where the folder should be")
+    elif block == "device":
+        out.mkdir()
+        (out / "nfet_01v8_lvt").write_text("a file")
+    else:
+        (out / "nfet_01v8_lvt" / "tt.npz").mkdir(parents=True)
+    result = odela("lut", "nfet_01v8_lvt", "--corners", "tt", "--l", "0.35", "--out", out)
+    assert one_line_error(result), result.stderr
+    assert "cannot write" in result.stderr
+    if out.is_dir():
+        assert not list(out.glob(".lut-*"))
