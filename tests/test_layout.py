@@ -255,3 +255,60 @@ def test_jumper_pin_beyond_its_reach_fails(drawn, monkeypatch):
     again.shapes = drawn.shapes
     with pytest.raises(LayoutError, match="beyond the stub"):
         again.build()
+
+
+# ---------------------------------------------------------------- sizing ranges
+
+def draw(sizing_path):
+    circuit = circuit_module.load(sizing_path)
+    layout = Layout(circuit)
+    fets = layout.floorplan_fets()
+    with tempfile.TemporaryDirectory(prefix="odela_test_") as work:
+        layout.shapes = geometry.probe(fets, circuit.mims.values(), work)
+    return layout.build()
+
+
+def test_committed_pairs_keep_their_left_anchors(drawn):
+    assert all(device.reach == 0 for row in drawn.rows for device in row.devices)
+
+
+@pytest.mark.parametrize("fets", [("MN1A", "MN1B", "MN2A", "MN2B"), ("MP1A", "MP1B", "MP2A", "MP2B")])
+def test_unequal_fia_lengths_still_link_the_rings(write_sizing, fets):
+    # The rows under CRES cannot cross, so every drain and gate of the FIA
+    # ring must meet its partner in the other ring.
+    def change(sizing):
+        for name in fets:
+            sizing["device"][name]["l"] = 0.5
+    layout = draw(write_sizing(change))
+    lower, upper = layout.pairs[0]
+    ring = {"MN1A", "MN1B", "MN2A", "MN2B", "MP1A", "MP1B", "MP2A", "MP2B"}
+    for row in (lower, upper):
+        for device in row.devices:
+            if device.fet.name in ring:
+                for x, net, _ in device.pins():
+                    if net not in ("stop", "sbot"):
+                        assert (row.index, x, net) in layout.linked, (device.fet.name, net)
+
+        # dummies included, each ring stays a mirror image of itself
+        places = sorted(device.x for device in row.devices
+                        if device.fet.name in ring or device.fet.name.startswith("DUMMY_"))
+        assert places == sorted(2 * layout.axis - x for x in places)
+    assert any(device.reach for device in lower.devices + upper.devices)
+
+
+def test_cells_saved_in_lambda_units_are_scaled(tmp_path):
+    # Magic leaves out magscale when every edge is on 10 nm.
+    lambda_units = tmp_path / "lambda.mag"
+    lambda_units.write_text("magic\ntech sky130A\n<< poly >>\nrect -19 -85 19 54\n<< end >>\n")
+    half_units = tmp_path / "half.mag"
+    half_units.write_text("magic\ntech sky130A\nmagscale 1 2\n<< poly >>\nrect -38 -170 38 108\n<< end >>\n")
+    assert geometry.read_mag(lambda_units)["poly"] == geometry.read_mag(half_units)["poly"] == [(-38, -170, 38, 108)]
+
+
+@pytest.mark.xfail(strict=True, reason="the kit's generator centres the gate on the cell origin and Magic snaps "
+                                       "each edge to 5 nm, so a length on an odd 5 nm step is drawn 5 nm longer")
+def test_length_on_an_odd_step_is_drawn_as_sized(tmp_path):
+    fet = circuit_module.Fet("M", "nfet_01v8_lvt", 1.4, 0.355, 1, "d", "g", "s", "b")
+    geometry.probe([(fet, False)], [], tmp_path)
+    gate = geometry.read_mag(tmp_path / "fet0.mag")["nmoslvt"]
+    assert [x1 - x0 for x0, _, x1, _ in gate] == [round(0.355 / geometry.UNIT)]

@@ -176,6 +176,7 @@ class Placed:
     shape:    object = None
     x:        int = 0        # origin of the generated cell
     y:        int = 0
+    reach:    int = 0        # gate column beyond GATE_OFFSET
 
     @property
     def key(self):
@@ -186,7 +187,8 @@ class Placed:
 
     def gate_x(self):
         columns = self.columns()
-        return columns[0] - GATE_OFFSET if self.gate == "left" else columns[-1] + GATE_OFFSET
+        offset = GATE_OFFSET + self.reach
+        return columns[0] - offset if self.gate == "left" else columns[-1] + offset
 
     def pins(self):
         order = (self.fet.drain, self.fet.source) if self.reversed else (self.fet.source, self.fet.drain)
@@ -371,11 +373,60 @@ class Layout:
                 if device:
                     self.put(row, device, right - widths[id(device)])
             return devices
-        x = max(self.target(row, device) for row, device in zip(rows, devices) if device)
-        for row, device in zip(rows, devices):
-            if device:
-                self.put(row, device, x)
+        self.align(rows, devices)
         return devices
+
+    def align(self, rows, devices, anchor="left"):
+        """Place one column of the pair, with the pins that both rows share
+        on the same x wherever the two devices allow it, and else with the
+        anchors of one side aligned."""
+        present = [(row, device) for row, device in zip(rows, devices) if device]
+        shifts = [0] * len(present)
+        if len(present) == 2:
+            shifts[1] = self.meeting(present[0][1], present[1][1], anchor)
+        lefts = [device.anchors()[0][1] - device.x for _, device in present]
+        x = max(self.target(row, device) - left - shift
+                for (row, device), left, shift in zip(present, lefts, shifts))
+        for (row, device), left, shift in zip(present, lefts, shifts):
+            self.put(row, device, x + shift + left)
+
+    def meeting(self, lower, upper, anchor):
+        """Origin of upper from that of lower that links the most pins.
+
+        Devices of unequal gate length have unequal column pitches, so their
+        left anchors no longer bring the shared pins together. The upper
+        device then moves onto a shared column, and the nearer gate column
+        is pushed out to meet the other, because the gate contact is drawn
+        here and not by the generated cell."""
+        lower.x = upper.x = 0
+        shared = {net for _, net, _ in lower.pins()} & {net for _, net, _ in upper.pins()}
+        shared -= set(RAIL_NET.values())
+        side = 0 if anchor == "left" else 1
+        anchored = lower.anchors()[side][1] - upper.anchors()[side][1]
+        if not shared:
+            return anchored
+
+        candidates = [anchored] + sorted({a - b for a, net, kind in lower.pins() if net in shared
+                                          for b, other, other_kind in upper.pins()
+                                          if other == net and kind == other_kind == "column"})
+        best = None
+        for shift in candidates:
+            lower.reach = upper.reach = 0
+            upper.x = shift
+            if lower.gate == upper.gate and lower.fet.gate == upper.fet.gate:
+                outward = 1 if lower.gate == "right" else -1
+                step = (upper.gate_x() - lower.gate_x()) * outward
+                if step > 0:
+                    lower.reach = step
+                else:
+                    upper.reach = -step
+            met = len({(x, net) for x, net, _ in lower.pins() if net in shared}
+                      & {(x, net) for x, net, _ in upper.pins()})
+            if best is None or met > best[0]:
+                best = (met, shift, lower.reach, upper.reach)
+        _, shift, lower.reach, upper.reach = best
+        lower.x = upper.x = 0
+        return shift
 
     def ring_columns(self, entry, rows):
         groups = []
@@ -405,10 +456,7 @@ class Layout:
                 side = "right" if side == "left" else "left"
             devices = [None if not group else self.prepare(Placed(group[index], row.flipped, side))
                        for row, group in zip(rows, groups)]
-            x = max(self.target(row, device) for row, device in zip(rows, devices) if device)
-            for row, device in zip(rows, devices):
-                if device:
-                    self.put(row, device, x)
+            self.align(rows, devices, "left" if index < middle else "right")
         right = max(row.cursor[1] for row, group in zip(rows, groups) if group) + RING_CLEAR
         for row, group in zip(rows, groups):
             if group:
@@ -457,7 +505,7 @@ class Layout:
         # so the image starts with the other one.
         swap = len(shape.columns) % 2 == 0
         return self.prepare(Placed(fet, device.flipped, "right" if device.gate == "left" else "left",
-                                   device.reversed != swap))
+                                   device.reversed != swap, reach=device.reach))
 
     def place_rows(self):
         placed = []

@@ -56,13 +56,20 @@ def fet_key(fet, flipped=False):
 
 
 def read_mag(path):
+    # Magic saves a cell in lambda units of 10 nm, and writes a magscale line
+    # only where some shape needs a finer unit. A device whose every edge
+    # lies on 10 nm therefore comes without one, at twice our unit.
     layers = defaultdict(list)
     layer = None
+    scale = 2
     for line in Path(path).read_text().splitlines():
-        if line.startswith("<< "):
+        if line.startswith("magscale "):
+            numerator, denominator = (int(value) for value in line.split()[1:3])
+            scale = 2 * numerator / denominator
+        elif line.startswith("<< "):
             layer = line[3:-3].strip()
         elif line.startswith("rect ") and layer:
-            layers[layer].append(tuple(int(value) for value in line.split()[1:5]))
+            layers[layer].append(tuple(round(int(value) * scale) for value in line.split()[1:5]))
     return layers
 
 
