@@ -224,7 +224,7 @@ def decode(spec, vector):
             elif variable.field == "w":
                 entry["w"] = snap(value, spec.grid * entry["nf"], variable)
             else:
-                entry["l"] = snap(value, spec.grid, variable)
+                entry["l"] = snap(value, spec.length_grid, variable)
     return sizing
 
 

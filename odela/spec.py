@@ -12,7 +12,7 @@ from odela.kit import OdelaError
 
 # ---------------------------------------------------------------- keys
 
-TOP_KEYS        = {"cell", "sizing", "limits", "grid", "objective", "constraint", "floor",
+TOP_KEYS        = {"cell", "sizing", "limits", "grid", "length_grid", "objective", "constraint", "floor",
                    "variable", "start", "front", "check"}
 OBJECTIVE_KEYS  = {"row", "corners"}
 CONSTRAINT_KEYS = {"row", "corners", "margin", "model_margin"}
@@ -96,6 +96,7 @@ class Spec:
     limits_path: Path
     sizing:      dict
     grid:        float
+    length_grid: float
     corners:     dict
     rows:        dict
     objective:   Row
@@ -265,7 +266,7 @@ def _range(entry, where):
     return low, high
 
 
-def _variables(data, sizing, grid, path, sizing_path):
+def _variables(data, sizing, grids, path, sizing_path):
     tables = data.get("variable", {})
     if not isinstance(tables, dict) or not tables:
         raise OdelaError(f"{path}: no [variable.NAME] table")
@@ -292,6 +293,7 @@ def _variables(data, sizing, grid, path, sizing_path):
         variable = Variable(name, table, members, entry["field"], low, high)
         if variable.integer and not (low.is_integer() and high.is_integer()):
             raise OdelaError(f"{where} range of fingers must be whole numbers")
+        grid = grids[variable.field == "l"]
         if not variable.integer and not (_on_grid(low, grid) and _on_grid(high, grid)):
             raise OdelaError(f"{where} range [{low:g}, {high:g}] is off the {grid:g} um grid")
         found.append(variable)
@@ -386,6 +388,9 @@ def load(path):
         raise OdelaError(f"{path}: odela size knows only the cell {netlist.CELL}, "
                          f"not {data['cell']!r}")
     grid = kit.positive(data.get("grid", 0.005), f"{path}: grid")
+    length_grid = kit.positive(data.get("length_grid", grid), f"{path}: length_grid")
+    if not _on_grid(length_grid, grid):
+        raise OdelaError(f"{path}: length_grid {length_grid:g} um is off the {grid:g} um grid")
 
     limits_path = Path(data["limits"])
     if not limits_path.is_file():
@@ -410,11 +415,11 @@ def load(path):
 
     spec = Spec(
         path=path, cell=data["cell"], sizing_path=sizing_path, limits_path=limits_path,
-        sizing=sizing, grid=grid, corners=corners, rows=rows,
+        sizing=sizing, grid=grid, length_grid=length_grid, corners=corners, rows=rows,
         objective=objective, objective_corners=objective_corners,
         constraints=_constraints(data, rows, corners, path, limits_path, objective),
         floors=_floors(data, corners, path),
-        variables=_variables(data, sizing, grid, path, sizing_path),
+        variables=_variables(data, sizing, (grid, length_grid), path, sizing_path),
         start={"evaluations": _count(start.get("evaluations", 60), f"{path}: start evaluations"),
                "step": step},
         front={"population": _count(front.get("population", 24), f"{path}: front population", 4),

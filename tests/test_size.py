@@ -155,16 +155,20 @@ def test_written_front_has_no_dominated_point(three_runs):
 
 # ---------------------------------------------------------------- grid
 
-def test_decoded_values_stay_on_grid_and_in_range(small):
+@pytest.mark.parametrize("path", [CASE, ROOT / "specs" / "comparator.toml"])
+def test_decoded_values_stay_on_grid_and_in_range(monkeypatch, path):
+    monkeypatch.chdir(ROOT)
+    loaded = spec.load(path)
     for share in (0.0, 0.123, 0.5, 0.987, 1.0):
-        sizing = size.decode(small, np.full(len(small.variables), share))
-        for variable in small.variables:
+        sizing = size.decode(loaded, np.full(len(loaded.variables), share))
+        for variable in loaded.variables:
             for member in variable.members:
                 entry = sizing[variable.table][member]
                 value = entry["w"] if variable.field == "side" else entry[variable.field]
                 assert variable.low - 1e-9 <= value <= variable.high + 1e-9
-                step = small.grid * entry.get("nf", 1) if variable.field == "w" else small.grid
-                assert abs(value / step - round(value / step)) < 1e-6
+                step = {"w": loaded.grid * entry.get("nf", 1), "l": loaded.length_grid,
+                        "side": loaded.grid, "nf": 1}[variable.field]
+                assert abs(value / step - round(value / step)) < 1e-6, (variable.name, value)
 
 
 def test_committed_point_decodes_to_committed_sizing(small):

@@ -65,6 +65,7 @@ BAD = {
     "length_below_kit": ('field   = "w"\nrange   = [4.0, 12.0]', 'field   = "l"\nrange   = [0.3, 0.5]', "outside the kit"),
     "side_below_kit":   ("range      = [2.0, 3.5]", "range      = [1.5, 3.5]", "outside the kit"),
     "length_past_tables": ('field   = "w"\nrange   = [4.0, 12.0]', 'field   = "l"\nrange   = [0.35, 1.5]', "outside the tables"),
+    "length_off_grid":  ('field   = "w"\nrange   = [4.0, 12.0]', 'field   = "l"\nrange   = [0.35, 0.455]', "off the 0.01 um grid"),
     "off_grid":         ("range   = [5.0, 16.0]", "range   = [5.0, 16.002]", "off the"),
     "committed_outside": ("range      = [7.0, 12.0]", "range      = [7.0, 9.0]", "leaves out the committed"),
     "empty_range":      ("range      = [7.0, 12.0]", "range      = [12.0, 7.0]", "is empty"),

@@ -8,6 +8,10 @@ sizing = "design/fia_comparator.toml"
 limits = "signoff/comparator.limits.toml"
 grid   = 0.005
 
+# The kit's transistor generator centres the gate, so a length on an odd
+# 5 nm step is drawn 5 nm longer and fails LVS.
+length_grid = 0.01
+
 # CI builds the tt tables only, so every figure is taken at tt.
 
 [objective]
