@@ -36,11 +36,18 @@ def objective(figures):
 
 OBJECTIVE_VCM = 0.6
 
+# The area is not the hand model's sum of device areas, which held the
+# committed design at 465 against 593 um2 on its layout and let a start grow
+# its rows to 626 um2. It is the frame of the floorplan that the layout
+# generator lays out for the sizing, which encloses the GDS outline.
+
+AREA = "layout frame"
+
 MODEL_FIGURES = {
     "noise":        lambda figures: figures["noise"]["total"] * 1e6,
     "delay":        lambda figures: figures["delay"] * 1e9,
     "energy":       lambda figures: figures["energy"] * 1e12,
-    "area":         lambda figures: figures["area"] * 1e12,
+    "area":         lambda figures: figures[AREA],
     "offset_sigma": lambda figures: figures["offset"]["total"] * 1e3,
     "sense":        lambda figures: 1.0 if figures["gain"] > 0 else 0.0,
 }
@@ -76,14 +83,32 @@ def conditions(spec, corner, vcm):
                             temperature=entry.temperature, vcm=vcm)
 
 
+_SHAPES = {}                         # device cells of the layout, kept by each worker
+
+
 def _evaluate_point(task):
     sizing, given, tables = task
     try:
+        if given == AREA:
+            return _frame_area(sizing)
         return model.evaluate(sizing, given, tables, points=())
     except OdelaError as error:
         return str(error)
     except (ValueError, ArithmeticError, np.linalg.LinAlgError) as error:
         return f"{type(error).__name__}: {error}"
+
+
+def _frame_area(text):
+    import tempfile
+    from odela import layout
+
+    with tempfile.TemporaryDirectory(prefix="odela_area_") as folder:
+        path = Path(folder) / "sizing.toml"
+        path.write_text(text)
+        try:
+            return {AREA: layout.frame_area(path, _SHAPES)}
+        except layout.LayoutError as error:
+            return f"layout: {error}"
 
 
 def worst(values, sense):
@@ -107,7 +132,8 @@ class Evaluator:
         self.spec   = spec
         self.tables = str(tables)
         self.jobs   = jobs
-        self.points = points(spec)
+        self.points = points(spec) + ([AREA] if "area" in [item.row.name for item in
+                                                            spec.constraints] else [])
         self.pool   = ProcessPoolExecutor(max_workers=jobs) if jobs > 1 else None
         self.cache  = {}
         self.known  = {} if known is None else known    # point figures, may be shared
@@ -131,7 +157,8 @@ class Evaluator:
                  if key not in self.cache]
         wanted = [(key, sizing, point) for key, sizing in fresh for point in self.points
                   if (key, point) not in self.known]
-        tasks = [(sizing, conditions(self.spec, *point), self.tables)
+        tasks = [(sizing_text(self.spec, sizing, "frame area"), AREA, self.tables)
+                 if point == AREA else (sizing, conditions(self.spec, *point), self.tables)
                  for _, sizing, point in wanted]
         if self.pool is None:
             results = [_evaluate_point(task) for task in tasks]
@@ -153,8 +180,8 @@ class Evaluator:
 
 def summarise(spec, outcome):
     """Rows, floors, margins and feasibility of one sizing from its point figures."""
-    errors = [f"{corner} {vcm:g} V: {result}" for (corner, vcm), result in outcome.items()
-              if isinstance(result, str)]
+    errors = [f"{point if point == AREA else '%s %g V' % point}: {result}"
+              for point, result in outcome.items() if isinstance(result, str)]
     record = {"error": "; ".join(errors) or None, "rows": {}, "floors": {}, "margins": {}}
     if errors:
         record.update(objective=FAILED, feasible=False, violation=FAILED)
@@ -168,8 +195,8 @@ def summarise(spec, outcome):
     record["rows"][spec.objective.name] = record["objective"]
     for item in spec.constraints:
         target = item.row.target(item.model_margin)
-        value = worst([MODEL_FIGURES[item.row.name](figures) for figures in at(item.corners)],
-                      target[0])
+        corners = at(item.corners) if item.row.name != "area" else [outcome[AREA]]
+        value = worst([MODEL_FIGURES[item.row.name](figures) for figures in corners], target[0])
         record["rows"][item.row.name] = value
         record["margins"][item.row.name] = margin(value, target)
     for floor in spec.floors:
@@ -399,8 +426,13 @@ parasitics = "rc"
 [[bench]]
 name = "tran"
 deck = "benches/tran.sp"
+
+[[bench]]
+name    = "noise"
+cell    = "fia_comparator"
+command = "python3 benches/noise.py"
 """
-CHECK_ROWS = ("delay", "energy", "sense")
+CHECK_ROWS = ("delay", "energy", "sense", "noise")
 
 
 def _run(command, folder, log):
@@ -428,7 +460,8 @@ def check_layout(spec, sizing_path, folder, jobs):
     (folder / "signoff").mkdir(parents=True)
     (folder / "benches").mkdir()
     shutil.copy(spec.limits_path, folder / "signoff" / "comparator.limits.toml")
-    shutil.copy(Path("benches") / "tran.sp", folder / "benches" / "tran.sp")
+    for bench in ("tran.sp", "offset.sp", "noise.py"):
+        shutil.copy(Path("benches") / bench, folder / "benches" / bench)
     (folder / "signoff" / "comparator.toml").write_text(CHECK_CONFIG)
     log = folder / "check.log"
 
@@ -437,11 +470,26 @@ def check_layout(spec, sizing_path, folder, jobs):
     if shutil.which("signoff") is None:
         raise OdelaError("signoff is not installed, so the start cannot be extracted")
     _run(["signoff", "extract", "signoff/comparator.toml"], folder, log)
-    _run(["signoff", "sim", "signoff/comparator.toml", "tran", "--corner",
+    _run(["signoff", "sim", "signoff/comparator.toml", "tran", "noise", "--corner",
           ",".join(spec.check["corners"]), "-j", str(jobs), "--out", "build/check"], folder, log)
     figures = read_values(folder / "build" / "check" / "spec" / "values.csv")
-    figures[("area", "layout")] = drawn["area_um2"]
+    figures[("area", "layout")] = gds_area(drawn["gds"])
     return figures
+
+
+def gds_area(path):
+    """Bounding box of the top cell in um2, the outline that the area row judges."""
+    import klayout.db
+
+    layout = klayout.db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise OdelaError(f"cannot read {path}: {error}")
+    box = layout.top_cell().dbbox()
+    if box.empty():
+        raise OdelaError(f"{path} holds no shape")
+    return box.width() * box.height()
 
 
 def read_values(path):
@@ -555,8 +603,6 @@ def report_text(spec, command, committed, chosen, counts, measured, front_record
         if measured is None:
             return "not run"
         values = [measured[which].get((row, corner)) for corner in corners]
-        if row == "area":
-            values = [measured[which].get(("area", "layout"))]
         values = [value for value in values if value is not None]
         if not values:
             return "-"
@@ -564,8 +610,8 @@ def report_text(spec, command, committed, chosen, counts, measured, front_record
         return _cell(worst(values, sense))
 
     rows = [(spec.objective.name, spec.objective_corners, ("max", spec.objective.high))]
-    rows += [(item.row.name, item.corners, item.row.target(item.model_margin))
-             for item in spec.constraints]
+    rows += [(item.row.name, item.corners if item.row.name != "area" else ("layout",),
+              item.row.target(item.model_margin)) for item in spec.constraints]
     for name, corners, target in rows:
         row = spec.rows[name]
         limit = f"at most {_cell(row.high)}" if row.high is not None else f"at least {_cell(row.low)}"

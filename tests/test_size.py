@@ -30,8 +30,18 @@ def test_sizer_is_the_one_under_test():
 
 # ---------------------------------------------------------------- start on the model
 
-def test_start_no_worse_than_committed(small, tables):
-    with size.Evaluator(small, tables, jobs=2) as evaluator:
+@pytest.fixture(scope="module")
+def known():
+    """Point figures of the hand model shared by the tests of this file.
+
+    The hand model is deterministic, so a shared figure changes no choice of
+    the searches, which are what the seed steers.
+    """
+    return {}
+
+
+def test_start_no_worse_than_committed(small, tables, known):
+    with size.Evaluator(small, tables, jobs=2, known=known) as evaluator:
         chosen, committed = size.start(small, evaluator)
     assert committed["feasible"], committed["margins"]
     assert chosen["feasible"], chosen["margins"]
@@ -42,13 +52,9 @@ def test_start_no_worse_than_committed(small, tables):
 
 
 @pytest.fixture(scope="module")
-def three_runs(tables, tmp_path_factory):
-    """Runs with seeds 7, 7 and 8, sharing the hand model's point figures to save time.
-
-    The hand model is deterministic, so a shared figure changes no choice of
-    the searches, which are what the seed steers.
-    """
-    folder, known, written = tmp_path_factory.mktemp("size"), {}, {}
+def three_runs(tables, tmp_path_factory, known):
+    """Runs with seeds 7, 7 and 8."""
+    folder, written = tmp_path_factory.mktemp("size"), {}
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
         small = spec.load(CASE)
@@ -89,17 +95,19 @@ def test_worst_in_both_orders():
         size.worst([], "max")
 
 
-def _outcome(small, noise=240e-6, delay=1.5e-9, energy=0.5e-12, area=400e-12, gain=8.0,
+def _outcome(small, noise=240e-6, delay=1.5e-9, energy=0.5e-12, area=590.0, gain=8.0,
              offset=4e-3):
-    figures = {"noise": {"total": noise}, "delay": delay, "energy": energy, "area": area,
+    figures = {"noise": {"total": noise}, "delay": delay, "energy": energy,
                "gain": gain, "offset": {"total": offset}}
-    return {point: figures for point in size.points(small)}
+    outcome = {point: figures for point in size.points(small)}
+    outcome[size.AREA] = {size.AREA: area}
+    return outcome
 
 
 @pytest.mark.parametrize("change, feasible", [
     ({"delay": 3.001e-9}, False), ({"delay": 2.999e-9}, True),
     ({"energy": 0.7501e-12}, False), ({"energy": 0.7499e-12}, True),
-    ({"area": 470.01e-12}, False), ({"area": 469.99e-12}, True),
+    ({"area": 600.01}, False), ({"area": 599.99}, True),
     ({"offset": 4.7001e-3}, False), ({"offset": 4.6999e-3}, True),
     ({"gain": 4.499}, False), ({"gain": 4.501}, True),
     ({"gain": -8.0}, False),
@@ -109,13 +117,16 @@ def test_each_target_just_past_and_just_inside(small, change, feasible):
     assert record["feasible"] is feasible, record["margins"]
 
 
-def test_failed_point_is_never_a_zero(small):
+@pytest.mark.parametrize("failed, message", [
+    ("last point", "latb did not fall within 5 ns of the clock edge"),
+    ("area", "layout: net XP has unlinked pins on both sides of row 0")])
+def test_failed_point_is_never_a_zero(small, failed, message):
     outcome = _outcome(small)
-    outcome[size.points(small)[-1]] = "latb did not fall within 5 ns of the clock edge"
+    outcome[size.points(small)[-1] if failed == "last point" else size.AREA] = message
     record = size.summarise(small, outcome)
     assert not record["feasible"]
     assert record["objective"] == math.inf
-    assert "latb did not fall" in record["error"]
+    assert message in record["error"]
 
 
 def test_choice_takes_least_noise_among_feasible():
@@ -180,13 +191,35 @@ def test_committed_point_decodes_to_committed_sizing(small):
 def test_values_of_a_signoff_run(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ndelay,tt,2.57,ns,layout\n"
-                    "energy,tt,0.524,pJ,layout\nsense,tt,1.0,,layout\n")
+                    "energy,tt,0.524,pJ,layout\nsense,tt,1.0,,layout\n"
+                    "noise,tt,202.9,uV,layout\n")
     assert size.read_values(path)[("delay", "tt")] == 2.57
     path.write_text("row,where,value,unit,netlist\ndelay,tt,2.57,ns,layout\n")
-    with pytest.raises(OdelaError, match="no figure for energy, sense"):
+    with pytest.raises(OdelaError, match="no figure for energy, sense, noise"):
         size.read_values(path)
     path.write_text("row,where,value,unit,netlist\ndelay,tt,fast,ns,layout\n")
     with pytest.raises(OdelaError, match="unreadable"):
         size.read_values(path)
     with pytest.raises(OdelaError, match="no figures"):
         size.read_values(tmp_path / "none.csv")
+
+
+# ---------------------------------------------------------------- areas
+
+def test_frame_encloses_the_drawn_outline():
+    from odela import layout
+    gds = ROOT / "build" / "fia" / "fia_comparator.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is not built; run make first")
+    frame   = layout.frame_area(ROOT / "design" / "fia_comparator.toml")
+    outline = size.gds_area(gds)
+    assert outline <= frame <= 1.02 * outline
+
+
+def test_unreadable_layout_has_no_area(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file")
+    with pytest.raises(OdelaError):
+        size.gds_area(garbled)
+    with pytest.raises(OdelaError):
+        size.gds_area(tmp_path / "none.gds")

@@ -14,7 +14,30 @@ from .errors import LayoutError
 
 DEFAULT_SIZING = "design/fia_comparator.toml"
 
-__all__ = ["build", "LayoutError", "DEFAULT_SIZING"]
+__all__ = ["build", "frame_area", "LayoutError", "DEFAULT_SIZING"]
+
+
+def frame_area(sizing_path, shapes=None):
+    """Area in um2 of the frame that build() would draw, without Magic drawing it.
+
+    Only the device cells not yet in shapes are generated, and shapes keeps
+    them for the next call. The frame is the floorplan's outline, which
+    encloses the GDS bounding box that signoff measures.
+    """
+    shapes = {} if shapes is None else shapes
+    circuit = circuit_module.load(sizing_path)
+    layout = Layout(circuit)
+    fets = layout.floorplan_fets()
+    new_fets = [(fet, flipped) for fet, flipped in fets
+                if ("fet",) + geometry.fet_key(fet, flipped) not in shapes]
+    new_mims = [mim for mim in circuit.mims.values() if ("mim", mim.w, mim.l) not in shapes]
+    if new_fets or new_mims:
+        magic.pdk_root()
+        with tempfile.TemporaryDirectory(prefix="odela_probe_") as work:
+            shapes.update(geometry.probe(new_fets, new_mims, work))
+    layout.shapes = shapes
+    layout.build()
+    return layout.area_um2()
 
 
 def build(build_dir, sizing_path=DEFAULT_SIZING):

@@ -33,7 +33,7 @@ model_margin = 0.25
 [[constraint]]
 row          = "area"
 margin       = 10
-model_margin = 130
+model_margin = 0
 
 [[constraint]]
 row          = "sense"
