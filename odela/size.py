@@ -7,7 +7,6 @@ import copy
 import csv
 import io
 import math
-import os
 import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
@@ -36,10 +35,9 @@ def objective(figures):
 
 OBJECTIVE_VCM = 0.6
 
-# The area is not the hand model's sum of device areas, which held the
-# committed design at 465 against 593 um2 on its layout and let a start grow
-# its rows to 626 um2. It is the frame of the floorplan that the layout
-# generator lays out for the sizing, which encloses the GDS outline.
+# The area is the frame of the floorplan that the layout generator lays out
+# for the sizing, which encloses the GDS outline. The hand model's sum of
+# device areas does not follow the widths of the layout's rows.
 
 AREA = "layout frame"
 
@@ -231,10 +229,6 @@ def key_of(sizing):
                  for name, entry in sorted(sizing[table].items()))
 
 
-def _fingers_of(spec, sizing, member):
-    return sizing["device"][member]["nf"]
-
-
 def decode(spec, vector):
     """The sizing at a point of the unit cube, each value on the kit's grid."""
     sizing = copy.deepcopy(spec.sizing)
@@ -282,7 +276,6 @@ def start(spec, evaluator, evaluations=None):
     best feasible point seen is kept, so the committed sizing is the fallback.
     """
     evaluations = evaluations or spec.start["evaluations"]
-    names = list(spec.variables)
 
     def figures(vector):
         return evaluator.one(decode(spec, vector), "start")
@@ -305,7 +298,7 @@ def start(spec, evaluator, evaluations=None):
         raise OdelaError(f"the hand model cannot evaluate the committed sizing: "
                          f"{committed['error']}")
     minimize(cost, encode(spec, spec.sizing), method="COBYLA",
-             bounds=[(0.0, 1.0)] * len(names),
+             bounds=[(0.0, 1.0)] * len(spec.variables),
              constraints=[{"type": "ineq", "fun": margins}],
              options={"maxiter": evaluations, "rhobeg": spec.start["step"]})
     searched = [record for record in evaluator.history if record["phase"] == "start"]
@@ -435,7 +428,7 @@ command = "python3 benches/noise.py"
 CHECK_ROWS = ("delay", "energy", "sense", "noise")
 
 
-def _run(command, folder, log):
+def _run(command, folder, log, accepted=(0,)):
     with open(log, "a") as stream:
         stream.write("$ " + " ".join(command) + "\n")
         stream.flush()
@@ -444,7 +437,7 @@ def _run(command, folder, log):
                                       stderr=subprocess.STDOUT, check=False)
         except OSError as error:
             raise OdelaError(f"cannot run {command[0]}: {error.strerror}")
-    if finished.returncode != 0:
+    if finished.returncode not in accepted:
         raise OdelaError(f"{' '.join(command[:3])} failed with exit {finished.returncode}, "
                          f"see {log}")
 
@@ -470,8 +463,11 @@ def check_layout(spec, sizing_path, folder, jobs):
     if shutil.which("signoff") is None:
         raise OdelaError("signoff is not installed, so the start cannot be extracted")
     _run(["signoff", "extract", "signoff/comparator.toml"], folder, log)
+    # signoff sim exits with 1 when a row is missed, which is a figure here.
+    # A run that printed no figure is caught by read_values.
     _run(["signoff", "sim", "signoff/comparator.toml", "tran", "noise", "--corner",
-          ",".join(spec.check["corners"]), "-j", str(jobs), "--out", "build/check"], folder, log)
+          ",".join(spec.check["corners"]), "-j", str(jobs), "--out", "build/check"], folder, log,
+         accepted=(0, 1))
     figures = read_values(folder / "build" / "check" / "spec" / "values.csv")
     figures[("area", "layout")] = gds_area(drawn["gds"])
     return figures
@@ -607,7 +603,10 @@ def report_text(spec, command, committed, chosen, counts, measured, front_record
         if not values:
             return "-"
         sense = "min" if spec.rows[row].high is None else "max"
-        return _cell(worst(values, sense))
+        value = worst(values, sense)
+        limit = spec.rows[row].high if sense == "max" else spec.rows[row].low
+        missed = value > limit if sense == "max" else value < limit
+        return _cell(value) + (" (missed)" if missed else "")
 
     rows = [(spec.objective.name, spec.objective_corners, ("max", spec.objective.high))]
     rows += [(item.row.name, item.corners if item.row.name != "area" else ("layout",),

@@ -3,7 +3,6 @@
 # Sizing specification read by odela size
 # ----------------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
