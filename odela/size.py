@@ -629,8 +629,9 @@ def report_text(spec, command, committed, chosen, counts, measured, front_record
         lines += ["The layouts were not drawn or simulated (--no-check).", ""]
     else:
         lines += [f"The extracted figures come from `signoff extract` and one run of the tran "
-                  f"bench at {', '.join(spec.check['corners'])} in {measured['folder']}. "
-                  "The area is the layout's bounding box.", ""]
+                  f"and short noise benches at {', '.join(spec.check['corners'])} in "
+                  f"{measured['folder']}. The area is the bounding box of the drawn GDS, and "
+                  "the short noise bench has a standard error of about 15%.", ""]
 
     lines += ["## 2 Variables", "",
               "The table below gives each sizing variable with its range.", "",
