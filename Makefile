@@ -16,7 +16,7 @@ FIA      := build/fia
 LUT_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_01v8
 LUT_CORNERS ?= tt,ss,ff,sf,fs
 
-.PHONY: all fia lut test check-guard signoff clean
+.PHONY: all fia lut size test check-guard signoff clean
 
 all: fia
 
@@ -44,6 +44,20 @@ design/fia_comparator.spice: $(SIZING) $(TEMPLATE) $(NETLIST)
 # CI asks for tt only, with LUT_CORNERS=tt.
 lut:
 	$(ODELA) lut $(LUT_DEVICES) --vdd 1.2 --l 0.35,0.5,1.0 --corners $(LUT_CORNERS)
+
+# ---------------------------------------------------------------- sizing
+
+SPEC := specs/comparator.toml
+
+size:
+	$(ODELA) size fia-comparator --spec $(SPEC) --trials 0 --seed 7
+
+# The front of doc/sizing.rst, drawn by odela size. Regenerated only on
+# request, never by all.
+doc/fia_front.png doc/fia_front.csv &: $(SPEC) $(SIZING) odela/size.py odela/model.py
+	$(ODELA) size fia-comparator --spec $(SPEC) --trials 0 --seed 7 --out build/size
+	cp build/size/front.png doc/fia_front.png
+	cp build/size/front.csv doc/fia_front.csv
 
 # ---------------------------------------------------------------- checks
 

@@ -6,10 +6,10 @@ ODELA sizes, lays out and characterises a low-noise dynamic comparator in SKY130
 
 ## 2 Set-up
 
-The first command builds every netlist and layout from the committed sizing and sweeps the tables of the hand model at all five corners. The second sweeps the tt tables that the tests read, and passes the tests.
+The first command builds every netlist and layout from the committed sizing, sweeps the tables of the hand model at all five corners and sizes the comparator on the hand model with specs/comparator.toml (doc/sizing.rst). The second sweeps the tt tables that the tests read, and passes the tests.
 
 ```
-python3 -m venv .venv && . .venv/bin/activate && pip install -e . && make && make lut
+python3 -m venv .venv && . .venv/bin/activate && pip install -e . && make && make lut && odela size fia-comparator
 pip install -e '.[test]' && make lut LUT_CORNERS=tt && pytest -q
 ```
 
@@ -38,7 +38,10 @@ The commands that exist so far are listed below. Every command takes `--jobs` (d
 | `odela layout BUILD_DIR [--sizing FILE] [--force]` | BUILD_DIR/fia_comparator.gds, .mag, .lef |
 | `odela lut DEVICE... [--vdd 1.2] [--l 0.35,0.5,1.0] [--w ...] [--vsb ...] [--step 0.025] [--corners tt,ss,ff,sf,fs] [--out build/lut]` | OUT/DEVICE/CORNER.npz, one table for each device and corner |
 | `odela model [--sizing FILE] [--corner tt] [--vdd 1.2] [--vcm 0.6] [--lut build/lut]` | the hand model's figures, on stdout |
+| `odela size fia-comparator [--spec specs/comparator.toml] [--trials 0] [--out build/fia] [--lut build/lut] [--no-check]` | OUT/sizing.toml, size_report.md, study.csv, front.csv, front.png, and the layout check under OUT/check |
 | `odela measure BUILD_DIR [--benches offset,noise] [--corners tt] [--vdd V,...] [--mc 30] [--netlist extracted] [--param NAME=VALUE] [--out DIR]` | OUT/offset.csv, offset.md and offset.png, and OUT/noise.csv, noise.md and noise.png (default BUILD_DIR/measure) |
+
+`odela size` takes its rows and corners from the limits file that the specification names, finds the hand model's start, lays it out and simulates it beside the committed design, and gives the noise-energy front of the hand model (doc/sizing.rst). Only `--trials 0` is built so far.
 
 `make lut` runs `odela lut` for nfet_01v8_lvt, pfet_01v8_lvt and nfet_01v8 (the device of MRN) at lengths 0.35, 0.5 and 1.0 um, which `odela model` needs. The table format and its checks are given in doc/lut.rst. `odela layout` refuses a sizing other than design/fia_comparator.toml unless `--force` is given. The committed netlist design/fia_comparator.spice must equal the built one and is regenerated with `make design/fia_comparator.spice`.
 
@@ -135,7 +138,7 @@ The FIA gain at the latch enable edge is 8.55 at tt and i-Vcm 0.6 V and at least
 
 At the 48 crossings of process, supply, MIM corner and temperature from -40 to 85 C on the extracted layout (runs/crossings_extracted.txt), the delay exceeds 5 ns at the four slow and cold crossings at 1.08 V (up to 6.91 ns), where a decision after an opposite history also goes wrong, and the energy exceeds 1 pJ at fs, 1.32 V and 85 C (1.094 pJ). These stand in signoff/pending as odela:crossings_temperature and odela:reset_history_cold.
 
-The short noise bench gives 202.9 ± 31.4 uV at tt (runs/noise_bench.txt). The full form and the other seeds of runs/noise_bench.md were not rerun on this design. The hand model gives 240.6 uV at tt, with its latch term still a fixed starting value (odela:model_noise). The noise sources start 5 ns before the measured edge, three time constants of the reset gates at ss_1v08 (runs/reset_tau.txt). The two planted noise faults survive: with the FIA pair at half width the row reaches 353.6 uV and with Cres at a quarter 265.0 uV, both under 450 uV (runs/noise_faults.md), and they stand in signoff/pending.
+The short noise bench gives 202.9 ± 31.4 uV at tt (runs/noise_bench.txt). The full form and the other seeds of runs/noise_bench.md were not rerun on this design. The hand model gives 280.2 uV at tt, 1.10 of the 254.6 ± 17.3 uV that the short bench gives on the schematic with nominal devices, with its FIA, reset and latch terms at 1.09, 1.56 and 0.89 of the bench run with only their own sources on (runs/noise_model.md). Its latch noise and time constant come from the latch devices at their balanced point, and its time constant is 0.62 of the growth measured in the bench. The noise sources start 5 ns before the measured edge, three time constants of the reset gates at ss_1v08 (runs/reset_tau.txt). The two planted noise faults survive: with the FIA pair at half width the row reaches 353.6 uV and with Cres at a quarter 265.0 uV, both under 450 uV (runs/noise_faults.md), and they stand in signoff/pending.
 
 The hand model follows the clock buffers, the reservoir, the FIA and the latch tail in time on the gm/ID tables. The table below sets its gain beside the tran bench on the schematic at tt, at the bench's latch enable (runs/model_gain.txt). The agreement required is 25%.
 
