@@ -615,7 +615,8 @@ def report_text(spec, command, committed, chosen, counts, measured, front_record
         row = spec.rows[name]
         limit = f"at most {_cell(row.high)}" if row.high is not None else f"at least {_cell(row.low)}"
         aim = "-" if name == spec.objective.name else _cell(target[1])
-        lines.append(f"| {name} ({row.unit}) | {', '.join(corners)} | {limit} | {aim} | "
+        label = f"{name} ({row.unit})" if row.unit else name
+        lines.append(f"| {label} | {', '.join(corners)} | {limit} | {aim} | "
                      f"{_cell(committed['rows'].get(name))} | {_cell(chosen['rows'].get(name))} | "
                      f"{measured_cell('committed', name, corners)} | "
                      f"{measured_cell('start', name, corners)} |")
