@@ -276,6 +276,9 @@ def start(spec, evaluator, evaluations=None):
     best feasible point seen is kept, so the committed sizing is the fallback.
     """
     evaluations = evaluations or spec.start["evaluations"]
+    if evaluations < len(spec.variables) + 2:
+        raise OdelaError(f"the start needs at least {len(spec.variables) + 2} evaluations "
+                         f"for {len(spec.variables)} variables, not {evaluations}")
 
     def figures(vector):
         return evaluator.one(decode(spec, vector), "start")
@@ -293,7 +296,9 @@ def start(spec, evaluator, evaluations=None):
         return np.array([record["margins"][name] / scale(spec, name)
                          for name in constraint_names(spec)])
 
-    committed = figures(encode(spec, spec.sizing))
+    # The committed sizing itself, since a width whose fingers are off the
+    # grid (MH at 10 um in three fingers) is snapped when decoded.
+    committed = evaluator.one(copy.deepcopy(spec.sizing), "start")
     if committed["error"]:
         raise OdelaError(f"the hand model cannot evaluate the committed sizing: "
                          f"{committed['error']}")

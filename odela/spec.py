@@ -428,4 +428,7 @@ def load(path):
                                        f"{path}: check corners")},
     )
     check_ranges(spec)
+    if spec.start["evaluations"] < len(spec.variables) + 2:
+        raise OdelaError(f"{path}: start evaluations must be at least the "
+                         f"{len(spec.variables)} variables plus 2")
     return spec

@@ -182,8 +182,27 @@ def test_decoded_values_stay_on_grid_and_in_range(monkeypatch, path):
                 assert abs(value / step - round(value / step)) < 1e-6, (variable.name, value)
 
 
-def test_committed_point_decodes_to_committed_sizing(small):
-    assert size.decode(small, size.encode(small, small.sizing)) == small.sizing
+@pytest.mark.parametrize("path", [CASE, ROOT / "specs" / "comparator.toml"])
+def test_committed_point_decodes_within_a_grid_step(monkeypatch, path):
+    monkeypatch.chdir(ROOT)
+    loaded  = spec.load(path)
+    decoded = size.decode(loaded, size.encode(loaded, loaded.sizing))
+    for table in ("device", "capacitor"):
+        for name, entry in loaded.sizing[table].items():
+            for key, value in entry.items():
+                if isinstance(value, float):
+                    step = loaded.grid * entry.get("nf", 1)
+                    assert abs(decoded[table][name][key] - value) <= step / 2 + 1e-9
+                else:
+                    assert decoded[table][name][key] == value
+
+
+def test_start_takes_the_committed_sizing_itself(small, tables, known):
+    with size.Evaluator(small, tables, jobs=1, known=known) as evaluator:
+        _, committed = size.start(small, evaluator, evaluations=len(small.variables) + 2)
+        with pytest.raises(OdelaError, match="at least 6 evaluations"):
+            size.start(small, evaluator, evaluations=5)
+    assert committed["sizing"] == small.sizing
 
 
 # ---------------------------------------------------------------- signoff figures

@@ -66,6 +66,7 @@ BAD = {
     "side_below_kit":   ("range      = [2.0, 3.5]", "range      = [1.5, 3.5]", "outside the kit"),
     "length_past_tables": ('field   = "w"\nrange   = [4.0, 12.0]', 'field   = "l"\nrange   = [0.35, 1.5]', "outside the tables"),
     "length_off_grid":  ('field   = "w"\nrange   = [4.0, 12.0]', 'field   = "l"\nrange   = [0.35, 0.455]', "off the 0.01 um grid"),
+    "few_evaluations":  ("evaluations = 10", "evaluations = 5", "plus 2"),
     "off_grid":         ("range   = [5.0, 16.0]", "range   = [5.0, 16.002]", "off the"),
     "committed_outside": ("range      = [7.0, 12.0]", "range      = [7.0, 9.0]", "leaves out the committed"),
     "empty_range":      ("range      = [7.0, 12.0]", "range      = [12.0, 7.0]", "is empty"),
@@ -122,3 +123,8 @@ def test_members_that_differ_are_refused(in_root, tmp_path):
     path = variant(tmp_path, 'sizing = "design/fia_comparator.toml"', f'sizing = "{sizing}"')
     with pytest.raises(OdelaError, match="differ"):
         spec.load(path)
+
+
+def test_least_start_evaluations_are_taken(in_root, tmp_path):
+    loaded = spec.load(variant(tmp_path, "evaluations = 10", "evaluations = 6"))
+    assert loaded.start["evaluations"] == len(loaded.variables) + 2
