@@ -1,8 +1,8 @@
-Report of `odela size fia-comparator --spec specs/comparator.toml --trials 0 --seed 7 --jobs 8` at commit f2bb910, written as build/fia/size_report.md and copied here unchanged below this line (attempt 4 of runs/size_attempts.md).
+Report of `odela size fia-comparator --spec specs/comparator.toml --trials 0 --seed 7 --jobs 6` at commit a82c37e, written as build/fia/size_report.md and copied here unchanged below this line (attempt 4 of runs/size_attempts.md, rerun after the start took the committed sizing itself rather than its snapped point).
 
 # Sizing of fia_comparator on the hand model
 
-Written by `odela size fia-comparator --spec specs/comparator.toml --trials 0 --seed 7` on the tables in build/lut. The start took 106 hand-model evaluations and the front 284, each evaluation 5 transients of the hand model (tt at 0.6 V, ss_1v08 at 0.6 V, ff_1v32 at 0.6 V, ss_1v08 at 0.3 V, sf at 0.3 V).
+Written by `odela size fia-comparator --spec specs/comparator.toml --trials 0 --seed 7` on the tables in build/lut. The start took 107 hand-model evaluations and the front 284, each evaluation 5 transients of the hand model (tt at 0.6 V, ss_1v08 at 0.6 V, ff_1v32 at 0.6 V, ss_1v08 at 0.3 V, sf at 0.3 V).
 
 The start meets every model target. Its model noise is 293.5 uV against 340.3 uV for the committed design.
 
@@ -16,11 +16,11 @@ The table below gives the hand model's figure of each row at the worst of its co
 | delay (ns) | ss_1v08 | at most 5 | 2.41 | 2.408 | 2.41 | 4.748 | 4.912 |
 | energy (pJ) | ff_1v32 | at most 1 | 0.75 | 0.679 | 0.6964 | 0.7589 | 0.7749 |
 | area (um2) | layout | at most 600 | 600 | 597.8 | 599.8 | 593.4 | 599.8 |
-| sense () | tt, ss_1v08 | at least 1 | 1 | 1 | 1 | 1 | 1 |
+| sense | tt, ss_1v08 | at least 1 | 1 | 1 | 1 | 1 | 1 |
 | offset_sigma (mV) | tt | at most 6 | 4.7 | 3.75 | 3.096 | - | - |
-| floor gain_int | ss_1v08 0.3 V, sf 0.3 V | min 4.5 | 4.5 | 6.828 | 7.827 | - | - |
+| floor gain_int | ss_1v08 0.3 V, sf 0.3 V | min 4.5 | 4.5 | 6.827 | 7.827 | - | - |
 
-The extracted figures come from `signoff extract` and one run of the tran bench at tt, ss_1v08, ff_1v32 in build/fia/check. The area is the layout's bounding box.
+The extracted figures come from `signoff extract` and one run of the tran and short noise benches at tt, ss_1v08, ff_1v32 in build/fia/check. The area is the bounding box of the drawn GDS, and the short noise bench has a standard error of about 15%.
 
 ## 2 Variables
 
