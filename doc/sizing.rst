@@ -157,7 +157,8 @@ holds a small copy of the project, so that nothing of the real build is
 touched. The area is the bounding box of the drawn GDS, the outline that
 signoff measures. A row that the start misses is reported as a figure with
 "(missed)", while a run that prints no figure fails the command. The noise
-figure is that of the short noise bench, whose standard error is about 15%.
+figure is that of the short noise bench, whose standard error is about 15%
+(irn_error_uv against irn_uv in runs/size_attempt_3.txt).
 
 5 Front
 =======
