@@ -14,15 +14,20 @@ Sizing of the FIA comparator
 ``odela size`` sizes the FIA comparator against the rows of the
 specification. It starts from the committed sizing, minimises the hand
 model's input-referred noise at its worst corner under the model's own
-figures for the other rows, and draws, extracts and simulates the start so
-that its measured figures stand beside the model's. NSGA-II then gives the
-front of noise against energy on the hand model.
+figures for the other rows, and NSGA-II then gives the front of noise
+against energy on the hand model. With ``--trials 0`` it draws, extracts
+and simulates the start so that its measured figures stand beside the
+model's. With ``--trials N`` it runs an Optuna study of N trials, each a
+comparator drawn, extracted and simulated at the corners where its rows
+bind, and chooses the best trial that meets every target (section 6).
 
 .. code-block:: text
 
    odela size fia-comparator --spec specs/comparator.toml --trials 0 --seed 7
+   odela size fia-comparator --spec specs/comparator.toml --trials 60 --seed 7
 
-The command writes the files below into ``--out`` (default build/fia).
+With ``--trials 0`` the command writes the files below into ``--out``
+(default build/fia).
 
 .. list-table::
    :header-rows: 1
@@ -46,9 +51,7 @@ The command writes the files below into ``--out`` (default build/fia).
      - the layout check of each sizing, a small copy of the project in
        which ``signoff extract`` and ``signoff sim`` run
 
-Only ``--trials 0`` is accepted so far, because the study on simulated
-trials is not built (signoff/pending, odela:size). ``--no-check`` leaves
-out the layout check, and the report then says so.
+``--no-check`` leaves out the layout check, and the report then says so.
 
 2 Specification file
 ====================
@@ -86,6 +89,9 @@ keys.
    * - [start], [front], [check]
      - evaluation count of the start, population and generations of the
        front, and the corners of the layout check
+   * - [study]
+     - the corners of the tran bench and of the short noise bench in each
+       trial of the study
 
 A width is the total of one instance, and is stepped so that each finger
 stays on the grid. Every range must contain the committed value and lie
@@ -135,7 +141,9 @@ The objective comes from one place in odela/size.py, which the start, the
 front and the later study share. The planted fault
 tests/faults/optimiser_reversed.patch turns it from minimising to
 maximising, and the test ``tests/test_size.py -k start_no_worse`` must then
-fail, which signoff checks as a ``[[fault]]``.
+fail, which signoff checks as a ``[[fault]]``. A second ``[[fault]]``
+with the same patch runs ``tests/test_study.py -k start_no_worse``, in
+which the study must not choose a trial noisier than its start.
 
 The model's figures are no better than the model. For the committed design
 it gives 2.41 ns of delay at ss_1v08 against 4.75 ns on the extracted
@@ -176,7 +184,100 @@ the table doc/fia_front.csv).
 .. image:: fia_front.png
    :alt: hand-model noise against energy, with the front, the committed design and the start
 
-6 Results
+6 Study on simulated trials
+===========================
+
+With ``--trials N`` the hand model's start and front are found first, as
+above, without the layout check. An Optuna study then runs with the TPE
+sampler, seeded, minimising the same objective from odela/size.py on
+simulated figures. Its first two trials are the start and the committed
+sizing, and the sampler proposes the rest inside the ranges of the
+variables, each value on its grid.
+
+Each trial runs in its own folder (``trials/NNNN``), which holds a small
+copy of the project. Its sizing is rendered to the netlist, drawn by the
+layout generator and extracted by ``signoff extract``, whose netlist is the
+one sign-off characterises. ``signoff sim`` then runs the tran bench at the
+tran corners of ``[study]`` (tt, sf, ss_1v08 and ff_1v32) and the short
+noise bench at its noise corners (tt and ss_1v08), one run at a time. The
+trial's rows are judged as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row
+     - Trial figure
+   * - noise
+     - the objective, worst of the noise corners
+   * - delay, energy, sense
+     - worst of the tran corners, against the limit tightened by margin
+   * - area
+     - bounding box of the trial's GDS, against the limit tightened by margin
+   * - offset_sigma
+     - the hand model's, at the constraint's corners, against the limit
+       tightened by model_margin, because a trial runs no offset bench
+   * - floor gain_int
+     - least of gain_int_030, _060 and _090 of the tran bench at every tran
+       corner
+
+Every target enters the sampler as an Optuna constraint, the shortfall over
+the row's limit, so that a trial past a target is infeasible and a trial
+exactly on it is feasible. A trial that cannot be drawn, extracted or
+simulated, or whose bench prints no figure, is recorded as failed with its
+reason and the log to read (``trials/NNNN/trial.log``, or ``error.txt``
+with the traceback), and the study goes on. A failed trial has no objective
+value, never a zero.
+
+The trials run in a pool of ``--jobs`` workers, each with one ngspice run at
+a time, and a progress line is printed on stderr as each trial ends, with
+its figures and the best feasible objective so far.
+
+The study is stored in ``study.db`` (SQLite) in ``--out``, or in any
+storage that Optuna takes given by ``--storage URL``. A study stopped at
+any point resumes when the command is given again with the same
+specification, seed and storage, and ``--trials N`` counts the trials that
+the study already holds, failed ones included. The hand model's start and
+front are kept in the study and are not found again. A resumed run seeds
+the sampler with the seed plus the number of trials held, so that it does
+not propose the first run's candidates again. Trials that a stopped run on
+the same machine left running are failed and queued again with the same
+sizing. A study made from another specification, limits file, committed
+sizing or seed is refused, and another ``--out`` or ``--storage`` must be
+given.
+
+The study writes the files below into ``--out``, next to study.csv and
+front.csv of the hand model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - File
+     - Contents
+   * - sizing.toml
+     - the feasible trial of least noise, or, when no trial meets every
+       target, the complete trial least past them, which its header says
+   * - size_report.md
+     - the chosen trial's figures beside the hand model's for the same
+       sizing, every trial's figures, the speed of the run and the hand
+       model's start
+   * - trials.csv
+     - every finished trial with its figures, its sizing and any error
+   * - front.png
+     - the trials over the hand model's front of noise against energy
+   * - study.db, trials/NNNN
+     - the study and each trial's folder
+
+The tests of the study run the hand model as the evaluator, in seconds a
+trial: the same seed gives the same sizings, a stopped study resumes to the
+count asked, a failing trial is recorded and the study goes on, a trial
+just past each target is infeasible, and the reversed objective makes the
+study choose a trial noisier than its start. One extracted trial of the
+committed sizing runs in CI, and its figures must agree within 1% with
+those of ``signoff run`` on the same design (tests/fixtures/committed_signoff.csv).
+
+7 Results
 =========
 
 The table below gives the start of the run of runs/size_start.md beside the

@@ -202,10 +202,11 @@ def run_size(arguments):
     if arguments.cell not in SIZED_CELLS:
         raise OdelaError(f"odela size knows the cells {', '.join(SIZED_CELLS)}, "
                          f"not {arguments.cell!r}")
-    if arguments.trials != 0:
-        raise OdelaError("the study on simulated trials is not built yet, "
-                         "so --trials must be 0")
-    from odela import size, spec
+    if arguments.trials > 0 and arguments.no_check:
+        raise OdelaError("--no-check applies to --trials 0, because every trial is drawn")
+    if arguments.trials == 0 and arguments.storage:
+        raise OdelaError("--storage applies to a study, which --trials 0 does not run")
+    from odela import size, spec, study
 
     specification = spec.load(arguments.spec)
     if specification.cell != SIZED_CELLS[arguments.cell]:
@@ -213,8 +214,15 @@ def run_size(arguments):
                          f"not {arguments.cell}")
     command = " ".join(["odela size", arguments.cell, "--spec", arguments.spec,
                         "--trials", str(arguments.trials), "--seed", str(arguments.seed)])
-    for path in size.run(specification, arguments.out, arguments.seed, arguments.jobs,
-                         arguments.lut, check=not arguments.no_check, command=command):
+    if arguments.trials == 0:
+        written = size.run(specification, arguments.out, arguments.seed, arguments.jobs,
+                           arguments.lut, check=not arguments.no_check, command=command)
+    else:
+        size.require_tables(arguments.lut, size.processes(specification, study=True))
+        written = study.run(specification, arguments.out, arguments.trials, arguments.seed,
+                            arguments.jobs, arguments.storage, arguments.lut, command=command,
+                            progress=lambda line: print(line, file=sys.stderr, flush=True))
+    for path in written:
         print(path)
     return 0
 
@@ -281,12 +289,16 @@ def parser():
     _common(bench)
     bench.set_defaults(run=run_measure)
 
-    sizer = commands.add_parser("size", help="size a cell on the hand model")
+    sizer = commands.add_parser("size", help="size a cell on the hand model and on "
+                                             "simulated trials")
     sizer.add_argument("cell", metavar="CELL", help="fia-comparator")
     sizer.add_argument("--spec", default=str(Path("specs") / "comparator.toml"))
     sizer.add_argument("--trials", type=_integer(0), default=0,
-                       help="simulated trials after the start (only 0 for now)")
+                       help="trials the study holds when it ends, those of an earlier run "
+                            "included (0: the hand model only)")
     sizer.add_argument("--out", default=str(Path("build") / "fia"))
+    sizer.add_argument("--storage", default=None,
+                       help="Optuna storage URL of the study (default sqlite in OUT/study.db)")
     sizer.add_argument("--lut", default=str(model.TABLES),
                        help="folder of the odela lut tables (default build/lut)")
     sizer.add_argument("--no-check", action="store_true",

@@ -256,14 +256,16 @@ def snap(value, step, variable):
     return round(min(max(round(value / step) * step, low), high), 6)
 
 
+def value_of(variable, sizing):
+    """A variable's value in a sizing, read from its first member."""
+    entry = sizing[variable.table][variable.members[0]]
+    return entry["w"] if variable.field == "side" else entry[variable.field]
+
+
 def encode(spec, sizing):
     """The point of the unit cube of a sizing's variables."""
-    values = []
-    for variable in spec.variables:
-        entry = sizing[variable.table][variable.members[0]]
-        value = entry["w"] if variable.field == "side" else entry[variable.field]
-        values.append((value - variable.low) / (variable.high - variable.low))
-    return np.array(values, dtype=float)
+    return np.array([(value_of(variable, sizing) - variable.low) / (variable.high - variable.low)
+                     for variable in spec.variables], dtype=float)
 
 
 # ---------------------------------------------------------------- start
@@ -579,7 +581,6 @@ def _cell(value, digits=4):
 
 
 def report_text(spec, command, committed, chosen, counts, measured, front_records):
-    targets = {item.row.name: item for item in spec.constraints}
     lines = [f"# Sizing of {spec.cell} on the hand model", "",
              f"Written by `{command}` on the tables in {counts['tables']}. The start took "
              f"{counts['start']} hand-model evaluations and the front {counts['front']}, "
@@ -643,12 +644,9 @@ def report_text(spec, command, committed, chosen, counts, measured, front_record
               "The table below gives each sizing variable with its range.", "",
               "| Variable | Members | Field | Range | Committed | Start |", "|---|---|---|---|---|---|"]
     for variable in spec.variables:
-        def value(sizing):
-            entry = sizing[variable.table][variable.members[0]]
-            return entry["w"] if variable.field == "side" else entry[variable.field]
         lines.append(f"| {variable.name} | {' '.join(variable.members)} | {variable.field} | "
-                     f"{variable.low:g} to {variable.high:g} | {value(spec.sizing):g} | "
-                     f"{value(chosen['sizing']):g} |")
+                     f"{variable.low:g} to {variable.high:g} | {value_of(variable, spec.sizing):g} | "
+                     f"{value_of(variable, chosen['sizing']):g} |")
     lines.append("")
 
     lines += ["## 3 Front", "",
@@ -666,24 +664,33 @@ def front_rows(spec, records):
              [variable.name for variable in spec.variables]
     rows = [header]
     for record in records:
-        values = []
-        for variable in spec.variables:
-            entry = record["sizing"][variable.table][variable.members[0]]
-            values.append(entry["w"] if variable.field == "side" else entry[variable.field])
+        values = [value_of(variable, record["sizing"]) for variable in spec.variables]
         rows.append([record["index"], _figure(record["rows"]["energy"]),
                      _figure(record["objective"])] + [f"{value:g}" for value in values])
     return rows
+
+
+def processes(spec, study=False):
+    """Processes of the corners at which the hand model is evaluated."""
+    names = {name for name, _ in points(spec)}
+    if study:
+        names |= set(spec.study["tran_corners"]) | set(spec.study["noise_corners"])
+    return sorted({spec.corners[name].process for name in names})
+
+
+def require_tables(tables, processes):
+    for table in ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8"):
+        for corner in processes:
+            path = Path(tables) / table / f"{corner}.npz"
+            if not path.is_file():
+                raise OdelaError(f"no table at {path}; run odela lut first")
 
 
 def run(spec, out, seed, jobs, tables=model.TABLES, check=True, command="odela size",
         known=None):
     """Start, front and layout check of one specification; the paths written."""
     out = Path(out)
-    for table in ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8"):
-        for corner in {spec.corners[name].process for name, _ in points(spec)}:
-            path = Path(tables) / table / f"{corner}.npz"
-            if not path.is_file():
-                raise OdelaError(f"no table at {path}; run odela lut first")
+    require_tables(tables, processes(spec))
     try:
         out.mkdir(parents=True, exist_ok=True)
         probe = out / ".odela_size_probe"

@@ -12,7 +12,7 @@ from odela.kit import OdelaError
 # ---------------------------------------------------------------- keys
 
 TOP_KEYS        = {"cell", "sizing", "limits", "grid", "length_grid", "objective", "constraint", "floor",
-                   "variable", "start", "front", "check"}
+                   "variable", "start", "front", "check", "study"}
 OBJECTIVE_KEYS  = {"row", "corners"}
 CONSTRAINT_KEYS = {"row", "corners", "margin", "model_margin"}
 FLOOR_KEYS      = {"min", "max", "about", "points"}
@@ -20,6 +20,7 @@ VARIABLE_KEYS   = {"devices", "capacitors", "field", "range"}
 START_KEYS      = {"evaluations", "step"}
 FRONT_KEYS      = {"population", "generations"}
 CHECK_KEYS      = {"corners"}
+STUDY_KEYS      = {"tran_corners", "noise_corners"}
 
 DEVICE_FIELDS   = ("w", "l", "nf")
 CAPACITOR_FIELD = "side"
@@ -106,6 +107,7 @@ class Spec:
     start:       dict = field(default_factory=dict)
     front:       dict = field(default_factory=dict)
     check:       dict = field(default_factory=dict)
+    study:       dict = field(default_factory=dict)
 
 
 # ---------------------------------------------------------------- reading helpers
@@ -408,6 +410,7 @@ def load(path):
     start = _table(data, "start", str(path), START_KEYS)
     front = _table(data, "front", str(path), FRONT_KEYS)
     check = _table(data, "check", str(path), CHECK_KEYS)
+    study = _table(data, "study", str(path), STUDY_KEYS)
     step = kit.positive(start.get("step", 0.15), f"{path}: start step")
     if step > 1:
         raise OdelaError(f"{path}: start step is a share of each range, at most 1")
@@ -426,6 +429,8 @@ def load(path):
                                      f"{path}: front generations", 0)},
         check={"corners": _corner_list(check.get("corners", ["tt"]), corners,
                                        f"{path}: check corners")},
+        study={key: _corner_list(study.get(key, ["tt"]), corners, f"{path}: study {key}")
+               for key in ("tran_corners", "noise_corners")},
     )
     check_ranges(spec)
     if spec.start["evaluations"] < len(spec.variables) + 2:

@@ -35,6 +35,8 @@ def test_committed_specification_loads(in_root):
     assert {item.row.name for item in loaded.constraints} == \
         {"delay", "energy", "area", "sense", "offset_sigma"}
     assert [floor.name for floor in loaded.floors] == ["gain_int"]
+    assert loaded.study == {"tran_corners": ("tt", "sf", "ss_1v08", "ff_1v32"),
+                            "noise_corners": ("tt", "ss_1v08")}
 
 
 def test_limits_are_read_from_the_limits_file(in_root, tmp_path):
@@ -76,6 +78,9 @@ BAD = {
     "unknown_corner":   ('points = [["tt", 0.3]]', 'points = [["nokit", 0.3]]', "known corner"),
     "missing_limits":   ('limits = "signoff/comparator.limits.toml"', 'limits = "signoff/none.toml"', "limits file not found"),
     "wrong_cell":       ('cell   = "fia_comparator"', 'cell   = "nokit"', "knows only the cell"),
+    "study_corner":     ('tran_corners  = ["tt"]', 'tran_corners  = ["tt", "nokit"]', "unknown corner nokit"),
+    "study_key":        ('noise_corners = ["tt"]', 'noise_corners = ["tt"]\nseconds = 60', "unknown key seconds"),
+    "study_no_corner":  ('noise_corners = ["tt"]', 'noise_corners = []', "must be a list of names"),
 }
 
 
@@ -106,7 +111,8 @@ def test_missing_specification(odela, tmp_path):
     assert not (tmp_path / "out").exists()
 
 
-@pytest.mark.parametrize("arguments", [["nokit-comparator"], ["fia-comparator", "--trials", "1"],
+@pytest.mark.parametrize("arguments", [["nokit-comparator"],
+                                       ["fia-comparator", "--trials", "1", "--no-check"],
                                        ["fia-comparator", "--trials", "-1"],
                                        ["fia-comparator", "--kit", "nokit"]])
 def test_bad_size_arguments(odela, tmp_path, arguments):

@@ -79,3 +79,7 @@ generations = 2
 
 [check]
 corners = ["tt"]
+
+[study]
+tran_corners  = ["tt"]
+noise_corners = ["tt"]

@@ -10,7 +10,7 @@ The first command builds every netlist and layout from the committed sizing, swe
 
 ```
 python3 -m venv .venv && . .venv/bin/activate && pip install -e . && make && make lut && odela size fia-comparator
-pip install -e '.[test]' && make lut LUT_CORNERS=tt && pytest -q
+pip install -e '.[test]' && make lut LUT_CORNERS=tt && make test
 ```
 
 ## 3 Required tools
@@ -39,9 +39,10 @@ The commands that exist so far are listed below. Every command takes `--jobs` (d
 | `odela lut DEVICE... [--vdd 1.2] [--l 0.35,0.5,1.0] [--w ...] [--vsb ...] [--step 0.025] [--corners tt,ss,ff,sf,fs] [--out build/lut]` | OUT/DEVICE/CORNER.npz, one table for each device and corner |
 | `odela model [--sizing FILE] [--corner tt] [--vdd 1.2] [--vcm 0.6] [--lut build/lut]` | the hand model's figures, on stdout |
 | `odela size fia-comparator [--spec specs/comparator.toml] [--trials 0] [--out build/fia] [--lut build/lut] [--no-check]` | OUT/sizing.toml, size_report.md, study.csv, front.csv, front.png, and the layout check under OUT/check |
+| `odela size fia-comparator --trials N [--storage URL] ...` | also OUT/study.db, trials.csv and each trial under OUT/trials; sizing.toml and size_report.md then give the chosen trial |
 | `odela measure BUILD_DIR [--benches offset,noise] [--corners tt] [--vdd V,...] [--mc 30] [--netlist extracted] [--param NAME=VALUE] [--out DIR]` | OUT/offset.csv, offset.md and offset.png, and OUT/noise.csv, noise.md and noise.png (default BUILD_DIR/measure) |
 
-`odela size` takes its rows and corners from the limits file that the specification names, finds the hand model's start, lays it out and simulates it beside the committed design, and gives the noise-energy front of the hand model (doc/sizing.rst). Only `--trials 0` is built so far.
+`odela size` takes its rows and corners from the limits file that the specification names, finds the hand model's start and the noise-energy front of the hand model, and with `--trials 0` lays the start out and simulates it beside the committed design. With `--trials N` it runs a seeded Optuna study of N trials, each drawn, extracted by `signoff extract` and simulated on the tran and noise benches, stored so that a stopped study resumes (doc/sizing.rst, section 6).
 
 `make lut` runs `odela lut` for nfet_01v8_lvt, pfet_01v8_lvt and nfet_01v8 (the device of MRN) at lengths 0.35, 0.5 and 1.0 um, which `odela model` needs. The table format and its checks are given in doc/lut.rst. `odela layout` refuses a sizing other than design/fia_comparator.toml unless `--force` is given. The committed netlist design/fia_comparator.spice must equal the built one and is regenerated with `make design/fia_comparator.spice`.
 
