@@ -10,6 +10,7 @@ import socket
 import time
 import traceback
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 import optuna
@@ -155,7 +156,8 @@ def run_task(task):
         return {"error": message.splitlines()[0] if message else type(error).__name__,
                 "log": str(named if named.is_file() else log),
                 "seconds": time.monotonic() - began}
-    return {"figures": figures, "seconds": time.monotonic() - began}
+    return {"figures": figures, "log": str(Path(folder) / "trial.log"),
+            "seconds": time.monotonic() - began}
 
 
 def launch(spec, study, trial, out, owner, evaluator, tables):
@@ -175,24 +177,24 @@ def launch(spec, study, trial, out, owner, evaluator, tables):
 
 
 def conclude(spec, study, trial, result):
-    """Tell the study a trial's outcome; its record."""
+    """Tell the study a trial's outcome; its record, or None and the reason it failed."""
     trial.set_user_attr("seconds", result["seconds"])
     if "error" not in result:
         try:
             record = evaluate.score(spec, result["figures"])
         except OdelaError as error:
-            result = {**result, "error": str(error), "log": ""}
+            result = {**result, "error": str(error)}
     if "error" in result:
         trial.set_user_attr("error", result["error"])
-        trial.set_user_attr("log", result["log"])
+        trial.set_user_attr("log", result.get("log") or "")
         study.tell(trial, state=TrialState.FAIL)
-        return None
+        return None, f"{result['error']}, see {result.get('log') or 'no log'}"
     trial.set_user_attr("figures", result["figures"])
     for name, value in zip(size.constraint_names(spec), record.pop("constraints")):
         trial.set_constraint(name, value)
     trial.set_user_attr("record", record)
     study.tell(trial, size.objective(record))
-    return record
+    return record, None
 
 
 def progress_line(spec, study, trial_number, record, total, error=None):
@@ -222,9 +224,20 @@ def optimise(spec, study, out, trials, jobs, evaluator=evaluate.extracted, table
     began = time.monotonic()
 
     def tell(trial, result):
-        record = conclude(spec, study, trial, result)
-        progress(progress_line(spec, study, trial.number, record, trials,
-                               f"{result.get('error')}, see {result.get('log')}"))
+        record, error = conclude(spec, study, trial, result)
+        progress(progress_line(spec, study, trial.number, record, trials, error))
+
+    # A worker that dies (killed, out of memory) breaks the pool and every
+    # trial running in it, so those are failed and a new pool takes the
+    # next ones.
+    def renew(broken):
+        nonlocal pool
+        for future in sorted(running, key=lambda item: running[item].number):
+            tell(running[future], {"error": f"a worker of the pool stopped: {broken}",
+                                   "seconds": 0.0})
+        running.clear()
+        pool.shutdown(wait=False, cancel_futures=True)
+        pool = ProcessPoolExecutor(max_workers=jobs)
 
     try:
         while True:
@@ -233,16 +246,29 @@ def optimise(spec, study, out, trials, jobs, evaluator=evaluate.extracted, table
                 task = launch(spec, study, trial, out, owner, evaluator, tables)
                 if pool is None:
                     tell(trial, run_task(task))
-                else:
-                    running[pool.submit(run_task, task)] = trial
+                    continue
+                try:
+                    future = pool.submit(run_task, task)
+                except BrokenProcessPool as broken:
+                    renew(broken)
+                    future = pool.submit(run_task, task)
+                running[future] = trial
             if not running:
                 break
             done, _ = wait(running, return_when=FIRST_COMPLETED)
+            broken = None
             for future in sorted(done, key=lambda item: running[item].number):
-                tell(running.pop(future), future.result())
+                try:
+                    result = future.result()
+                except BrokenProcessPool as error:
+                    broken = error
+                    continue
+                tell(running.pop(future), result)
+            if broken is not None:
+                renew(broken)
     finally:
         if pool is not None:
-            pool.shutdown(cancel_futures=True)
+            pool.shutdown(wait=False, cancel_futures=True)
     return time.monotonic() - began
 
 

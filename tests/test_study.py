@@ -172,6 +172,24 @@ def test_failed_trials_are_recorded_and_the_study_goes_on(small, tables, tmp_pat
     assert study.best(records)["number"] in (0, 4)
 
 
+def dying(specification, sizing_path, folder, jobs, tables_path):
+    if Path(folder).name == "0001":
+        os._exit(9)                                         # a worker killed mid-trial
+    return model_trial(specification, sizing_path, folder, jobs, tables_path)
+
+
+def test_worker_that_dies_fails_its_trial_and_the_study_goes_on(small, tables, tmp_path):
+    made = new_study(small, tmp_path, 7)
+    lines = []
+    study.optimise(small, made, tmp_path, 4, 2, dying, tables, lines.append)
+    records = study.trial_records(made)
+    assert len(records) == 4
+    assert records[1]["state"] == "fail"
+    assert records[1]["error"].startswith("a worker of the pool stopped")
+    assert any("failed, a worker of the pool stopped" in line for line in lines)
+    assert sum(record["state"] == "complete" for record in records) >= 2
+
+
 def test_study_of_only_failures_chooses_nothing(small, tables, tmp_path):
     def broken(*arguments):
         raise OdelaError("signoff extract failed with exit 1")
