@@ -528,7 +528,7 @@ def report_text(spec, command, storage, seed, jobs, phase, records, chosen, pred
     lines += ["## 2 Trials", "",
               "The table below gives every finished trial at the worst of its corners. "
               "trials.csv holds the same figures with each trial's sizing, and a failed trial "
-              "names its log.", "",
+              "names its log there.", "",
               "| Trial | Origin | " + " | ".join(names) + " | "
               + " | ".join(floor.name for floor in spec.floors) + " | Feasible |",
               "|---|---|" + "---|" * (len(names) + len(spec.floors) + 1)]
@@ -541,6 +541,14 @@ def report_text(spec, command, storage, seed, jobs, phase, records, chosen, pred
                      + [size._cell(outcome["floors"][floor.name]) for floor in spec.floors]
                      + ["yes" if record["feasible"] else "no"])
         lines.append(f"| {record['number']} | {record['origin']} | " + " | ".join(cells) + " |")
+    lines += ["", "The table below gives the variables of every finished trial.", "",
+              "| Trial | " + " | ".join(variable.name for variable in spec.variables) + " |",
+              "|---|" + "---|" * len(spec.variables)]
+    for record in records:
+        sizing = _sizing(record["sizing"])
+        lines.append(f"| {record['number']} | " + " | ".join(
+            f"{size.value_of(variable, sizing):g}" if sizing else "-"
+            for variable in spec.variables) + " |")
     lines.append("")
 
     lines += ["## 3 Speed", ""]
