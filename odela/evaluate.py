@@ -255,54 +255,88 @@ def extracted(spec, sizing_path, folder, jobs=1, tables=model.TABLES):
     return {"rows": rows, "model": hand, "floors": {GAIN_FLOOR: gains}, "seconds": seconds}
 
 
-def hand_model(spec, sizing_path, folder, jobs=1, tables=model.TABLES):
-    """The same figures from the hand model and the layout generator's frame."""
+def hand_model(spec, sizing_path, folder, jobs=1, tables=model.TABLES, partial=False):
+    """The same figures from the hand model and the layout generator's frame.
+
+    With partial, a point that the model cannot solve is left out and named
+    under skipped, rather than failing the sizing.
+    """
     began = time.monotonic()
     sizing = netlist.check_sizing(netlist.load_sizing(sizing_path), sizing_path)
-    known, rows = {}, {}
+    known, rows, gains, hand, skipped = {}, {}, {}, {}, []
+
+    def at(corner, vcm):
+        try:
+            return hand_point(spec, sizing, corner, vcm, tables, known)
+        except OdelaError:
+            if not partial:
+                raise
+            skipped.append(point_name(corner, vcm))
+            return None
+
     for corner in spec.study["tran_corners"]:
-        figures = hand_point(spec, sizing, corner, size.OBJECTIVE_VCM, tables, known)
-        for row in TRAN_ROWS:
+        figures = at(corner, size.OBJECTIVE_VCM)
+        for row in TRAN_ROWS if figures else ():
             rows.setdefault(row, {})[corner] = size.MODEL_FIGURES[row](figures)
     for corner in spec.study["noise_corners"]:
-        figures = hand_point(spec, sizing, corner, size.OBJECTIVE_VCM, tables, known)
-        rows.setdefault("noise", {})[corner] = size.MODEL_FIGURES["noise"](figures)
-    gains = {point_name(corner, vcm): size.FLOOR_FIGURES[GAIN_FLOOR](
-                 hand_point(spec, sizing, corner, vcm, tables, known))
-             for corner in spec.study["tran_corners"] for vcm in GAIN_LEVELS}
+        figures = at(corner, size.OBJECTIVE_VCM)
+        if figures:
+            rows.setdefault("noise", {})[corner] = size.MODEL_FIGURES["noise"](figures)
+    for corner in spec.study["tran_corners"]:
+        for vcm in GAIN_LEVELS:
+            figures = at(corner, vcm)
+            if figures:
+                gains[point_name(corner, vcm)] = size.FLOOR_FIGURES[GAIN_FLOOR](figures)
+    for item in spec.constraints:
+        if bench_of(item.row.name) is None:
+            for corner in item.corners:
+                figures = at(corner, size.OBJECTIVE_VCM)
+                if figures:
+                    hand.setdefault(item.row.name, {})[corner] = \
+                        size.MODEL_FIGURES[item.row.name](figures)
     area = size._frame_area(Path(sizing_path).read_text())
     if isinstance(area, str):
         raise OdelaError(area)
     rows[AREA_ROW] = {LAYOUT: area[size.AREA]}
-    return {"rows": rows, "model": model_rows(spec, sizing, tables, known),
-            "floors": {GAIN_FLOOR: gains}, "seconds": {"model": time.monotonic() - began}}
+    return {"rows": rows, "model": hand, "floors": {GAIN_FLOOR: gains},
+            "skipped": list(dict.fromkeys(skipped)),
+            "seconds": {"model": time.monotonic() - began}}
 
 
 # ---------------------------------------------------------------- judging
 
-def score(spec, figures):
+def score(spec, figures, partial=False):
     """Objective, rows, margins and feasibility of a trial from its figures.
 
     A row is judged at the worst of the corners that its bench ran, with the
     study's margin, or with model_margin where the hand model stands in.
+    With partial, a row is judged over the figures there are, and a row with
+    none is None, which a hand-model prediction with skipped points needs.
     """
     def values(table, name, wanted=None):
         found = figures.get(table, {}).get(name)
+        if partial and not found:
+            return []
         if not isinstance(found, dict) or not found:
             raise OdelaError(f"the trial gave no figure for {name}")
-        if wanted is not None:
-            missing = [where for where in wanted if where not in found]
-            if missing:
-                raise OdelaError(f"the trial gave no {name} at {', '.join(missing)}")
+        missing = [where for where in wanted or () if where not in found]
+        if missing and not partial:
+            raise OdelaError(f"the trial gave no {name} at {', '.join(missing)}")
         for where, value in found.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) \
                     or not math.isfinite(value):
                 raise OdelaError(f"the trial's {name} at {where} is {value!r}")
         return list(found.values())
 
+    def judged(found, sense):
+        return size.worst(found, sense) if found else None
+
+    def apart(value, target):
+        return None if value is None else size.margin(value, target)
+
     record = {"rows": {}, "floors": {}, "margins": {}, "sources": {}}
-    record["objective"] = size.worst(values("rows", spec.objective.name,
-                                            spec.study["noise_corners"]), "max")
+    record["objective"] = judged(values("rows", spec.objective.name,
+                                        spec.study["noise_corners"]), "max")
     record["rows"][spec.objective.name] = record["objective"]
     record["sources"][spec.objective.name] = "noise"
     for item in spec.constraints:
@@ -317,17 +351,20 @@ def score(spec, figures):
                       LAYOUT: (LAYOUT,)}[bench]
             found = values("rows", item.row.name, wanted)
             record["sources"][item.row.name] = bench
-        value = size.worst(found, target[0])
+        value = judged(found, target[0])
         record["rows"][item.row.name] = value
-        record["margins"][item.row.name] = size.margin(value, target)
+        record["margins"][item.row.name] = apart(value, target)
     for floor in spec.floors:
         wanted = [point_name(corner, vcm) for corner in spec.study["tran_corners"]
                   for vcm in GAIN_LEVELS]
-        value = size.worst(values("floors", floor.name, wanted), floor.sense)
+        value = judged(values("floors", floor.name, wanted), floor.sense)
         record["floors"][floor.name] = value
-        record["margins"][floor.name] = size.margin(value, (floor.sense, floor.value))
+        record["margins"][floor.name] = apart(value, (floor.sense, floor.value))
     record["constraints"] = [-record["margins"][name] / size.scale(spec, name)
+                             if record["margins"][name] is not None else None
                              for name in size.constraint_names(spec)]
-    record["violation"] = sum(value for value in record["constraints"] if value > 0)
-    record["feasible"] = record["violation"] == 0
+    known = [value for value in record["constraints"] if value is not None]
+    record["violation"] = sum(value for value in known if value > 0)
+    record["feasible"] = record["violation"] == 0 and len(known) == len(record["constraints"]) \
+        and record["objective"] is not None
     return record

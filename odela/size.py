@@ -580,9 +580,19 @@ def _cell(value, digits=4):
     return f"{value:.{digits}g}"
 
 
+def versions():
+    """Versions of the libraries that steer the searches, which a rerun must match."""
+    from importlib.metadata import version
+
+    return ", ".join(f"{name} {version(package)}" for name, package in
+                     (("SciPy", "scipy"), ("NumPy", "numpy"), ("pymoo", "pymoo"),
+                      ("Optuna", "optuna")))
+
+
 def report_text(spec, command, committed, chosen, counts, measured, front_records):
     lines = [f"# Sizing of {spec.cell} on the hand model", "",
-             f"Written by `{command}` on the tables in {counts['tables']}. The start took "
+             f"Written by `{command}` with {versions()}, on the tables in "
+             f"{counts['tables']}. The start took "
              f"{counts['start']} hand-model evaluations and the front {counts['front']}, "
              f"each evaluation {len(points(spec))} transients of the hand model "
              f"({', '.join(f'{corner} at {vcm:g} V' for corner, vcm in points(spec))}).", ""]

@@ -353,9 +353,14 @@ def model_phase(spec, out, seed, jobs, tables, known=None):
 
     return {"start": size.sizing_text(spec, chosen["sizing"], f"hand-model start, seed {seed}"),
             "committed_model": brief(committed), "start_model": brief(chosen), "counts": counts,
-            "feasible": [list(size.front_axes(spec, record)) for record in history
-                         if record["feasible"]],
-            "front": [list(size.front_axes(spec, record)) for record in front_records]}
+            "feasible": [energy_noise(spec, record) for record in history if record["feasible"]],
+            "front": [energy_noise(spec, record) for record in front_records]}
+
+
+def energy_noise(spec, record):
+    """A hand-model sizing as the (energy, objective) point of the front plot."""
+    objective, energy = size.front_axes(spec, record)
+    return [energy, objective]
 
 
 # ---------------------------------------------------------------- command
@@ -416,7 +421,8 @@ def predict(spec, sizing_path, folder, tables):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     try:
-        return evaluate.score(spec, evaluate.hand_model(spec, sizing_path, folder, 1, tables))
+        figures = evaluate.hand_model(spec, sizing_path, folder, 1, tables, partial=True)
+        return {**evaluate.score(spec, figures, partial=True), "skipped": figures["skipped"]}
     except OdelaError as error:
         return str(error)
 
@@ -473,7 +479,8 @@ def report_text(spec, command, storage, seed, jobs, phase, records, chosen, pred
     tran, noise = spec.study["tran_corners"], spec.study["noise_corners"]
     failed = [record for record in records if not record["record"]]
     lines = [f"# Sizing of {spec.cell} on simulated trials", "",
-             f"Written by `{command}`. The study {NAME} in {storage} holds {len(records)} "
+             f"Written by `{command}` with {size.versions()}. The study {NAME} in {storage} "
+             f"holds {len(records)} "
              f"finished trials, {len(failed)} of them failed. Each trial is drawn, extracted by "
              f"signoff extract and run on the tran bench at {', '.join(tran)} and on the short "
              f"noise bench at {', '.join(noise)}. Its area is the bounding box of its GDS. The "
@@ -523,6 +530,10 @@ def report_text(spec, command, storage, seed, jobs, phase, records, chosen, pred
         lines.append("")
         if not guess:
             lines += [f"The hand model could not evaluate the chosen sizing: {prediction}", ""]
+        elif guess["skipped"]:
+            lines += ["The hand model found no solution for this sizing at "
+                      f"{', '.join(guess['skipped'])}, so its figures leave those points out.",
+                      ""]
 
     names = [spec.objective.name] + [item.row.name for item in spec.constraints]
     lines += ["## 2 Trials", "",

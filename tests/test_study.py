@@ -275,6 +275,20 @@ def test_missing_or_garbled_figure_fails_the_trial(small, table, name, where, va
         evaluate.score(small, figures)
 
 
+def test_partial_prediction_judges_the_figures_there_are(small):
+    figures = figures_of(small)
+    del figures["floors"]["gain_int"]["tt 0.9 V"]
+    figures["floors"]["gain_int"]["tt 0.3 V"] = 4.0
+    del figures["model"]["offset_sigma"]
+    with pytest.raises(OdelaError, match="no figure for offset_sigma"):
+        evaluate.score(small, figures)
+    record = evaluate.score(small, figures, partial=True)
+    assert record["floors"]["gain_int"] == 4.0
+    assert record["rows"]["offset_sigma"] is None
+    assert record["margins"]["offset_sigma"] is None
+    assert not record["feasible"]
+
+
 # ---------------------------------------------------------------- objective
 
 def record_of(number, noise, feasible=True, violation=0.0):
@@ -353,6 +367,17 @@ def test_command_writes_sizing_report_and_table(command_run):
         spec.load(CASE), study.storage_url(out), 7)))
     assert f"trial {chosen['number']}" in (out / "sizing.toml").read_text()
     assert (out / "front.png").stat().st_size > 0
+
+
+def test_front_points_are_energy_then_noise(command_run):
+    out, _, _ = command_run
+    phase = study.open_study(spec.load(CASE), study.storage_url(out), 7).user_attrs["model"]
+    with open(out / "front.csv") as stream:
+        table = [(float(row["energy_pj"]), float(row["noise_uV"])) for row in csv.DictReader(stream)]
+    assert len(phase["front"]) == len(table)
+    for point, row in zip(phase["front"], table):
+        assert point == pytest.approx(list(row), rel=1e-5)
+    assert all(point[0] < 5 < point[1] for point in phase["feasible"])
 
 
 # ---------------------------------------------------------------- command line
