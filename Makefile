@@ -16,7 +16,7 @@ FIA      := build/fia
 LUT_DEVICES := nfet_01v8_lvt pfet_01v8_lvt nfet_01v8
 LUT_CORNERS ?= tt,ss,ff,sf,fs
 
-.PHONY: all fia lut size test test-study test-others check-guard signoff clean
+.PHONY: all fia lut size test test-first test-second check-guard signoff clean
 
 all: fia
 
@@ -61,18 +61,19 @@ doc/fia_front.png doc/fia_front.csv &: $(SPEC) $(SIZING) odela/size.py odela/mod
 
 # ---------------------------------------------------------------- checks
 
-# The study's tests, with the extracted trial, run beside the rest on a
-# second core, because each lane keeps one core busy.
-STUDY_TESTS := tests/test_study.py
+# Two pytest lanes side by side, because each keeps one core busy. The
+# second holds the study's tests with the extracted trial and the tran
+# step test, which in CI (runs/study_ci.txt) makes the lanes about equal.
+SECOND_LANE := tests/test_study.py tests/test_tran_step.py
 
 test:
-	$(MAKE) -j2 --output-sync=target test-study test-others
+	$(MAKE) -j2 --output-sync=target test-first test-second
 
-test-study:
-	pytest -q --durations=5 $(STUDY_TESTS)
+test-first:
+	pytest -q --durations=5 $(addprefix --ignore=,$(SECOND_LANE))
 
-test-others:
-	pytest -q --durations=5 --ignore=$(STUDY_TESTS)
+test-second:
+	pytest -q --durations=5 $(SECOND_LANE)
 
 check-guard: $(FIA)/fia_comparator.gds
 	$(PYTHON) -m odela.layout.guard_check $(FIA)/fia_comparator.gds --rules $(GUARD)

@@ -276,6 +276,8 @@ just past each target is infeasible, and the reversed objective makes the
 study choose a trial noisier than its start. One extracted trial of the
 committed sizing runs in CI, and its figures must agree within 1% with
 those of ``signoff run`` on the same design (tests/fixtures/committed_signoff.csv).
+It took 469 s on one core in CI (runs/study_ci.txt), so ``make test`` runs
+the study's tests in a second pytest lane beside the others.
 
 7 Results
 =========
@@ -327,3 +329,63 @@ for, and its area stands at 599.8 um2. It is not promoted. The committed
 design's extracted figures agree with its sign-off run (4.75 ns, 0.759 pJ
 and 593.38 um2, runs/follow_layout.md), which checks that the layout check
 measures what sign-off measures.
+
+The start depends on the versions of SciPy and NumPy, because COBYLA's path
+turns on the last digits of the figures. On a fresh clone with SciPy 1.18.1
+and NumPy 2.5.5 the start took 124 evaluations and a slightly different
+sizing (PMOS 12.31 um, 4.889 ns and 599.76 um2 on its layout,
+runs/study_8.md), so the reports name the versions they were made with.
+
+The study of 8 trials on a fresh clone (runs/study_8.md) found no trial
+that meets every target of the study. Its six sampled trials are the
+sampler's random start-up trials, each larger than 600 um2 and below the
+gain floor of 4.5, one of which (6.71 ns at ss_1v08) the short noise bench
+could not measure and which is recorded as failed. The start misses the
+study's targets of 4.7 ns and 590 um2, and the committed design, which
+misses them by less, is the chosen trial. The figure below, from that
+study, draws the trials over the hand model's front (runs/study_8_plot.py
+redraws it from the study's database). The hand model puts the noise about
+1.5 times above the extracted trials and the energy about 10% below.
+
+.. image:: ../runs/study_8_front.png
+   :alt: extracted trials over the hand model's noise-energy front
+
+Each trial measures what sign-off measures. For the chosen trial and for
+the start, every figure that the trial and ``signoff run`` on the same
+sizing share (delay, energy and sense at four corners, noise at two, and
+the area) agrees to the printed digit (runs/study_signoff.txt), and the
+extracted trial of the committed sizing in CI is held to 1% of the
+committed sign-off figures. The start meets every row of the specification
+in ``signoff run`` (noise at most 183.9 uV at ss, delay 4.889 ns, area
+599.76 um2), against 244.95 uV of noise for the committed design.
+
+Note that the worst noise corner of both sizings in ``signoff run`` is ss at
+1.2 V (183.9 and 244.95 uV), which the study's noise corners, tt and
+ss_1v08, leave out (133.3 and 217.7 uV at ss_1v08).
+
+The table below gives the speed of the study with the share of each step,
+each trial with one ngspice run at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Run
+     - Trials an hour
+     - tran
+     - noise
+     - layout and extraction
+   * - 2 cores, --jobs 2 (runs/study_speed.md)
+     - 18.2
+     - 150 s (38%)
+     - 237 s (60%)
+     - 4 s (1%)
+   * - 8 cores, --jobs 8 (runs/study_speed.md)
+     - 52.3
+     - 188 s (40%)
+     - 274 s (58%)
+     - 6 s (2%)
+
+A 60-trial study therefore takes a little over an hour on eight cores and
+about three and a half hours on two, after the hand model's start and front
+(about 13 minutes on six cores, runs/study_8.md).

@@ -44,7 +44,7 @@ def open_study(spec, storage, seed):
     try:
         study = optuna.create_study(storage=storage, study_name=NAME, direction="minimize",
                                     load_if_exists=True)
-    except Exception as error:                      # noqa: BLE001, any storage back end
+    except Exception as error:                      # each storage back end raises its own
         raise OdelaError(f"cannot open the study storage {storage}: "
                          f"{str(error).splitlines()[0] if str(error) else type(error).__name__}")
     identity = {"digest": digest(spec), "seed": seed}
@@ -147,7 +147,7 @@ def run_task(task):
     began = time.monotonic()
     try:
         figures = evaluator(spec, sizing_path, folder, 1, tables)
-    except Exception as error:                      # noqa: BLE001, any failure is recorded
+    except Exception as error:                      # any failure is the trial's, recorded
         log = Path(folder) / "error.txt"
         log.write_text(traceback.format_exc())
         named = Path(folder) / "trial.log"
