@@ -8,7 +8,6 @@ import csv
 import io
 import math
 import shutil
-import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -409,74 +408,27 @@ def _number(value):
 
 
 # ---------------------------------------------------------------- layout check
-# The start is drawn, extracted and simulated in a folder that holds a small
-# copy of the project, so that signoff writes nothing into the real build.
+# The start is drawn, extracted and simulated as a trial of the study is, in
+# a folder that holds a small copy of the project.
 
-CHECK_CONFIG = """\
-include = "signoff/comparator.limits.toml"
-name    = "comparator"
-
-[[cell]]
-name       = "fia_comparator"
-layout     = "build/fia/fia_comparator.gds"
-schematic  = "build/fia/fia_comparator.spice"
-ports      = "INP INN CLK OUTP OUTN VDD VSS"
-parasitics = "rc"
-
-[[bench]]
-name = "tran"
-deck = "benches/tran.sp"
-
-[[bench]]
-name    = "noise"
-cell    = "fia_comparator"
-command = "python3 benches/noise.py"
-"""
 CHECK_ROWS = ("delay", "energy", "sense", "noise")
 
 
-def _run(command, folder, log, accepted=(0,)):
-    with open(log, "a") as stream:
-        stream.write("$ " + " ".join(command) + "\n")
-        stream.flush()
-        try:
-            finished = subprocess.run(command, cwd=folder, stdout=stream,
-                                      stderr=subprocess.STDOUT, check=False)
-        except OSError as error:
-            raise OdelaError(f"cannot run {command[0]}: {error.strerror}")
-    if finished.returncode not in accepted:
-        raise OdelaError(f"{' '.join(command[:3])} failed with exit {finished.returncode}, "
-                         f"see {log}")
-
-
 def check_layout(spec, sizing_path, folder, jobs):
-    """Draw, extract and run the tran bench on one sizing; figures by row and corner."""
-    from odela import layout
+    """Draw, extract and run the tran and noise benches on one sizing; figures by row and corner."""
+    from odela import evaluate
 
     folder = Path(folder).resolve()
     if folder.exists():
         shutil.rmtree(folder)
-    build = folder / "build" / "fia"
-    (folder / "signoff").mkdir(parents=True)
-    (folder / "benches").mkdir()
-    shutil.copy(spec.limits_path, folder / "signoff" / "comparator.limits.toml")
-    for bench in ("tran.sp", "offset.sp", "noise.py"):
-        shutil.copy(Path("benches") / bench, folder / "benches" / bench)
-    (folder / "signoff" / "comparator.toml").write_text(CHECK_CONFIG)
+    folder = evaluate.project_copy(spec, folder)
     log = folder / "check.log"
-
-    netlist.build(sizing_path, build)
-    drawn = layout.build(build, sizing_path)
-    if shutil.which("signoff") is None:
-        raise OdelaError("signoff is not installed, so the start cannot be extracted")
-    _run(["signoff", "extract", "signoff/comparator.toml"], folder, log)
-    # signoff sim exits with 1 when a row is missed, which is a figure here.
-    # A run that printed no figure is caught by read_values.
-    _run(["signoff", "sim", "signoff/comparator.toml", "tran", "noise", "--corner",
-          ",".join(spec.check["corners"]), "-j", str(jobs), "--out", "build/check"], folder, log,
-         accepted=(0, 1))
-    figures = read_values(folder / "build" / "check" / "spec" / "values.csv")
-    figures[("area", "layout")] = gds_area(drawn["gds"])
+    gds = evaluate.draw(sizing_path, folder)
+    evaluate.extract(folder, log)
+    corners = spec.check["corners"]
+    values = evaluate.simulate(folder, ["tran", "noise"], corners, jobs, "build/check", log)
+    figures = evaluate.read_values(values / "values.csv", CHECK_ROWS, corners)
+    figures[("area", "layout")] = gds_area(gds)
     return figures
 
 
@@ -493,24 +445,6 @@ def gds_area(path):
     if box.empty():
         raise OdelaError(f"{path} holds no shape")
     return box.width() * box.height()
-
-
-def read_values(path):
-    """Row figures of a signoff sim run, keyed by row and corner."""
-    try:
-        text = Path(path).read_text()
-    except OSError:
-        raise OdelaError(f"signoff wrote no figures at {path}")
-    figures = {}
-    for line in csv.DictReader(io.StringIO(text)):
-        try:
-            figures[(line["row"], line["where"])] = float(line["value"])
-        except (KeyError, TypeError, ValueError):
-            raise OdelaError(f"{path}: unreadable line {line!r}")
-    missing = [row for row in CHECK_ROWS if not any(key[0] == row for key in figures)]
-    if missing:
-        raise OdelaError(f"{path}: no figure for {', '.join(missing)}")
-    return figures
 
 
 # ---------------------------------------------------------------- records

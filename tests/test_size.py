@@ -205,24 +205,6 @@ def test_start_takes_the_committed_sizing_itself(small, tables, known):
     assert committed["sizing"] == small.sizing
 
 
-# ---------------------------------------------------------------- signoff figures
-
-def test_values_of_a_signoff_run(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\ndelay,tt,2.57,ns,layout\n"
-                    "energy,tt,0.524,pJ,layout\nsense,tt,1.0,,layout\n"
-                    "noise,tt,202.9,uV,layout\n")
-    assert size.read_values(path)[("delay", "tt")] == 2.57
-    path.write_text("row,where,value,unit,netlist\ndelay,tt,2.57,ns,layout\n")
-    with pytest.raises(OdelaError, match="no figure for energy, sense, noise"):
-        size.read_values(path)
-    path.write_text("row,where,value,unit,netlist\ndelay,tt,fast,ns,layout\n")
-    with pytest.raises(OdelaError, match="unreadable"):
-        size.read_values(path)
-    with pytest.raises(OdelaError, match="no figures"):
-        size.read_values(tmp_path / "none.csv")
-
-
 # ---------------------------------------------------------------- areas
 
 def test_frame_encloses_the_drawn_outline():

@@ -289,6 +289,55 @@ def test_partial_prediction_judges_the_figures_there_are(small):
     assert not record["feasible"]
 
 
+# ---------------------------------------------------------------- signoff figures
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+@pytest.mark.parametrize("body, message", [
+    ("delay,tt,2.57,ns,layout\n", "no figure for energy at tt, sense at tt"),
+    ("delay,tt,2.57,ns,layout\ndelay,sf,3.1,ns,layout\n", "energy at tt"),
+    ("delay,tt,fast,ns,layout\n", "unreadable"),
+    ("delay,tt,nan,ns,layout\n", "delay at tt is nan"),
+    ("delay,tt,2.57,ns,schematic\n", "from the schematic netlist"),
+    ("delay,tt\n", "unreadable"),
+])
+def test_bad_signoff_figures_fail_the_trial(tmp_path, body, message):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + body)
+    with pytest.raises(OdelaError, match=message):
+        evaluate.read_values(path, ("delay", "energy", "sense"), ("tt",))
+
+
+def test_signoff_figures_of_every_corner_are_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "".join(f"{row},{corner},{value},,layout\n"
+                                     for row, value in (("delay", 2.5), ("energy", 0.5))
+                                     for corner in ("tt", "sf")))
+    figures = evaluate.read_values(path, ("delay", "energy"), ("tt", "sf"))
+    assert figures[("delay", "sf")] == 2.5 and len(figures) == 4
+    with pytest.raises(OdelaError, match="no figure for delay at ss"):
+        evaluate.read_values(path, ("delay",), ("tt", "ss"))
+    with pytest.raises(OdelaError, match="no figures"):
+        evaluate.read_values(tmp_path / "none.csv", ("delay",), ("tt",))
+
+
+def test_gain_of_each_corner_is_read_from_the_tran_log(tmp_path):
+    log = tmp_path / "tran" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("gain_int_060 = 8.55e+00\ngain_int_030 = 6.92e+00\ngain_int_090 = 8.98e+00\n")
+    gains = evaluate.read_gains(tmp_path, ("tt",))
+    assert gains == {"tt 0.3 V": 6.92, "tt 0.6 V": 8.55, "tt 0.9 V": 8.98}
+    log.write_text("gain_int_060 = 8.55e+00\ngain_int_030 = 6.92e+00\n")
+    with pytest.raises(OdelaError, match="no gain_int at i-Vcm 0.9 V"):
+        evaluate.read_gains(tmp_path, ("tt",))
+    log.write_text("gain_int_060 = 8.55e+00\ngain_int_030 = x\ngain_int_090 = 8.98e+00\n")
+    with pytest.raises(OdelaError, match="unreadable gain_int"):
+        evaluate.read_gains(tmp_path, ("tt",))
+    with pytest.raises(OdelaError, match="no tran log"):
+        evaluate.read_gains(tmp_path, ("sf",))
+
+
 # ---------------------------------------------------------------- objective
 
 def record_of(number, noise, feasible=True, violation=0.0):
