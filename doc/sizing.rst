@@ -192,7 +192,8 @@ above, without the layout check. An Optuna study then runs with the TPE
 sampler, seeded, minimising the same objective from odela/size.py on
 simulated figures. Its first two trials are the start and the committed
 sizing, and the sampler proposes the rest inside the ranges of the
-variables, each value on its grid.
+variables, each value on its grid. TPE draws at random until the study holds
+ten trials (Optuna's default), so the first eight proposals are random.
 
 Each trial runs in its own folder (``trials/NNNN``), which holds a small
 copy of the project. Its sizing is rendered to the netlist, drawn by the
@@ -231,7 +232,9 @@ value, never a zero.
 
 The trials run in a pool of ``--jobs`` workers, each with one ngspice run at
 a time, and a progress line is printed on stderr as each trial ends, with
-its figures and the best feasible objective so far.
+its figures and the best feasible objective so far. A worker that dies
+(killed, or out of memory) breaks the pool, so the trials running in it are
+recorded as failed and a new pool takes the next ones.
 
 The study is stored in ``study.db`` (SQLite) in ``--out``, or in any
 storage that Optuna takes given by ``--storage URL``. A study stopped at
