@@ -346,8 +346,8 @@ gain floor of 4.5, one of which (6.71 ns at ss_1v08) the short noise bench
 could not measure and which is recorded as failed. The start misses the
 study's targets of 4.7 ns and 590 um2, and the committed design, which
 misses them by less, is the chosen trial. The figure below, from that
-study, draws the trials over the hand model's front (runs/study_8_plot.py
-redraws it from the study's database). The hand model puts the noise about
+study's rerun, draws the trials over the hand model's front. The hand
+model puts the noise about
 1.5 times above the extracted trials and the energy about 10% below.
 
 .. image:: ../runs/study_8_front.png
@@ -384,11 +384,11 @@ each trial with one ngspice run at a time.
      - 237 s (60%)
      - 4 s (1%)
    * - 8 cores, --jobs 8 (runs/study_speed.md)
-     - 52.3
-     - 188 s (40%)
-     - 274 s (58%)
+     - 52.3 to 61.0
+     - 150 to 188 s (38 to 40%)
+     - 236 to 274 s (58 to 60%)
      - 6 s (2%)
 
-A 60-trial study therefore takes a little over an hour on eight cores and
-about three and a half hours on two, after the hand model's start and front
-(about 13 minutes on six cores, runs/study_8.md).
+A 60-trial study therefore takes about an hour on eight cores and about
+three and a half hours on two, after the hand model's start and front
+(about 12 minutes on eight cores, runs/study_8.md).

@@ -11,8 +11,9 @@ The table below gives the speed sections of the two reports, the trial rate over
 |---|---|---|---|---|---|---|---|---|
 | 2 cores, --jobs 2 | 4 | 793 s | 18.2 | 1.6 s (0%) | 2.5 s (1%) | 150.0 s (38%) | 237.0 s (60%) | 1.5 s (0%) |
 | 8 cores, --jobs 8 | 8 | 550 s | 52.3 | 2.4 s (1%) | 3.4 s (1%) | 188.0 s (40%) | 273.8 s (58%) | 2.1 s (0%) |
+| 8 cores, --jobs 8, new study (runs/study_8.md, rerun) | 8 | 472 s | 61.0 | 2.4 s (1%) | 3.5 s (1%) | 149.8 s (38%) | 235.8 s (60%) | 1.8 s (0%) |
 
-The short noise bench at tt and ss_1v08 takes about 60% of a trial and the tran bench at four corners about 40%. With eight trials at once each step runs about 20% slower than with two, and the eight-core run is a single round whose length is that of its slowest trial. The trials of the two runs that share a number (8, 9, 10 and 11, both runs seeded with 7 plus the 8 trials held) have the same sizings and the same figures to the printed digit.
+The third row is the trial part of the rerun of the 8-trial study at commit 7291e2f on a fresh clone, on eight idle cores, whose trials are the start, the committed sizing and six random ones. The short noise bench at tt and ss_1v08 takes about 60% of a trial and the tran bench at four corners about 40%. In the resumed eight-core run each step took about 20% longer than with two trials at once, while in the rerun on idle cores it took as long, and each eight-core run is a single round whose length is that of its slowest trial. The trials of the two runs that share a number (8, 9, 10 and 11, both runs seeded with 7 plus the 8 trials held) have the same sizings and the same figures to the printed digit.
 
 ## Two cores, report section
 
