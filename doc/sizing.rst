@@ -346,9 +346,9 @@ gain floor of 4.5, one of which (6.71 ns at ss_1v08) the short noise bench
 could not measure and which is recorded as failed. The start misses the
 study's targets of 4.7 ns and 590 um2, and the committed design, which
 misses them by less, is the chosen trial. The figure below, from that
-study's rerun, draws the trials over the hand model's front. The hand
-model puts the noise about
-1.5 times above the extracted trials and the energy about 10% below.
+study's rerun, draws the trials over the hand model's front. For the
+committed sizing the hand model puts the noise about
+1.5 times above the extracted trials and the energy about 10% below (340.3 against 217.7 uV and 0.679 against 0.759 pJ, runs/study_8.md).
 
 .. image:: ../runs/study_8_front.png
    :alt: extracted trials over the hand model's noise-energy front
@@ -364,7 +364,7 @@ in ``signoff run`` (noise at most 183.9 uV at ss, delay 4.889 ns, area
 
 Note that the worst noise corner of both sizings in ``signoff run`` is ss at
 1.2 V (183.9 and 244.95 uV), which the study's noise corners, tt and
-ss_1v08, leave out (133.3 and 217.7 uV at ss_1v08).
+ss_1v08, leave out (133.3 and 217.7 uV at ss_1v08, runs/study_signoff.txt).
 
 The table below gives the speed of the study with the share of each step,
 each trial with one ngspice run at a time.

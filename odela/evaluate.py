@@ -194,15 +194,16 @@ def point_name(corner, vcm):
 # figures: rows by row and corner, hand-model rows, floors by point and the
 # seconds of each step.
 
-def model_rows(spec, sizing, tables, figures):
-    """Constraint rows that no bench of a trial measures, from the hand model."""
+def model_rows(spec, point):
+    """Constraint rows that no bench of a trial measures, from point(corner, vcm) of the hand model."""
     found = {}
     for item in spec.constraints:
         if bench_of(item.row.name) is None:
-            found[item.row.name] = {corner: size.MODEL_FIGURES[item.row.name](
-                                        hand_point(spec, sizing, corner, size.OBJECTIVE_VCM,
-                                                   tables, figures))
-                                    for corner in item.corners}
+            for corner in item.corners:
+                figures = point(corner, size.OBJECTIVE_VCM)
+                if figures:
+                    found.setdefault(item.row.name, {})[corner] = \
+                        size.MODEL_FIGURES[item.row.name](figures)
     return found
 
 
@@ -250,7 +251,9 @@ def extracted(spec, sizing_path, folder, jobs=1, tables=model.TABLES):
 
     began = time.monotonic()
     sizing = netlist.check_sizing(netlist.load_sizing(sizing_path), sizing_path)
-    hand = model_rows(spec, sizing, tables, {})
+    known = {}
+    hand = model_rows(spec, lambda corner, vcm: hand_point(spec, sizing, corner, vcm, tables,
+                                                           known))
     seconds["model"] = time.monotonic() - began
     return {"rows": rows, "model": hand, "floors": {GAIN_FLOOR: gains}, "seconds": seconds}
 
@@ -263,7 +266,7 @@ def hand_model(spec, sizing_path, folder, jobs=1, tables=model.TABLES, partial=F
     """
     began = time.monotonic()
     sizing = netlist.check_sizing(netlist.load_sizing(sizing_path), sizing_path)
-    known, rows, gains, hand, skipped = {}, {}, {}, {}, []
+    known, rows, gains, skipped = {}, {}, {}, []
 
     def at(corner, vcm):
         try:
@@ -287,13 +290,7 @@ def hand_model(spec, sizing_path, folder, jobs=1, tables=model.TABLES, partial=F
             figures = at(corner, vcm)
             if figures:
                 gains[point_name(corner, vcm)] = size.FLOOR_FIGURES[GAIN_FLOOR](figures)
-    for item in spec.constraints:
-        if bench_of(item.row.name) is None:
-            for corner in item.corners:
-                figures = at(corner, size.OBJECTIVE_VCM)
-                if figures:
-                    hand.setdefault(item.row.name, {})[corner] = \
-                        size.MODEL_FIGURES[item.row.name](figures)
+    hand = model_rows(spec, at)
     area = size._frame_area(Path(sizing_path).read_text())
     if isinstance(area, str):
         raise OdelaError(area)

@@ -13,6 +13,8 @@ import csv
 import sys
 from pathlib import Path
 
+from odela import size
+
 NAMED = [("delay", "tt"), ("delay", "ss_1v08"), ("energy", "ff_1v32"), ("noise", "tt")]
 AGREEMENT = 0.01
 
@@ -23,21 +25,12 @@ def read(path):
                 float(line["value"]) for line in csv.DictReader(stream)}
 
 
-def gds_area(path):
-    import klayout.db
-
-    layout = klayout.db.Layout()
-    layout.read(str(path))
-    box = layout.top_cell().dbbox()
-    return box.width() * box.height()
-
-
 def main(trial, signoff):
     trial = Path(trial)
     found = {}
     for bench in ("tran", "noise"):
         found.update(read(trial / "build" / "trial" / bench / "spec" / "values.csv"))
-    found[("area", "layout")] = gds_area(trial / "build" / "fia" / "fia_comparator.gds")
+    found[("area", "layout")] = size.gds_area(trial / "build" / "fia" / "fia_comparator.gds")
     expected = read(signoff)
     common = sorted(key for key in found if key in expected)
     if not common:
