@@ -121,6 +121,29 @@ def test_tcl_labels_every_port_in_order(built):
         (port, index) for index, port in enumerate(PORTS, start=1)]
 
 
+def lef_directions(text):
+    """PIN name to DIRECTION of a LEF macro, failing on a pin without one."""
+    directions = {}
+    for block in re.findall(r"(?ms)^\s*PIN (\S+)\n(.*?)^\s*END \1\s*$", text):
+        name, body = block
+        found = re.findall(r"(?m)^\s*DIRECTION (\w+) ;", body)
+        assert len(found) == 1, f"pin {name} has {len(found)} DIRECTION lines"
+        directions[name] = found[0]
+    return directions
+
+
+def test_lef_pins_have_their_directions(built):
+    directions = lef_directions((built / "fia_comparator.lef").read_text())
+    assert directions == {"INP": "INPUT", "INN": "INPUT", "CLK": "INPUT",
+                          "OUTP": "OUTPUT", "OUTN": "OUTPUT",
+                          "VDD": "INOUT", "VSS": "INOUT"}
+
+
+def test_port_on_no_transistor_fails(drawn):
+    with pytest.raises(LayoutError, match="reaches no transistor"):
+        drawn.port_class("NC")
+
+
 def test_sizes_come_from_the_sizing(tmp_path, write_sizing):
     def change(sizing):
         sizing["device"]["MH"]["w"] = 3.0

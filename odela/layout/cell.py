@@ -1205,14 +1205,19 @@ class Layout:
         return self.width * self.height * UNIT * UNIT
 
     def port_class(self, port):
-        """LEF use and direction, an input being a port that drives gates only."""
+        """LEF use and direction of a port."""
         supplies = {"VDD": "power", "VSS": "ground"}
         if port in supplies:
             return supplies[port], "inout"
-        terminals = [(fet.drain, fet.source, fet.gate) for fet in self.circuit.fets.values()]
-        if any(port in (drain, source) for drain, source, _ in terminals):
+
+        # A port on a gate is an input even where it also feeds the channel
+        # of a pass device, as INP and INN do through the reset gates.
+        fets = self.circuit.fets.values()
+        if any(fet.gate == port for fet in fets):
+            return "signal", "input"
+        if any(port in (fet.drain, fet.source) for fet in fets):
             return "signal", "output"
-        return "signal", "input"
+        raise LayoutError(f"port {port} reaches no transistor, so its direction is unknown")
 
     # ------------------------------------------------------------ Tcl
     def tcl(self, name, outputs):
