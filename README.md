@@ -120,7 +120,7 @@ A design is signed off only when the last line of `signoff run signoff/comparato
 
 ## 10 Results
 
-The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted layout of the reset to the inputs, from the sign-off run recorded in runs/follow_layout.md (tran and area), runs/noise_bench.txt (noise) and the seven-corner run of runs/offset_corners.md (offset), beside the repaired design before it (runs/repair.md, and runs/noise_bench.txt and runs/offset_corners.md as they stood at commit 9219991). Rows that are missed or have no bench yet are listed in signoff/pending.
+The runs under runs/ hold the recorded figures. The table below gives the rows of the specification on the extracted layout of the reset to the inputs, from the sign-off run recorded in runs/follow_layout.md (tran and area), runs/noise_bench.txt (noise) and the seven-corner run of runs/offset_corners.md (offset), beside the repaired design before it (runs/repair.md, and runs/noise_bench.txt and runs/offset_corners.md as they stood at commit 9219991). The delay, energy and offset figures were taken with CLK from an ideal source with 50 ps edges, ideal input sources and 10 fF on each output (benches/tran.sp, benches/offset.sp), and hold under those conditions. A heavier output load or a slower CLK edge lengthens the delay, which has 0.25 ns of margin at ss_1v08. Rows that are missed or have no bench yet are listed in signoff/pending.
 
 | Row | Limit | Repaired design | Now | Corner now | State |
 |---|---|---|---|---|---|
