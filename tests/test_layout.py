@@ -124,8 +124,7 @@ def test_tcl_labels_every_port_in_order(built):
 def lef_directions(text):
     """PIN name to DIRECTION of a LEF macro, failing on a pin without one."""
     directions = {}
-    for block in re.findall(r"(?ms)^\s*PIN (\S+)\n(.*?)^\s*END \1\s*$", text):
-        name, body = block
+    for name, body in re.findall(r"(?ms)^\s*PIN (\S+)\n(.*?)^\s*END \1\s*$", text):
         found = re.findall(r"(?m)^\s*DIRECTION (\w+) ;", body)
         assert len(found) == 1, f"pin {name} has {len(found)} DIRECTION lines"
         directions[name] = found[0]
@@ -139,9 +138,37 @@ def test_lef_pins_have_their_directions(built):
                           "VDD": "INOUT", "VSS": "INOUT"}
 
 
-def test_port_on_no_transistor_fails(drawn):
-    with pytest.raises(LayoutError, match="reaches no transistor"):
+def small_layout(*fets):
+    circuit = circuit_module.Circuit("small", ["A", "Y", "VDD", "VSS"])
+    for name, drain, gate, source in fets:
+        supply = "VSS" if name.startswith("MN") else "VDD"
+        circuit.fets[name] = circuit_module.Fet(name, "nfet_01v8_lvt", 1.0, 0.35, 1,
+                                                drain, gate, source, supply)
+    return Layout(circuit)
+
+
+def test_output_that_feeds_a_gate_stays_an_output():
+    small = small_layout(("MN1", "Y", "A", "VSS"), ("MN2", "VSS", "Y", "X"))
+    assert small.port_class("Y") == ("signal", "output")
+    assert small.port_class("A") == ("signal", "input")
+
+
+def test_driver_on_its_source_side_is_found():
+    small = small_layout(("MP1", "VDD", "A", "Y"))
+    assert small.port_class("Y") == ("signal", "output")
+
+
+def test_input_that_feeds_a_pass_device_stays_an_input():
+    small = small_layout(("MN1", "X", "A", "VSS"), ("MN2", "X", "B", "A"), ("MN3", "A", "B", "X"))
+    assert small.port_class("A") == ("signal", "input")
+
+
+def test_port_on_no_gate_and_no_driver_fails(drawn):
+    with pytest.raises(LayoutError, match="no gate and no driver"):
         drawn.port_class("NC")
+    small = small_layout(("MN1", "Y", "B", "X"))
+    with pytest.raises(LayoutError, match="no gate and no driver"):
+        small.port_class("Y")
 
 
 def test_sizes_come_from_the_sizing(tmp_path, write_sizing):

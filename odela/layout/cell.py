@@ -1210,14 +1210,16 @@ class Layout:
         if port in supplies:
             return supplies[port], "inout"
 
-        # A port on a gate is an input even where it also feeds the channel
-        # of a pass device, as INP and INN do through the reset gates.
+        # A port is driven only through a channel whose other end is a supply.
+        # A pass device between two signals (the reset gates on INP and INN)
+        # drives nothing, and an output may still feed a gate inside.
         fets = self.circuit.fets.values()
+        channels = [(fet.drain, fet.source) for fet in fets] + [(fet.source, fet.drain) for fet in fets]
+        if any(end == port and other in supplies for end, other in channels):
+            return "signal", "output"
         if any(fet.gate == port for fet in fets):
             return "signal", "input"
-        if any(port in (fet.drain, fet.source) for fet in fets):
-            return "signal", "output"
-        raise LayoutError(f"port {port} reaches no transistor, so its direction is unknown")
+        raise LayoutError(f"port {port} reaches no gate and no driver, so its direction is unknown")
 
     # ------------------------------------------------------------ Tcl
     def tcl(self, name, outputs):
